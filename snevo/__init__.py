@@ -1,0 +1,1 @@
+"""Snevo: the ESILRO cold-start oscillator and the tool that sizes it."""

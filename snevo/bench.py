@@ -1,0 +1,50 @@
+"""Runs the project's decks outside the sign-off, for design work and tests, with the same models."""
+
+import argparse
+import re
+from pathlib import Path
+
+from . import models, startup_post
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def body(deck_path):
+    """A deck without its title, with $ROOT filled in."""
+    text = Path(deck_path).read_text().replace("$ROOT", str(ROOT))
+    return text.split("\n", 1)[1]
+
+
+def values(text):
+    """{name: value} of every 'name = number' line."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.eE+-]*)\s", text + "\n"):
+        found[match[1].lower()] = float(match[2])
+    return found
+
+
+def startup(deck_path, corner, vdd, folder, temp=27, seed=None):
+    """Figures of one startup run, the post script's included."""
+    folder = Path(folder)
+    # A deck holds its own vdd for the sign-off, which appends the corner's after it; so does this.
+    text = models.run(body(deck_path) + f"\n.param vdd={vdd}", corner, vdd, folder, name="startup", temp=temp, seed=seed)
+    (folder / "run.log").write_text(text)
+    found = values(text)
+    found.update(startup_post.figures(startup_post.read(text)))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--vdd", type=float, default=0.1)
+    parser.add_argument("--folder", required=True)
+    args = parser.parse_args(argv)
+    found = startup(args.deck, args.corner, args.vdd, args.folder)
+    for name in ("osc", "swing_mv", "freq_mhz", "t90_us", "idd_ua", "growth_ns", "kick_mv", "first_swing_mv"):
+        print(f"{name} = {found[name]:.5g}" if name in found else f"{name} = none")
+
+
+if __name__ == "__main__":
+    main()

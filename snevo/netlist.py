@@ -1,0 +1,63 @@
+"""Netlists and decks from the sizing record, written with Jinja2."""
+
+import argparse
+from pathlib import Path
+
+import jinja2
+
+from . import record
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+# STARTUP BENCH WINDOWS
+STOP_US = 1.2
+LATE_FROM_US = 0.96
+PRIOR_FROM_US = 0.72
+FLOOR_MV = 50
+SETTLE = 0.05
+PERIODS = 10
+
+
+def render(name, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    return environment.get_template(name).render(**values)
+
+
+def write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def measure_values(sizing):
+    """The window and level settings that the startup measures take."""
+    target = sizing["target"]["frequency_mhz"]
+    return {"stop": STOP_US, "late_from": LATE_FROM_US, "prior_from": PRIOR_FROM_US, "floor_mv": FLOOR_MV,
+            "settle": SETTLE, "periods": PERIODS, "step": f"{sizing['step_ns']:.4g}", "first_to": f"{1 + 1e3 / target:.4g}",
+            "noise_uv": f"{min(entry['noise_amplitude_uv'] for entry in sizing['corners'].values()):.4g}"}
+
+
+def write_all(sizing_path, folder):
+    """Every netlist and deck of one chip into folder (build/CHIP): paths in decks are from the project root."""
+    sizing, folder = record.load(sizing_path), Path(folder)
+    core = write(folder / "netlist/esilro_core.spice", render("esilro_core.spice.j2", sizing=sizing, sizing_path=sizing_path))
+    spirals = write(folder / "netlist/spiral_models.spice", render("spiral_models.spice.j2", sizing=sizing, sizing_path=sizing_path))
+    load = sizing["gate_load"]
+    write(folder / "bench/startup.sp", render("startup.sp.j2", sizing_path=sizing_path, core=core, spirals=spirals,
+                                              vdd=sizing["target"]["vdd_v"], load_pf=load["capacitance_pf"],
+                                              load_kohm=load["resistance_kohm"], **measure_values(sizing)))
+    write(folder / "bench/op.sp", render("op.sp.j2", core=core, vdd=sizing["target"]["vdd_v"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sizing")
+    parser.add_argument("folder", help="the chip's build folder, relative to the project root")
+    args = parser.parse_args(argv)
+    write_all(args.sizing, args.folder)
+
+
+if __name__ == "__main__":
+    main()

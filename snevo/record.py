@@ -1,0 +1,48 @@
+"""The sizing record: what snevo.sizing chose for one chip, read back with its keys checked."""
+
+import json
+from pathlib import Path
+
+REQUIRED = {
+    "chip": str,
+    "device": str,
+    "length_um": float,
+    "finger_width_um": float,
+    "fingers": int,
+    "dummies": int,
+    "mim": dict,
+}
+MIM = {"width_um": float, "length_um": float, "units": int}
+
+
+class RecordError(ValueError):
+    """A sizing record that is missing, garbled or incomplete."""
+
+
+def _typed(table, wanted, where):
+    for key, kind in wanted.items():
+        if key not in table:
+            raise RecordError(f"{where} has no {key}")
+        value = table[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = table[key] = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise RecordError(f"{where}: {key} = {value!r} is not a {kind.__name__}")
+
+
+def load(path):
+    """The record at path as a dict, or RecordError."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RecordError(f"no sizing record at {path}: run 'make sizing' first") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path} is not JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise RecordError(f"{path} holds no table")
+    _typed(record, REQUIRED, str(path))
+    _typed(record["mim"], MIM, f"{path}: mim")
+    if record["fingers"] < 1 or record["dummies"] < 1 or record["mim"]["units"] < 0:
+        raise RecordError(f"{path}: fingers and dummies must be 1 or more, and MIM units 0 or more")
+    return record

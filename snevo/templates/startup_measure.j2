@@ -1,0 +1,60 @@
+.control
+run
+let vdiff = v(g1) - v(g2)
+
+* LATE WINDOWS
+meas tran g1_late_max max v(g1) from={{ late_from }}u to={{ stop }}u
+meas tran g1_late_min min v(g1) from={{ late_from }}u to={{ stop }}u
+meas tran g2_late_max max v(g2) from={{ late_from }}u to={{ stop }}u
+meas tran g2_late_min min v(g2) from={{ late_from }}u to={{ stop }}u
+meas tran g1_prior_max max v(g1) from={{ prior_from }}u to={{ late_from }}u
+meas tran g1_prior_min min v(g1) from={{ prior_from }}u to={{ late_from }}u
+meas tran g2_prior_max max v(g2) from={{ prior_from }}u to={{ late_from }}u
+meas tran g2_prior_min min v(g2) from={{ prior_from }}u to={{ late_from }}u
+meas tran supply_current avg i(vdd) from={{ late_from }}u to={{ stop }}u
+
+* KICK WINDOW
+meas tran g1_kick_max max v(g1) from=2n to=12n
+meas tran g1_kick_min min v(g1) from=2n to=12n
+meas tran g2_kick_max max v(g2) from=2n to=12n
+meas tran g2_kick_min min v(g2) from=2n to=12n
+meas tran g1_first_max max v(g1) from=1n to={{ first_to }}n
+meas tran g1_first_min min v(g1) from=1n to={{ first_to }}n
+
+* SWING, CURRENT AND OSC
+let late_g1 = g1_late_max - g1_late_min
+let late_g2 = g2_late_max - g2_late_min
+let prior_sum = (g1_prior_max - g1_prior_min) + (g2_prior_max - g2_prior_min)
+let late_sum = late_g1 + late_g2
+let swing_mv = 500 * late_g1
+if late_g2 < late_g1
+  let swing_mv = 500 * late_g2
+end
+let idd_ua = -1e6 * supply_current
+* The kick's differential amplitude: G1 and G2 move apart, so it is half the sum of their peak-to-peak values.
+let kick_mv = 500 * ((g1_kick_max - g1_kick_min) + (g2_kick_max - g2_kick_min))
+let first_swing_mv = 500 * (g1_first_max - g1_first_min)
+let noise_uv = {{ noise_uv }}
+let osc = 0
+if swing_mv > {{ floor_mv }}
+  if abs(late_sum - prior_sum) < {{ settle }} * late_sum
+    let osc = 1
+  end
+end
+print osc swing_mv idd_ua kick_mv first_swing_mv noise_uv
+
+* PERIOD, GROWTH AND T90
+* These may find nothing on a dead core, so they stand in may_fail and no let reads them; the post script does.
+let level_t90 = 0.45 * late_sum
+if osc < 0.5
+  let level_t90 = 1e3
+end
+let level_grow1 = 2e-3 * kick_mv
+let level_grow2 = 4e-3 * kick_mv
+meas tran cross_first when vdiff=0 rise=1 from={{ late_from }}u
+meas tran cross_last when vdiff=0 rise={{ periods + 1 }} from={{ late_from }}u
+meas tran grow_first when vdiff=$&level_grow1 rise=1
+meas tran grow_second when vdiff=$&level_grow2 rise=1
+meas tran reach_t90 when vdiff=$&level_t90 rise=1
+echo "periods = {{ periods }}"
+.endc

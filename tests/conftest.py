@@ -1,0 +1,27 @@
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The thermoelectric chip's sizing, netlists and decks, as `make netlist` writes them."""
+    folder = ROOT / "build/teg"
+    if not (folder / "bench/startup.sp").is_file():
+        subprocess.run(["make", "-C", str(ROOT), "netlist"], check=True)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def sizing(built):
+    return json.loads((built / "sizing.json").read_text())
+
+
+def need(tool):
+    if not shutil.which(tool):
+        pytest.fail(f"{tool} is not on the PATH")

@@ -1,0 +1,60 @@
+import json
+import math
+
+import pytest
+
+from snevo import config, record, sizing
+
+CHIP = "configs/teg.yaml"
+
+
+def test_c4_reduces_to_c5_without_losses():
+    lossless = sizing.frequency_c4(10e-9, 90e-9, 3e-12, 0.0, 0.02, 0.0)
+    assert lossless == pytest.approx(sizing.frequency_c5(10e-9, 90e-9, 3e-12), rel=1e-9)
+    assert sizing.frequency_c5(10e-9, 90e-9, 3e-12) == pytest.approx(1 / (2 * math.pi * math.sqrt(100e-9 * 3e-12)))
+
+
+def test_c4_losses_lower_the_frequency():
+    assert sizing.frequency_c4(10e-9, 90e-9, 3e-12, 20.0, 0.02, 5.0) < sizing.frequency_c5(10e-9, 90e-9, 3e-12)
+
+
+def test_record_matches_the_chip(sizing):
+    low, high = config.band_mhz(config.load(CHIP))
+    assert (low, high) == pytest.approx((195, 405))
+    for entry in sizing["corners"].values():
+        assert low <= entry["frequency_c4_mhz"] <= high
+    assert sizing["fingers"] >= 1 and sizing["mim"]["units"] >= 0
+
+
+def test_chip_file_errors(tmp_path):
+    with pytest.raises(config.ConfigError):
+        config.load(tmp_path / "none.yaml")
+    (tmp_path / "garbled.yaml").write_text("chip: [teg\n")
+    with pytest.raises(config.ConfigError):
+        config.load(tmp_path / "garbled.yaml")
+    text = (config.Path(CHIP)).read_text()
+    (tmp_path / "nokit.yaml").write_text(text.replace("corners: [tt, ss, ff]", "corners: [tt, nokit]"))
+    with pytest.raises(config.ConfigError):
+        config.load(tmp_path / "nokit.yaml")
+    (tmp_path / "noload.yaml").write_text(text.replace("capacitance_pf: 0.5", "capacitance_pf: -1"))
+    with pytest.raises(config.ConfigError):
+        config.load(tmp_path / "noload.yaml")
+
+
+def test_unknown_chip_fails(tmp_path):
+    chip = config.load(CHIP) | {"chip": "nokit"}
+    with pytest.raises(sizing.SizingError):
+        sizing.size(chip, tmp_path)
+
+
+def test_record_errors(tmp_path):
+    with pytest.raises(record.RecordError):
+        record.load(tmp_path / "none.json")
+    (tmp_path / "garbled.json").write_text("{fingers")
+    with pytest.raises(record.RecordError):
+        record.load(tmp_path / "garbled.json")
+    good = json.loads(open("tests/cases/sizing_teg.json").read())
+    for broken in ({k: v for k, v in good.items() if k != "fingers"}, good | {"fingers": 0}, good | {"fingers": "40"}):
+        (tmp_path / "broken.json").write_text(json.dumps(broken))
+        with pytest.raises(record.RecordError):
+            record.load(tmp_path / "broken.json")

@@ -1,0 +1,90 @@
+import math
+
+import pytest
+
+from conftest import need
+from snevo import bench, models, netlist, startup_post
+
+FREQUENCY_HZ = 250e6
+NOISE_UV = 50.0
+SETTINGS = {"stop": 1.2, "late_from": 0.96, "prior_from": 0.72, "floor_mv": 50, "settle": 0.05, "periods": 10,
+            "step": "0.1", "first_to": "5", "noise_uv": NOISE_UV}
+
+
+def synthetic(folder, first, second=None):
+    """The startup measures on B-source gates: G1 = vdd + first(t) sin, G2 = vdd - second(t) sin, 1 mA supply."""
+    need("ngspice")
+    second = second or first
+    phase = f"sin(2*pi*{FREQUENCY_HZ:g}*time)"
+    body = "\n".join([
+        ".param vdd=0.1", "Vdd vdd 0 {vdd}", "Rdd vdd 0 100",
+        f"Bg1 g1 0 V = 0.1 + ({first}) * {phase}", f"Bg2 g2 0 V = 0.1 - ({second}) * {phase}",
+        ".tran 0.1n 1.2u 0 0.1n", netlist.render("startup_measure.j2", **SETTINGS)])
+    text = models.run_deck(body, folder, "synthetic")
+    found = bench.values(text)
+    found.update(startup_post.figures(startup_post.read(text)))
+    return found, text
+
+
+# SYNTHETIC WAVEFORMS
+
+def test_saturated_oscillation_starts(tmp_path):
+    found, _ = synthetic(tmp_path, "min(1e-3 * exp(time / 30n), 0.2)")
+    assert found["osc"] == 1
+    assert found["swing_mv"] == pytest.approx(200, rel=0.01)
+    assert found["freq_mhz"] == pytest.approx(250, rel=0.005)
+    assert found["idd_ua"] == pytest.approx(1000, rel=0.001)
+    # From thermal noise to 90% of the differential amplitude 2 x 0.2 V at a 30 ns growth constant
+    assert found["growth_ns"] == pytest.approx(30, rel=0.1)
+    assert found["t90_us"] == pytest.approx(30e-3 * math.log(0.9 * 0.4 / (NOISE_UV * 1e-6)), rel=0.1)
+
+
+def test_decaying_oscillation_is_dead(tmp_path):
+    found, _ = synthetic(tmp_path, "0.05 * exp(-time / 100n)")
+    assert found["osc"] == 0
+    assert "t90_us" not in found and "freq_mhz" not in found
+
+
+def test_still_growing_oscillation_is_not_settled(tmp_path):
+    found, _ = synthetic(tmp_path, "min(1e-3 * exp(time / 200n), 0.5)")
+    assert found["swing_mv"] > SETTINGS["floor_mv"]
+    assert found["osc"] == 0
+    assert "t90_us" not in found
+
+
+def test_never_starting_core_is_dead(tmp_path):
+    found, text = synthetic(tmp_path, "0")
+    assert found["osc"] == 0
+    assert "t90_us" not in found
+    assert "reach_t90" in startup_post.read(text) or "failed" in text
+
+
+def test_swing_takes_the_smaller_gate_in_either_order(tmp_path):
+    small_first, _ = synthetic(tmp_path / "a", "min(1e-3 * exp(time / 30n), 0.15)", "min(1e-3 * exp(time / 30n), 0.2)")
+    small_second, _ = synthetic(tmp_path / "b", "min(1e-3 * exp(time / 30n), 0.2)", "min(1e-3 * exp(time / 30n), 0.15)")
+    assert small_first["swing_mv"] == pytest.approx(150, rel=0.01)
+    assert small_second["swing_mv"] == pytest.approx(150, rel=0.01)
+
+
+def test_swing_just_under_the_floor_is_dead(tmp_path):
+    found, _ = synthetic(tmp_path, "min(1e-3 * exp(time / 30n), 0.049)")
+    assert found["osc"] == 0
+
+
+# THE REAL DECK
+
+def test_deck_at_10_mv_prints_osc_0_without_error(built, tmp_path):
+    need("ngspice")
+    found = bench.startup(built / "bench/startup.sp", "tt", 0.01, tmp_path)
+    assert found["osc"] == 0
+    assert "t90_us" not in found and "freq_mhz" not in found
+    text = (tmp_path / "run.log").read_text()
+    errors = [line for line in text.split("\n") if line.strip().lower().startswith("error") and "measure" not in line]
+    assert not errors
+
+
+def test_kick_first_cycle_swing_of_dead_core_below_10_mv(built, tmp_path):
+    need("ngspice")
+    found = bench.startup(built / "bench/startup.sp", "ff", 0.01, tmp_path)
+    assert found["osc"] == 0
+    assert 0 < found["first_swing_mv"] < 10

@@ -1,0 +1,54 @@
+# Snevo
+
+Snevo is a cold-start oscillator for thermoelectric and indoor-PV harvester chips on SKY130, and the Python tool that sizes it. The circuit is the two-stage enhanced-swing inductive-load ring oscillator (ESILRO) of "On the Minimum Supply Voltage for MOSFET Oscillators" (section III), built from native NMOS devices and on-chip spirals. It starts from a 100 mV supply and drives the gates of a charge-pump multiplier.
+
+The tool turns a frozen chip file (configs/CHIP.yaml) into a sizing record, netlists, layout and benches. This release covers the thermoelectric chip's core cell, esilro_core.
+
+## Set-up and use
+
+On a fresh machine with the kit and the EDA tools installed, two commands do all the set-up:
+
+| command | what it does |
+| --- | --- |
+| `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout check and `signoff run signoff/esilro_teg.toml` |
+| `make test` | the Python environment, netlists and layout, then the unit tests |
+
+Other targets are `make sizing`, `make netlist`, `make gds` (writes build/teg/gds/esilro_core.gds) and `make check-layout`. Nothing generated is committed, and all of it lands in build/.
+
+The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
+
+## The block
+
+| port | meaning |
+| --- | --- |
+| D1, D2 | drains, one L1 each to VDD and one L2 each to the other stage's gate |
+| G1, G2 | gates, the enhanced-swing outputs that drive the multiplier |
+| VSS | ground, substrate and guard ring |
+
+esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are not in this cell. The benches simulate the extracted core with the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1.
+
+## Provisional numbers
+
+The sizing is a first version. These numbers are starting points from pre-layout start-up runs and will be replaced by the full search:
+
+- the device length (0.65 um), finger width (40 um), finger count (40 a stage) and MIM bank (one 10 um square a gate) in snevo/sizing.py
+- the spiral geometries (L1 500 um outer with 7 turns of 30 um, L2 600 um outer with 12 turns of 20 um, both at 2 um spacing)
+- the patterned li shield under the spirals, whose capacitance and resistance the spiral model takes, since no spiral is drawn yet
+- the frequency by (C4), which reads about 20% above the simulated one because the paper's model leaves out the drain node's capacitance
+
+The most that the multiplier may load each gate with (configs/teg.yaml, gate_load) is the chip team's figure, and the benches hold the core to it.
+
+## Layout
+
+| file | draws |
+| --- | --- |
+| snevo/layout/layers.py | layer numbers and rule values from the kit's Magic technology file and KLayout deck |
+| snevo/layout/fet_array.py | a native FET array with its dummy fingers |
+| snevo/layout/guard_ring.py | the p+ tap ring |
+| snevo/layout/mim_bank.py | a cap_mim_m3_1 bank |
+| snevo/layout/core.py | esilro_core |
+| snevo/layout/check.py | the own check: a closed p+ ring on VSS around every native device, and a dummy at both ends of each array |
+
+## Tests and CI
+
+`make test` runs the unit tests in tests/. Inputs that the project writes are in tests/cases/, files taken from elsewhere in tests/fixtures/, and the planted faults in tests/faults/. `.ci/run` installs what it uses, runs the tests, builds every layout and netlist from source and runs `signoff run` whole.
