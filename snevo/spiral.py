@@ -11,6 +11,9 @@ SHEET = {"met3": 0.047, "met4": 0.047, "met5": 0.029, "li": 12.8}
 # met4 to local interconnect, the patterned shield, in F/um2 and F/um (defaultoverlap, defaultsideoverlap)
 SHIELD_AREA = 11.67e-18
 SHIELD_PERIMETER = 39.71e-18
+# met4 to bare substrate (defaultareacap, defaultperimeter), for plates with no shield
+SUBSTRATE_AREA = 8.42e-18
+SUBSTRATE_PERIMETER = 36.68e-18
 
 # CURRENT-SHEET EXPRESSION, SQUARE SPIRAL
 # "Simple Accurate Expressions for Planar Spiral Inductances", section II, Table II
@@ -75,10 +78,10 @@ def series_resistance(geometry):
     return winding + crossing
 
 
-def plate_capacitance(geometry):
-    """met4 plate to the patterned li shield, area and perimeter of the winding."""
-    area = geometry.length_um * geometry.width_um
-    return area * SHIELD_AREA + 2 * geometry.length_um * SHIELD_PERIMETER
+def plate_capacitance(geometry, shielded=True):
+    """met4 plate to the patterned li shield (or to bare substrate), area and perimeter of the winding."""
+    area, perimeter = (SHIELD_AREA, SHIELD_PERIMETER) if shielded else (SUBSTRATE_AREA, SUBSTRATE_PERIMETER)
+    return geometry.length_um * geometry.width_um * area + 2 * geometry.length_um * perimeter
 
 
 def shield_resistance(geometry):

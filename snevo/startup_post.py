@@ -57,6 +57,7 @@ def figures(values):
         # Growth from thermal noise to the first level, then the kicked run's own time from there to 90%.
         tau = rise / math.log(2)
         found["growth_ns"] = tau * 1e9
+        found["t90_kick_us"] = values["reach_t90"] * 1e6
         found["t90_us"] = (tau * math.log(start / noise) + values["reach_t90"] - values["grow_first"]) * 1e6
     return found
 
