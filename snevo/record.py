@@ -43,6 +43,6 @@ def load(path):
         raise RecordError(f"{path} holds no table")
     _typed(record, REQUIRED, str(path))
     _typed(record["mim"], MIM, f"{path}: mim")
-    if record["fingers"] < 1 or record["dummies"] < 1 or record["mim"]["units"] < 0:
-        raise RecordError(f"{path}: fingers and dummies must be 1 or more, and MIM units 0 or more")
+    if record["fingers"] < 2 or record["fingers"] % 2 or record["dummies"] < 1 or record["mim"]["units"] < 0:
+        raise RecordError(f"{path}: fingers must be even and 2 or more, dummies 1 or more, and MIM units 0 or more")
     return record

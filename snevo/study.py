@@ -59,7 +59,7 @@ def cases(base):
         "plan_substrate_60ohm": plan(base, plate_ohm=SUBSTRATE_OHM),
         "plan_crossings": plan(base, crossing=True),
         "design": design(base),
-        "design_third_width": design(base, fingers=round(base["fingers"] / 3)),
+        "design_third_width": design(base, fingers=2 * round(base["fingers"] / 6)),
         "design_spiral_r_doubled": design(base, resistance_scale=2.0),
     }
 

@@ -59,7 +59,7 @@ def fingers(cell):
 
 @pytest.mark.parametrize("changes", [
     {},
-    {"fingers": 11, "finger_width_um": 5.0, "length_um": 0.5, "mim": {"units": 0}},
+    {"fingers": 12, "finger_width_um": 5.0, "length_um": 0.5, "mim": {"units": 0}},
     {"fingers": 10, "dummies": 2, "finger_width_um": 26.0, "mim": {"units": 3, "width_um": 5.0, "length_um": 8.0}},
 ])
 def test_fingers_and_mim_match_record(tmp_path, changes):
@@ -99,10 +99,16 @@ def test_ports_on_met4(tmp_path):
 
 # BAD RECORDS
 
-def test_zero_fingers_fails(tmp_path):
-    with pytest.raises(SystemExit, match="fingers and dummies must be 1 or more"):
-        core.main([str(sizing(tmp_path, fingers=0)), str(tmp_path / "out.gds")])
+@pytest.mark.parametrize("count", [0, 11])
+def test_zero_or_odd_fingers_fails(tmp_path, count):
+    with pytest.raises(SystemExit, match="fingers must be even and 2 or more"):
+        core.main([str(sizing(tmp_path, fingers=count)), str(tmp_path / "out.gds")])
     assert not (tmp_path / "out.gds").exists()
+
+
+def test_odd_row_fails():
+    with pytest.raises(LayoutError, match="even finger count"):
+        fet_array.plan(11, 1, 650)
 
 
 def test_missing_key_fails(tmp_path):
@@ -132,8 +138,8 @@ def test_off_grid_width_fails(tmp_path):
 
 
 def test_other_device_fails(tmp_path):
-    with pytest.raises(LayoutError, match="not a native NMOS"):
-        build(tmp_path, device="nokit_nfet")
+    with pytest.raises(LayoutError, match="the only one that the core draws"):
+        build(tmp_path, device="sky130_fd_pr__nfet_05v0_nvt")
 
 
 def test_length_just_below_dummy_contact_fails(tmp_path):

@@ -1,0 +1,101 @@
+Design review table
+===================
+
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core.
+
+The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 7 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - Device facts taken from two model libraries, which differ fourfold in native current.
+     - high
+     - snevo/models.py is the one place that writes model lines, from the combined library as the sign-off loads it, with the sign-off's ngspice settings.
+     - tests/test_models.py, one finger at VGS = VDS = 100 mV against ``signoff sim ... op --corner tt --schematic`` within 1%.
+   * - 2
+     - CI time over budget by three to seven times.
+     - high
+     - The startup deck stops at 1.2 us. The core has 40 wide fingers a stage (40 um each). Faults rebuild only what their patch touches. Pre-layout studies are not on the CI path.
+     - doc/ci_budget.md, from a timed extracted run and a whole ``signoff run``.
+   * - 3
+     - native_w_third cannot fail B1 on a core with start-up margin.
+     - high
+     - It holds for this core too. With 13 of its 40 fingers it still starts at every corner (study case design_third_width), with a swing of 97 to 148 mV. The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. The least-current search comes with the sizing library.
+     - signoff faults check, entries native_w_third and native_w_third_swing.
+   * - 4
+     - spiral_q_halved is caught only by chance.
+     - high
+     - Open, comes with the spiral issue. With every spiral R doubled the current core does not start at any corner (study case design_spiral_r_doubled), so B1 is the row to name.
+     - signoff/pending row for the fault.
+   * - 5
+     - Spiral plate capacitance three to five times the plan's figure.
+     - medium
+     - The model takes the met4 plate's area and perimeter capacitance, half on each port, and the MIM bank is one 10 um square. Its comparison with Magic's extraction of a drawn spiral comes with the spiral issue.
+     - tests/test_spiral.py (hand calculation). The comparison with extraction is open.
+   * - 6
+     - An .ic kick ten times the stated size.
+     - medium
+     - The core starts from its operating point. A 20 uA, 1 ns current pulse into G1 kicks it.
+     - tests/test_startup_bench.py, first-cycle swing of the core at 10 mV below 10 mV (about 2 mV at ff).
+   * - 7
+     - Ratio-only bisection misjudges a saturated oscillation.
+     - medium
+     - Open, comes with the vmin bench (B6 is pending).
+     - signoff/pending row esilro_teg:spec:B6.
+   * - 8
+     - A dead core voids its run, so a B1 fault reads as a crash.
+     - medium
+     - Swing and osc come from window maximum and minimum measures, which exist on a dead core. The crossings of the period, growth and t90 are in the bench's may_fail.
+     - tests/test_startup_bench.py, the deck at 10 mV prints osc = 0 with no ngspice error.
+   * - 9
+     - One views folder for two different chips.
+     - medium
+     - Open, comes with the views.
+     - None yet.
+   * - 10
+     - A let on a failed measure voids the run, and a non-binary osc passes B5.
+     - medium
+     - No let reads a measure of may_fail. snevo/startup_post.py, run by the sign-off after each run, turns the crossings into freq_mhz and t90_us and prints nothing for a dead core. osc is set only to 0 or 1.
+     - tests/test_startup_bench.py (four synthetic waveforms) and tests/test_startup_post.py.
+   * - 11
+     - Every row runs with G1 and G2 unloaded, though they drive the multiplier. The plan's core with 3 pF on each gate does not start at any corner (study case plan_gate_load_3pf).
+     - high
+     - configs/teg.yaml gives the most that the multiplier may load each gate with (0.5 pF and 20 kohm). The sizing adds it to the gate node and the startup bench puts it on G1 and G2. The multiplier must be held to it when it is built.
+     - Every startup run of the sign-off. The multiplier's own bench is not built yet and is on signoff/pending.
+   * - 12
+     - Spiral plate capacitance returns through the substrate. With 60 ohm in series with each half plate the plan's core does not start at any corner (study case plan_substrate_60ohm).
+     - high
+     - The spiral model puts each half plate on a patterned li shield tied to VSS, with the shield's capacitance and its strip resistance (4.3 ohm a half plate at these sizes). The current core starts with it. The shield is not drawn yet.
+     - tests/test_spiral.py, and every startup run. The drawn shield is on signoff/pending.
+   * - 13
+     - Spiral inner-end crossings and tile wiring are in no simulation. With the underpass and a lead added, the plan's core still starts, but its start-up from noise at ff takes 2.4 us, over B4 (study case plan_crossings).
+     - high
+     - The spiral model's series R takes a met3 underpass across the turns and an outer lead of the same length on met4 and met5. Extracting the tile's leads and VDD strap waits for the tile.
+     - tests/test_spiral.py. The tile's extraction is on signoff/pending.
+   * - 14
+     - The stand-in for tile LVS can pass spirals wired to the wrong nets.
+     - high
+     - Not built yet. When the tile is built, its stand-in cuts each spiral out as a two-terminal black box and compares its type and the nets at P and N with the schematic for all four spirals, with a test on crossed L2 connections.
+     - signoff/pending row for the tile.
+   * - 15
+     - The kick skips most of the growth time that B4 limits. On the plan's core the kicked t90 is about half the time from thermal noise (0.078 against 0.157 us at tt, 0.21 against 0.47 us at ff).
+     - medium
+     - t90_us is the growth constant, measured between two levels at two and four times the kick's amplitude, times ln(level / noise amplitude), plus the kicked run's own time from that level to 90%. The noise amplitude is 2 sqrt(kT/C) of the gate node.
+     - tests/test_startup_bench.py (exponential growth of known constant) and tests/test_startup_post.py (hand values).
+   * - 16
+     - L2's self-resonance with one port grounded (463 MHz) is under twice the 300 MHz target, which the plan's sizing rule would reject.
+     - medium
+     - Open, comes with the spiral issue, which adds that rule.
+     - signoff/pending row.
+   * - 17
+     - The frequency by (C4) is about 20% above the simulated one (273 to 285 against 232 to 235 MHz), since the paper's stage model leaves out the drain node's capacitance.
+     - low
+     - Open, comes with the sizing library. The band is still met with room.
+     - The sizing report and the startup runs.
