@@ -5,11 +5,11 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all build sizing netlist gds check-layout signoff test venv clean
+.PHONY: all build sizing netlist gds extract check-layout signoff test venv clean
 
 all: signoff
 
-build: netlist gds
+build: netlist gds extract
 
 # PYTHON ENVIRONMENT
 venv: $(PYTHON)
@@ -30,6 +30,10 @@ netlist: $(BUILD)/sizing.json | $(PYTHON)
 
 gds: $(BUILD)/sizing.json | $(PYTHON)
 	$(PYTHON) -m snevo.layout.core $(BUILD)/sizing.json $(BUILD)/gds/esilro_core.gds
+
+# Magic's R and C netlist by `signoff extract`, with each net's resistors reduced to a tree
+extract: netlist gds
+	$(PYTHON) -m snevo.reduce $(BUILD)/sizing.json
 
 check-layout: gds
 	$(PYTHON_EXE) -m snevo.layout.check $(BUILD)/gds/esilro_core.gds --cell esilro_core

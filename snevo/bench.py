@@ -9,9 +9,13 @@ from . import models, startup_post
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def body(deck_path):
-    """A deck without its title, with $ROOT filled in."""
+def body(deck_path, core=None):
+    """A deck without its title, with $ROOT filled in, and another core netlist in place of the schematic if given."""
     text = Path(deck_path).read_text().replace("$ROOT", str(ROOT))
+    if core:
+        text, count = re.subn(r"(?m)^\.include \S*/esilro_core\.spice$", f".include {Path(core).resolve()}", text)
+        if count != 1:
+            raise models.ModelError(f"{deck_path} does not include the esilro_core schematic once")
     return text.split("\n", 1)[1]
 
 
@@ -23,11 +27,11 @@ def values(text):
     return found
 
 
-def startup(deck_path, corner, vdd, folder, temp=27, seed=None):
+def startup(deck_path, corner, vdd, folder, temp=27, seed=None, core=None):
     """Figures of one startup run, the post script's included."""
     folder = Path(folder)
     # A deck holds its own vdd for the sign-off, which appends the corner's after it; so does this.
-    text = models.run(body(deck_path) + f"\n.param vdd={vdd}", corner, vdd, folder, name="startup", temp=temp, seed=seed)
+    text = models.run(body(deck_path, core) + f"\n.param vdd={vdd}", corner, vdd, folder, name="startup", temp=temp, seed=seed)
     (folder / "run.log").write_text(text)
     found = values(text)
     found.update(startup_post.figures(startup_post.read(text)))
@@ -40,8 +44,9 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.1)
     parser.add_argument("--folder", required=True)
+    parser.add_argument("--core", help="an extracted esilro_core netlist in place of the schematic")
     args = parser.parse_args(argv)
-    found = startup(args.deck, args.corner, args.vdd, args.folder)
+    found = startup(args.deck, args.corner, args.vdd, args.folder, core=args.core)
     for name in ("osc", "swing_mv", "freq_mhz", "t90_us", "idd_ua", "growth_ns", "kick_mv", "first_swing_mv"):
         print(f"{name} = {found[name]:.5g}" if name in found else f"{name} = none")
 
