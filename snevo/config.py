@@ -18,16 +18,22 @@ def _number(table, key, where):
     return float(value)
 
 
-def load(path):
+def read_table(path, parse, garbled, error, what, language):
+    """The table in a file, read by parse; a missing file, a parse error or anything but a table raises error."""
     path = Path(path)
     try:
-        chip = yaml.safe_load(path.read_text())
+        table = parse(path.read_text())
     except FileNotFoundError:
-        raise ConfigError(f"no chip file at {path}") from None
-    except yaml.YAMLError as error:
-        raise ConfigError(f"{path} is not YAML: {error}") from None
-    if not isinstance(chip, dict):
-        raise ConfigError(f"{path} holds no table")
+        raise error(f"no {what} at {path}") from None
+    except garbled as problem:
+        raise error(f"{path} is not {language}: {problem}") from None
+    if not isinstance(table, dict):
+        raise error(f"{path} holds no table")
+    return table
+
+
+def load(path):
+    chip = read_table(path, yaml.safe_load, yaml.YAMLError, ConfigError, "chip file", "YAML")
     for key in ("chip", "specification", "supply", "frequency", "corners", "temperature_c", "gate_load", "spirals"):
         if key not in chip:
             raise ConfigError(f"{path} has no {key}")

@@ -1,7 +1,8 @@
 """The sizing record: what snevo.sizing chose for one chip, read back with its keys checked."""
 
 import json
-from pathlib import Path
+
+from . import config
 
 REQUIRED = {
     "chip": str,
@@ -32,15 +33,7 @@ def _typed(table, wanted, where):
 
 def load(path):
     """The record at path as a dict, or RecordError."""
-    path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RecordError(f"no sizing record at {path}: run 'make sizing' first") from None
-    except json.JSONDecodeError as error:
-        raise RecordError(f"{path} is not JSON: {error}") from None
-    if not isinstance(record, dict):
-        raise RecordError(f"{path} holds no table")
+    record = config.read_table(path, json.loads, json.JSONDecodeError, RecordError, "sizing record (run 'make sizing')", "JSON")
     _typed(record, REQUIRED, str(path))
     _typed(record["mim"], MIM, f"{path}: mim")
     if record["fingers"] < 2 or record["fingers"] % 2 or record["dummies"] < 1 or record["mim"]["units"] < 0:
