@@ -22,12 +22,12 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 2
      - CI time over budget by three to seven times.
      - high
-     - The startup deck stops at 1.2 us. The core has 40 wide fingers a stage (40 um each). Faults rebuild only what their patch touches. Pre-layout studies are not on the CI path.
-     - doc/ci_budget.md, from a timed extracted run and a whole ``signoff run``.
+     - The startup deck stops at 1.2 us. The core has 40 wide fingers a stage (40 um each). Faults rebuild only what their patch touches. Pre-layout studies are not on the CI path. Magic's R and C network of the core (17225 resistors) took 1115 s of CPU for one startup run, so the benches run it with each net's resistors reduced to a tree (snevo/reduce.py), 13 s a run.
+     - doc/ci_budget.md, from timed runs of both netlists and of the whole CI job.
    * - 3
      - native_w_third cannot fail B1 on a core with start-up margin.
      - high
-     - It holds for this core too. With 13 of its 40 fingers it still starts at every corner (study case design_third_width), with a swing of 97 to 148 mV. The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. The least-current search comes with the sizing library.
+     - It holds for this core too. With 14 of its 40 fingers the extracted core still starts at tt, ss and ff, with swings of 119, 90 and 139 mV (fault native_w_third in the CI run of commit ac9365b). The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. The least-current search comes with the sizing library.
      - signoff faults check, entries native_w_third and native_w_third_swing.
    * - 4
      - spiral_q_halved is caught only by chance.

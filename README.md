@@ -13,7 +13,7 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 | `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout check and `signoff run signoff/esilro_teg.toml` |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make gds` (writes build/teg/gds/esilro_core.gds) and `make check-layout`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make gds` (writes build/teg/gds/esilro_core.gds), `make extract` and `make check-layout`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -25,7 +25,7 @@ The project needs `signoff`, the sign-off command on the machine. Its last line 
 | G1, G2 | gates, the enhanced-swing outputs that drive the multiplier |
 | VSS | ground, substrate and guard ring |
 
-esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are not in this cell. The benches simulate the extracted core with the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1.
+esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are not in this cell. The benches simulate the extracted core with the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1. The extracted core is Magic's R and C netlist from `signoff extract`, with each net's resistors reduced to a tree by snevo/reduce.py (`make extract`), since Magic's own network takes about 18 minutes of CPU a run.
 
 ## Provisional numbers
 
@@ -34,7 +34,7 @@ The sizing is a first version. These numbers are starting points from pre-layout
 - the device length (0.65 um), finger width (40 um), finger count (40 a stage) and MIM bank (one 10 um square a gate) in snevo/sizing.py
 - the spiral geometries (L1 500 um outer with 7 turns of 30 um, L2 600 um outer with 12 turns of 20 um, both at 2 um spacing)
 - the patterned li shield under the spirals, whose capacitance and resistance the spiral model takes, since no spiral is drawn yet
-- the frequency by (C4), which reads about 20% above the simulated one because the paper's model leaves out the drain node's capacitance
+- the frequency by (C4), which reads 20 to 25% above the simulated one because the paper's stage model leaves out the drain node's capacitance
 
 The most that the multiplier may load each gate with (configs/teg.yaml, gate_load) is the chip team's figure, and the benches hold the core to it.
 
@@ -48,6 +48,14 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/layout/mim_bank.py | a cap_mim_m3_1 bank |
 | snevo/layout/core.py | esilro_core |
 | snevo/layout/check.py | the own check: a closed p+ ring on VSS around every native device, and a dummy at both ends of each array |
+
+## Documents
+
+| document | holds |
+| --- | --- |
+| doc/esilro_teg.md | the thermoelectric core's sizing and its start-up figures, pre-layout and extracted |
+| doc/design_review.rst | the project's table of the faults found in the plan, with the fix and the test or run for each |
+| doc/ci_budget.md | the measured CPU time of the benches and of CI |
 
 ## Tests and CI
 

@@ -1,0 +1,33 @@
+# CI budget
+
+CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads its ngspice runs over the cores it has and every run uses one thread. The figures below were measured on an 8-core machine of the same kind.
+
+## Measured
+
+| what | command | commit | CPU | wall, 8 cores |
+| --- | --- | --- | --- | --- |
+| one extracted startup run, reduced netlist (605 resistors) | `python -m snevo.bench build/teg/bench/startup.sp --corner tt --core build/teg/extracted/esilro_core.spice --folder build/work/reduced_tt` | a4ce7d2 | 13 s | 13 s |
+| one extracted startup run, Magic's network (17225 resistors) | the same with `--core build/teg/extracted/esilro_core.magic.spice` | a4ce7d2 | 1115 s | 1115 s |
+| one pre-layout startup run, schematic | `python -m snevo.bench build/teg/bench/startup.sp --corner tt --folder build/work/pre_tt` | ac9365b | 4 s | 4 s |
+| the unit tests | `make test` | ac9365b | 24 s | 18 s |
+| the whole sign-off of the thermoelectric core | `signoff run signoff/esilro_teg.toml` | ac9365b | 1673 s | 235 s |
+| the whole CI job, in a fresh clone with an empty HOME | `bash .ci/run` | ac9365b | 1830 s | 339 s |
+
+The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
+
+## Runs per row
+
+| item | runs | note |
+| --- | --- | --- |
+| B1 to B4, S3 | 3 | one startup run per corner, shared by the rows |
+| B5 | 120 | 40 mismatch samples at tt, ss and ff |
+| S1 | 3 | 60 mV at each corner |
+| S2 | 6 | -40 C and 85 C at each corner |
+| B6 | 0 | the vmin bench is not built yet (about 9 steps in one session per corner when it is) |
+| faults | 6 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. poly_space_cut runs DRC, l2_tap_short LVS, and the two layout faults run the own check. l2_tap_short_swing stops at its build |
+
+That is 138 startup runs a chip, about 1650 s of CPU at 12 s each, and most of the sign-off's time.
+
+## Projection
+
+For two chips on two cores we expect about 2 x 1700 s of sign-off and about 200 s of set-up, tests and builds, so some 3600 s of CPU, or about 30 minutes of wall time if both cores stay busy. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. The vmin bench will add three sessions of about nine steps a chip, roughly 6 x 9 x 12 s, or 11 minutes of CPU for both chips. That still leaves about 20 minutes of the 60.
