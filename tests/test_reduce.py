@@ -22,6 +22,8 @@ Cw0 D__a VSS 1e-15
 Cw1 G__b VSS 2e-15
 .ends pair
 """
+# A capacitor's piece 0.5 ohm from the port, nearer than the 2 ohm trunk
+NEAR = LADDER.replace("Cw1 G__b VSS 2e-15", "Cw1 G__b VSS 2e-15\nRw5 D D__near 0.5\nCw2 D__near VSS 3e-15")
 
 
 def resistors(text):
@@ -40,6 +42,12 @@ def test_tree_keeps_each_node_resistance():
     assert found[("G", "G__b")] == pytest.approx(100)
     assert text.count("sky130_fd_pr__nfet_03v3_nvt") == 2
     assert "Cw0 D__a VSS 1e-15" in text and "Cw1 G__b VSS 2e-15" in text
+
+
+def test_node_nearer_than_the_trunk_hangs_from_the_port():
+    found = resistors(reduce.reduce(NEAR, "pair")[0])
+    assert found[("D", "D__near")] == pytest.approx(0.5)
+    assert found[("D", "D__hub")] == pytest.approx(2)
 
 
 def test_order_of_fingers_does_not_matter():

@@ -58,3 +58,17 @@ def test_record_errors(tmp_path):
         (tmp_path / "broken.json").write_text(json.dumps(broken))
         with pytest.raises(record.RecordError):
             record.load(tmp_path / "broken.json")
+
+
+@pytest.mark.parametrize("margin, fails", [(1.0, True), (-1.0, False)])
+def test_band_edge_just_past_and_just_inside(tmp_path, margin, fails):
+    """The lowest predicted frequency against a band whose lower edge sits 1 MHz above or below it."""
+    chip = config.load(CHIP)
+    lowest = min(entry["frequency_c4_mhz"] for entry in sizing.size(chip, tmp_path / "first")["corners"].values())
+    tolerance = chip["frequency"]["tolerance_pct"] / 100
+    chip["frequency"] = {"target_mhz": (lowest + margin) / (1 - tolerance), "tolerance_pct": chip["frequency"]["tolerance_pct"]}
+    if fails:
+        with pytest.raises(sizing.SizingError):
+            sizing.size(chip, tmp_path / "second")
+    else:
+        assert sizing.size(chip, tmp_path / "second")["fingers"] == 40

@@ -54,5 +54,12 @@ def test_geometry_that_cannot_be_drawn_fails(geometry):
         spiral.model(geometry)
 
 
+def test_inner_size_at_zero_fails_and_just_above_is_drawn():
+    # 2 x 4 x 20 + 2 x 3 x 2 = 172 um of turns
+    with pytest.raises(spiral.SpiralError):
+        spiral.model(spiral.Geometry(outer_um=172, turns=4, width_um=20, spacing_um=2))
+    assert spiral.model(spiral.Geometry(outer_um=173, turns=4, width_um=20, spacing_um=2)).geometry.inner_um == 1
+
+
 def test_width_at_the_limit_is_drawn():
     assert spiral.model(spiral.Geometry(outer_um=400, turns=4, width_um=4.0, spacing_um=2.0)).inductance_h > 0

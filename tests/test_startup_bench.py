@@ -88,3 +88,11 @@ def test_kick_first_cycle_swing_of_dead_core_below_10_mv(built, tmp_path):
     found = bench.startup(built / "bench/startup.sp", "ff", 0.01, tmp_path)
     assert found["osc"] == 0
     assert 0 < found["first_swing_mv"] < 10
+
+
+@pytest.mark.parametrize("growth, starts", [(0.045, 1), (0.06, 0)])
+def test_settling_just_inside_and_just_past_the_limit(tmp_path, growth, starts):
+    """The envelope still rises linearly through both late windows; 5% between them is the limit."""
+    ramp = f"0.2 * (1 + {growth} * (time - 0.96u) / 0.24u)"
+    found, _ = synthetic(tmp_path, f"min(1e-3 * exp(time / 30n), {ramp})")
+    assert found["osc"] == starts
