@@ -1,7 +1,7 @@
 """The core's parasitic netlist for the benches: Magic's R and C extraction, its resistor networks reduced to trees.
 
 Magic's network of esilro_core holds about 17000 resistors among 1100 nodes, and a startup run on it takes about
-20 minutes of CPU, which the sign-off's 120 mismatch runs cannot afford. Every capacitor and device stays as Magic
+18 minutes of CPU, which the sign-off's 120 mismatch runs cannot afford. Every capacitor and device stays as Magic
 wrote it. Each net's resistor network is replaced by a trunk from the port to a hub and one branch from the hub to
 each node that a device or capacitor touches. The branch makes each node's resistance to the port exact, and the
 trunk carries the mean resistance that two device terminals share. With it, the network's resistance to the port
@@ -19,7 +19,6 @@ import numpy
 
 from . import record
 
-ELEMENT = re.compile(r"^([A-Za-z]\S*)\s+(.*)$")
 LEAST_OHM = 1e-3
 
 
