@@ -12,6 +12,7 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the unit tests | `make test` | ac9365b | 24 s | 18 s |
 | the whole sign-off of the thermoelectric core | `signoff run signoff/esilro_teg.toml` | ac9365b | 1673 s | 235 s |
 | the whole CI job, in a fresh clone with an empty HOME | `bash .ci/run` | ac9365b | 1830 s | 339 s |
+| the same on two cores | `taskset -c 0,1 bash .ci/run` | 8df828c | 1814 s | 947 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -30,4 +31,4 @@ That is 138 startup runs a chip, about 1650 s of CPU at 12 s each, and most of t
 
 ## Projection
 
-For two chips on two cores we expect about 2 x 1700 s of sign-off and about 200 s of set-up, tests and builds, so some 3600 s of CPU, or about 30 minutes of wall time if both cores stay busy. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. The vmin bench will add three sessions of about nine steps a chip, roughly 6 x 9 x 12 s, or 11 minutes of CPU for both chips. That still leaves about 20 minutes of the 60.
+On two cores the thermoelectric chip alone took 16 minutes. For two chips we expect about 2 x 1700 s of sign-off and about 200 s of set-up, tests and builds, so some 3600 s of CPU, or about 31 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. The vmin bench will add three sessions of about nine steps a chip, roughly 6 x 9 x 12 s, or 11 minutes of CPU for both chips. That still leaves about 20 minutes of the 60.
