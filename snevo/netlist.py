@@ -39,15 +39,19 @@ def measure_values(sizing):
             "noise_uv": f"{min(entry['noise_amplitude_uv'] for entry in sizing['corners'].values()):.4g}"}
 
 
+def startup_deck(sizing, sizing_path, core, spirals):
+    """The startup bench on the given core and spiral netlists, named from the project root."""
+    load = sizing["gate_load"]
+    return render("startup.sp.j2", sizing_path=sizing_path, core=core, spirals=spirals, vdd=sizing["target"]["vdd_v"],
+                  load_pf=load["capacitance_pf"], load_kohm=load["resistance_kohm"], **measure_values(sizing))
+
+
 def write_all(sizing_path, folder):
     """Every netlist and deck of one chip into folder (build/CHIP): paths in decks are from the project root."""
     sizing, folder = record.load(sizing_path), Path(folder)
     core = write(folder / "netlist/esilro_core.spice", render("esilro_core.spice.j2", sizing=sizing, sizing_path=sizing_path))
     spirals = write(folder / "netlist/spiral_models.spice", render("spiral_models.spice.j2", sizing=sizing, sizing_path=sizing_path))
-    load = sizing["gate_load"]
-    write(folder / "bench/startup.sp", render("startup.sp.j2", sizing_path=sizing_path, core=core, spirals=spirals,
-                                              vdd=sizing["target"]["vdd_v"], load_pf=load["capacitance_pf"],
-                                              load_kohm=load["resistance_kohm"], **measure_values(sizing)))
+    write(folder / "bench/startup.sp", startup_deck(sizing, sizing_path, core, spirals))
     write(folder / "bench/op.sp", render("op.sp.j2", core=core, vdd=sizing["target"]["vdd_v"]))
 
 

@@ -69,10 +69,7 @@ def write(record, folder):
     folder = Path(folder)
     core = netlist.write(folder / "esilro_core.spice", netlist.render("esilro_core.spice.j2", sizing=record, sizing_path=str(folder)))
     spirals = netlist.write(folder / "spiral_models.spice", netlist.render("spiral_models.spice.j2", sizing=record, sizing_path=str(folder)))
-    load = record["gate_load"]
-    deck = netlist.render("startup.sp.j2", sizing_path=str(folder), core=core.resolve().relative_to(bench.ROOT),
-                          spirals=spirals.resolve().relative_to(bench.ROOT), vdd=record["target"]["vdd_v"],
-                          load_pf=load["capacitance_pf"], load_kohm=load["resistance_kohm"], **netlist.measure_values(record))
+    deck = netlist.startup_deck(record, str(folder), core.resolve().relative_to(bench.ROOT), spirals.resolve().relative_to(bench.ROOT))
     return netlist.write(folder / "startup.sp", deck)
 
 
