@@ -56,7 +56,7 @@ def read(text, name):
 
 
 def components(resistors):
-    """Groups of nodes joined by resistors."""
+    """Groups of nodes joined by resistors, each with its resistors: [(nodes, resistors)]."""
     parent = {}
 
     def root(node):
@@ -68,9 +68,11 @@ def components(resistors):
 
     for a, b, _ in resistors:
         parent[root(a)] = root(b)
-    groups = collections.defaultdict(set)
+    groups = collections.defaultdict(lambda: (set(), []))
     for node in list(parent):
-        groups[root(node)].add(node)
+        groups[root(node)][0].add(node)
+    for edge in resistors:
+        groups[root(edge[0])][1].append(edge)
     return list(groups.values())
 
 
@@ -118,8 +120,7 @@ def reduce(text, name):
     terminals = {node for words in devices for node in words[1:5]}
     touched = terminals | {node for a, b, _ in capacitors for node in (a, b)}
     lines, summary, count = [], [], 0
-    for nodes in components(resistors):
-        inside = [(a, b, ohms) for a, b, ohms in resistors if a in nodes]
+    for nodes, inside in components(resistors):
         roots = [port for port in ports if port in nodes] + ["0"] * ("0" in nodes)
         if not roots:
             raise ReduceError(f"a resistor network reaches no port: {sorted(nodes)[:3]}")

@@ -48,7 +48,6 @@ class Plan:
     """A row's columns in x from the row's left diffusion edge, all in nm."""
     regions: list = field(default_factory=list)   # (x0, x1, net) with net "S" or "D"
     gates: list = field(default_factory=list)     # (x0, x1, "active" or "dummy")
-    diffusions: list = field(default_factory=list)
     width: int = 0
 
     @property
@@ -90,7 +89,6 @@ def plan(fingers, dummies, length, sd=SD_WIDTH):
     for _ in range(dummies):
         gate("dummy")
         region("S")
-    row.diffusions.append((0, x))
     row.width = x
     return row
 
@@ -134,9 +132,8 @@ def draw_row(cell, row, x0, y0, width, gate_column_x, source_end_x):
     via1 = rule(L.VIA1_SIZE)
 
     # DIFFUSION, IMPLANTS, MARKS
-    for dx0, dx1 in row.diffusions:
-        box(cell, L.DIFF, x0 + dx0, y0, x0 + dx1, y1)
     left, right = x0, x0 + row.width
+    box(cell, L.DIFF, left, y0, right, y1)
     sdm = rule(L.SDM_PAST_DIFF)
     box(cell, L.NSDM, left - sdm, y0 - sdm, right + sdm, y1 + sdm)
     lvtn = rule(L.LVTN_PAST_GATE)
