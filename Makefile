@@ -22,7 +22,7 @@ $(PYTHON): requirements.txt
 # SIZING, NETLISTS AND LAYOUT
 sizing: $(BUILD)/sizing.json
 
-$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/spiral.py snevo/models.py snevo/config.py | $(PYTHON)
+$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/spiral.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py | $(PYTHON)
 	$(PYTHON) -m snevo.sizing configs/$(CHIP).yaml $@
 
 netlist: $(BUILD)/sizing.json | $(PYTHON)

@@ -1,12 +1,12 @@
-"""First sizing of the ESILRO: device operating points at each corner, spiral models, and the frequency by (C4)."""
+"""First sizing of the ESILRO: device parameters at each corner, spiral models, the frequency by (C4) and the
+predicted Vdd(min) by (C7)."""
 
 import argparse
 import json
 import math
-import re
 from pathlib import Path
 
-from . import config, models, spiral
+from . import config, device, predict, spiral, theory
 
 # STARTING POINTS
 # Provisional, from pre-layout start-up runs with the spiral models; the full search replaces them.
@@ -26,51 +26,10 @@ STARTING = {
 }
 
 MIM_AREA_F_PER_UM2 = 2e-15  # sw_cap_mim_ca of the kit's typical capacitor corner
-BOLTZMANN = 1.380649e-23
 
 
 class SizingError(RuntimeError):
     """A chip with no starting point, or a sizing that leaves the specification's band."""
-
-
-# OPERATING POINT OF ONE FINGER
-
-def finger_point(device, width_um, length_um, corner, vdd, folder):
-    """ID, gm, gds and cgg of one finger at VGS = VDS = vdd."""
-    probe = f"@m.xfinger.m{device}"
-    body = "\n".join([
-        "Vd d 0 {vdd}", "Vg g 0 {vdd}",
-        f"Xfinger d g 0 0 {device} w={width_um:g} l={length_um:g}",
-        ".op", ".control", "run",
-        "let finger_id = -i(vd)",
-        f"let finger_gm = {probe}[gm]", f"let finger_gds = {probe}[gds]", f"let finger_cgg = {probe}[cgg]",
-        "print finger_id finger_gm finger_gds finger_cgg", ".endc"])
-    text = models.run(body, corner, vdd, folder, name=f"finger_{corner}")
-    found = {}
-    for key in ("id", "gm", "gds", "cgg"):
-        match = re.search(rf"(?m)^finger_{key}\s*=\s*(\S+)", text)
-        if not match:
-            raise SizingError(f"no finger_{key} in the operating point at {corner}; see {folder}")
-        found[key] = float(match[1])
-    if found["id"] <= 0 or found["gds"] <= 0 or found["cgg"] <= 0:
-        raise SizingError(f"the finger at {corner} gives {found}, which no stage can use")
-    return found
-
-
-# FREQUENCY
-
-def frequency_c5(l1_h, l2_h, c_f):
-    """Lossless ESILRO frequency in Hz, (C5)."""
-    return 1 / (2 * math.pi * math.sqrt((l1_h + l2_h) * c_f))
-
-
-def frequency_c4(l1_h, l2_h, c_f, rs2_ohm, gmd_s, rs1_ohm):
-    """ESILRO frequency in Hz by (C4); G_P1 is L1's series loss seen in parallel, so it is iterated with omega."""
-    omega = 2 * math.pi * frequency_c5(l1_h, l2_h, c_f)
-    for _ in range(50):
-        gp1 = rs1_ohm / (omega * l1_h) ** 2
-        omega = 1 / math.sqrt((l1_h + l2_h + l1_h * rs2_ohm * (gmd_s + gp1)) * c_f)
-    return omega / (2 * math.pi)
 
 
 # SIZING
@@ -94,29 +53,37 @@ def size(chip, folder):
     low, high = config.band_mhz(chip)
     corners = {}
     for corner in chip["corners"]:
-        point = finger_point(record["device"], record["finger_width_um"], record["length_um"], corner, vdd, Path(folder))
-        gate_f = record["fingers"] * point["cgg"]
+        finger = device.characterise(record["device"], record["finger_width_um"], record["length_um"], corner, vdd,
+                                     folder, chip["temperature_c"])
+        gate_f = record["fingers"] * finger["cgg_ff"] * 1e-15
         node_f = gate_f + mim_f + spirals["l2"].capacitance_f / 2 + load_f
-        gmd = record["fingers"] * point["gds"]
-        l1, l2 = spirals["l1"], spirals["l2"]
-        c4 = frequency_c4(l1.inductance_h, l2.inductance_h, node_f, l2.resistance_ohm, gmd, l1.resistance_ohm)
+        drain_f = (spirals["l1"].capacitance_f + spirals["l2"].capacitance_f) / 2
+        stage = predict.Stage(device.parameters_of(finger), record["fingers"], spirals["l1"], spirals["l2"], node_f, drain_f,
+                              record["fingers"] * finger["cgd_ff"] * 1e-15, 1e-3 / chip["gate_load"]["resistance_kohm"])
         corners[corner] = {
-            "finger_id_ua": point["id"] * 1e6, "finger_gm_ms": point["gm"] * 1e3, "finger_gds_ms": point["gds"] * 1e3,
-            "finger_cgg_ff": point["cgg"] * 1e15, "stage_current_ma": record["fingers"] * point["id"] * 1e3,
-            "gate_node_pf": node_f * 1e12, "frequency_c4_mhz": c4 / 1e6,
-            "frequency_c5_mhz": frequency_c5(l1.inductance_h, l2.inductance_h, node_f) / 1e6,
-            "noise_amplitude_uv": 2e6 * math.sqrt(BOLTZMANN * (273.15 + chip["temperature_c"]) / node_f),
-        }
+            "finger_id_ua": finger["id_ua"], "finger_gm_ms": finger["gm_ms"], "finger_gds_ms": finger["gds_ms"],
+            "finger_cgg_ff": finger["cgg_ff"], "stage_current_ma": record["fingers"] * finger["id_ua"] * 1e-3,
+            "n": finger["n"], "specific_ua": finger["specific_ua"], "vt0_mv": finger["vt0_mv"],
+            "gate_node_pf": node_f * 1e12, "drain_node_pf": drain_f * 1e12,
+            "frequency_c5_mhz": theory.frequency_c5(spirals["l1"].inductance_h, spirals["l2"].inductance_h, node_f) / 1e6,
+            "noise_amplitude_uv": 2e6 * math.sqrt(theory.BOLTZMANN * (theory.KELVIN + chip["temperature_c"]) / node_f),
+        } | predict.figures(stage, vdd, chip["temperature_c"])
     predicted = [entry["frequency_c4_mhz"] for entry in corners.values()]
     record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": [low, high], "vdd_v": vdd}
     record["gate_load"] = dict(chip["gate_load"])
     record["mim"]["capacitance_pf"] = mim_f * 1e12
     record["spiral_models"] = {name: one.figures(min(predicted) * 1e6) for name, one in spirals.items()}
     record["corners"] = corners
+    supplies = {corner: math.inf if entry["vdd_min_c7_mv"] is None else entry["vdd_min_c7_mv"] for corner, entry in corners.items()}
+    worst = theory.worst(supplies)
+    record["prediction"] = {"worst_corner": worst, "vdd_min_c7_mv": corners[worst]["vdd_min_c7_mv"]}
     record["step_ns"] = 1e3 / chip["frequency"]["target_mhz"] / 20
     if not all(low <= frequency <= high for frequency in predicted):
         raise SizingError(f"the predicted frequencies {[round(f) for f in predicted]} MHz leave the band {low:g} to {high:g} MHz")
     return record
+
+
+PREDICTED = ("vdd_min_c7_mv", "vdd_min_network_mv", "vdd_min_13_mv", "vdd_min_c9_mv")
 
 
 def report(record):
@@ -126,7 +93,12 @@ def report(record):
     for name, figures in record["spiral_models"].items():
         lines.append(f"  {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
     for corner, entry in record["corners"].items():
-        lines.append(f"  {corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in entry.items()))
+        lines.append(f"  {corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in entry.items() if key not in PREDICTED))
+    lines.append(f"  predicted Vdd(min) in mV, worst corner {record['prediction']['worst_corner']}:")
+    lines.append("    corner     (C7)  network     (13)     (C9)")
+    for corner, entry in record["corners"].items():
+        cells = ["none" if entry[key] is None else f"{entry[key]:.1f}" for key in PREDICTED]
+        lines.append(f"    {corner:6}" + "".join(f"{cell:>9}" for cell in cells))
     return "\n".join(lines)
 
 

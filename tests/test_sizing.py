@@ -1,21 +1,10 @@
 import json
-import math
 
 import pytest
 
 from snevo import config, record, sizing
 
 CHIP = "configs/teg.yaml"
-
-
-def test_c4_reduces_to_c5_without_losses():
-    lossless = sizing.frequency_c4(10e-9, 90e-9, 3e-12, 0.0, 0.02, 0.0)
-    assert lossless == pytest.approx(sizing.frequency_c5(10e-9, 90e-9, 3e-12), rel=1e-9)
-    assert sizing.frequency_c5(10e-9, 90e-9, 3e-12) == pytest.approx(1 / (2 * math.pi * math.sqrt(100e-9 * 3e-12)))
-
-
-def test_c4_losses_lower_the_frequency():
-    assert sizing.frequency_c4(10e-9, 90e-9, 3e-12, 20.0, 0.02, 5.0) < sizing.frequency_c5(10e-9, 90e-9, 3e-12)
 
 
 def test_record_matches_the_chip(sizing):
@@ -72,3 +61,15 @@ def test_band_edge_just_past_and_just_inside(tmp_path, margin, fails):
             sizing.size(chip, tmp_path / "second")
     else:
         assert sizing.size(chip, tmp_path / "second")["fingers"] == 40
+
+
+def test_record_holds_the_prediction(sizing):
+    corners = sizing["corners"]
+    for entry in corners.values():
+        assert entry["vdd_min_13_mv"] == pytest.approx(entry["vdd_min_c9_mv"])
+        assert entry["vdd_min_13_mv"] < entry["vdd_min_c7_mv"] < 1e3 * sizing["target"]["vdd_v"]
+        assert entry["vdd_min_network_mv"] == pytest.approx(entry["vdd_min_c7_mv"], rel=0.15)
+        assert 1.0 < entry["n"] < 1.6 and entry["specific_ua"] > 0
+    worst = sizing["prediction"]["worst_corner"]
+    assert sizing["prediction"]["vdd_min_c7_mv"] == max(entry["vdd_min_c7_mv"] for entry in corners.values())
+    assert corners[worst]["vdd_min_c7_mv"] == sizing["prediction"]["vdd_min_c7_mv"]

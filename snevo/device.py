@@ -1,0 +1,237 @@
+"""Slope factor n, specific current IS and VT0 of a native device at one corner by the gm/ID method of the ACM model,
+and its gms and gmd at any bias by the all-region ACM expressions.
+
+One ngspice run per device, geometry and corner sweeps VGS at a small VDS (phi_t / 2, for the extraction) and at
+VDS = the supply (for the operating-point figures), with the models as the sign-off loads them. Results are cached
+as JSON beside the deck and reused while the deck text is the same.
+"""
+
+import argparse
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.special import lambertw
+
+from . import models, theory
+
+# SWEEP
+# The 03v3 native at L = 0.5 um still gains gm/ID at -0.5 V, so the sweep starts at -0.8 V.
+SWEEP_FROM_V = -0.8
+SWEEP_TO_V = 0.5
+SWEEP_STEP_V = 0.005
+POINTS = round((SWEEP_TO_V - SWEEP_FROM_V) / SWEEP_STEP_V) + 1
+QUANTITIES = ("gm", "gds", "gmbs", "cgg", "cgd")
+
+# WEAK-INVERSION FIT, the second method for n
+FIT_LEVELS = (1e-4, 1e-2)
+FIT_POINTS = 5
+
+
+class DeviceError(models.ModelError):
+    """A sweep that is missing, garbled or incomplete, or a curve that the method cannot read."""
+
+
+# ACM MODEL
+
+def normalised_level(x):
+    """u = sqrt(1 + i) - 1 of the inversion level i at (VP - V) / phi_t = x, from u + ln u = x + 1."""
+    if x < 500:
+        return float(lambertw(math.exp(x + 1)).real)
+    u = x + 1 - math.log(x + 1)
+    for _ in range(4):
+        u -= (u + math.log(u) - x - 1) / (1 + 1 / u)
+    return u
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    """ACM parameters of one finger: slope factor, specific current in A and VT0 in V, at a temperature."""
+    n: float
+    specific_a: float
+    vt0_v: float
+    celsius: float = 27.0
+
+    @property
+    def phi_t(self):
+        return theory.thermal_voltage(self.celsius)
+
+    def levels(self, vg, vs, vd):
+        """(u_f, u_r) at the source and drain, with voltages referred to the bulk."""
+        pinch = (vg - self.vt0_v) / self.n
+        return normalised_level((pinch - vs) / self.phi_t), normalised_level((pinch - vd) / self.phi_t)
+
+    def currents(self, vg, vs, vd):
+        """(ID, gms, gmd) of one finger; gm is (gms - gmd) / n, as (A5) has it."""
+        forward, reverse = self.levels(vg, vs, vd)
+        scale = 2 * self.specific_a / self.phi_t
+        drain = self.specific_a * (forward * (forward + 2) - reverse * (reverse + 2))
+        return drain, scale * forward, scale * reverse
+
+
+def threshold_ratio(vds, phi_t):
+    """gm/ID at VG = VT0 over its weak-inversion value, for a given VDS: if = 3 at the source, ir from VDS."""
+    reverse = normalised_level(-vds / phi_t)
+    return 2 / (3 + reverse), reverse * (reverse + 2)
+
+
+# EXTRACTION
+
+def extract(sweep, vds, celsius=27.0):
+    """Parameters from a sweep at small VDS: n from the peak of gm/ID, VT0 where gm/ID falls to the ratio of
+    threshold_ratio, and IS from ID there."""
+    phi_t = theory.thermal_voltage(celsius)
+    gate, drain, ratio = sweep["vg"], sweep["id"], sweep["gm"] / sweep["id"]
+    peak = int(np.argmax(ratio))
+    if peak == 0:
+        raise DeviceError(f"gm/ID peaks at the first point ({gate[0]:g} V), so the sweep does not reach weak inversion")
+    n = 1 / (phi_t * ratio[peak])
+    fall, reverse = threshold_ratio(vds, phi_t)
+    below = np.nonzero(ratio[peak:] < fall * ratio[peak])[0]
+    if not below.size:
+        raise DeviceError(f"gm/ID never falls to {fall:.3f} of its peak, so the sweep does not reach VT0")
+    k = peak + int(below[0])
+    share = (fall * ratio[peak] - ratio[k - 1]) / (ratio[k] - ratio[k - 1])
+    vt0 = gate[k - 1] + share * (gate[k] - gate[k - 1])
+    at_vt0 = math.exp(np.interp(vt0, gate, np.log(drain)))
+    return Parameters(n=n, specific_a=at_vt0 / (3 - reverse), vt0_v=float(vt0), celsius=celsius)
+
+
+def slope_factor_fit(sweep, specific_a, celsius=27.0):
+    """Second method for n: a least-squares line through log ID against VG where ID / IS lies in FIT_LEVELS."""
+    low, high = FIT_LEVELS
+    chosen = (sweep["id"] > low * specific_a) & (sweep["id"] < high * specific_a)
+    if chosen.sum() < FIT_POINTS:
+        raise DeviceError(f"only {int(chosen.sum())} points lie between {low:g} and {high:g} IS; the fit needs {FIT_POINTS}")
+    slope = np.polyfit(sweep["vg"][chosen], np.log(sweep["id"][chosen]), 1)[0]
+    return 1 / (theory.thermal_voltage(celsius) * slope)
+
+
+# SWEEP DECK AND ITS RAW FILES
+
+def probe(device):
+    return f"@m.xfinger.m{device}"
+
+
+def deck(device, width_um, length_um, vds_small, vds_supply):
+    """The body of the sweep deck, after the model lines: two DC sweeps of VGS, each written to a raw file."""
+    saved = " ".join(f"{probe(device)}[{name}]" for name in QUANTITIES)
+    sweep = f"dc vg {SWEEP_FROM_V} {SWEEP_TO_V} {SWEEP_STEP_V}"
+    return "\n".join([
+        f"Vd d 0 {vds_small:.6g}", "Vg g 0 0",
+        f"Xfinger d g 0 0 {device} w={width_um:g} l={length_um:g}",
+        ".control", f"save i(vd) {saved}",
+        sweep, "write small.raw",
+        f"alter vd dc {vds_supply:.6g}",
+        sweep, "write supply.raw",
+        ".endc"])
+
+
+def read_sweep(path, device):
+    """{vg, id, gm, gds, gmbs, cgg, cgd} of one raw file, every point finite, ID and gm positive."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"ngspice wrote no sweep at {path}")
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        names = {name.lower(): name for name in raw.get_trace_names()}
+        wanted = {"vg": "v(v-sweep)", "id": "i(vd)"} | {name: f"{probe(device)}[{name}]".lower() for name in QUANTITIES}
+        sweep = {key: np.asarray(raw.get_trace(names[name]).get_wave(), dtype=float) for key, name in wanted.items()}
+    except KeyError as missing:
+        raise DeviceError(f"{path} has no trace {missing}") from None
+    except Exception as problem:
+        raise DeviceError(f"{path} is not a raw file that can be read: {problem}") from None
+    sweep["id"] = -sweep["id"]
+    if any(len(values) != POINTS for values in sweep.values()):
+        raise DeviceError(f"{path} holds {len(sweep['vg'])} points where the sweep has {POINTS}")
+    if not all(np.isfinite(values).all() for values in sweep.values()):
+        raise DeviceError(f"{path} holds a point that is not a number")
+    if (sweep["id"] <= 0).any() or (sweep["gm"] <= 0).any():
+        bad = float(sweep["vg"][np.argmin(np.minimum(sweep["id"], sweep["gm"]))])
+        raise DeviceError(f"{path}: ID or gm is not positive at VG = {bad:g} V")
+    return sweep
+
+
+# ONE DEVICE AT ONE CORNER
+
+def point(sweep, vg):
+    """Every quantity of a sweep at one VG, interpolated between its points."""
+    return {key: float(np.interp(vg, sweep["vg"], values)) for key, values in sweep.items() if key != "vg"}
+
+
+def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0):
+    """Parameters and operating point of one finger at VGS = VDS = vdd, from the cache or a new run."""
+    folder = Path(folder) / f"{device}_{width_um:g}x{length_um:g}_{corner}"
+    vds_small = theory.thermal_voltage(celsius) / 2
+    text = "\n".join(models.header(corner, vdd, celsius)) + "\n" + deck(device, width_um, length_um, vds_small, vdd)
+    cache = folder / "device.json"
+    if cache.is_file():
+        try:
+            found = json.loads(cache.read_text())
+        except json.JSONDecodeError:
+            found = {}
+        if found.get("deck") == text:
+            return found["result"]
+    models.run_deck(text, folder, "sweep", f"gm/ID sweeps of {device} at {corner}")
+    small, supply = read_sweep(folder / "small.raw", device), read_sweep(folder / "supply.raw", device)
+    parameters = extract(small, vds_small, celsius)
+    simulated = point(supply, vdd)
+    drain, gms, gmd = parameters.currents(vdd, 0.0, vdd)
+    result = {
+        "device": device, "width_um": width_um, "length_um": length_um, "corner": corner, "vdd_v": vdd,
+        "celsius": celsius, "n": parameters.n, "specific_ua": parameters.specific_a * 1e6, "vt0_mv": parameters.vt0_v * 1e3,
+        "n_fit": slope_factor_fit(small, parameters.specific_a, celsius),
+        # Simulated at VGS = VDS = vdd; gms is -dID/dVS = gm + gds + gmbs with the bulk as reference
+        "id_ua": simulated["id"] * 1e6, "gm_ms": simulated["gm"] * 1e3, "gds_ms": simulated["gds"] * 1e3,
+        "gms_ms": (simulated["gm"] + simulated["gds"] + simulated["gmbs"]) * 1e3,
+        # BSIM gives cgd as -dQg/dVd, negative
+        "cgg_ff": simulated["cgg"] * 1e15, "cgd_ff": -simulated["cgd"] * 1e15,
+        # The ACM model at the same bias
+        "acm_id_ua": drain * 1e6, "acm_gms_ms": gms * 1e3, "acm_gmd_ms": gmd * 1e3,
+    }
+    cache.write_text(json.dumps({"deck": text, "result": result}, indent=2) + "\n")
+    return result
+
+
+def parameters_of(result):
+    return Parameters(n=result["n"], specific_a=result["specific_ua"] * 1e-6, vt0_v=result["vt0_mv"] * 1e-3,
+                      celsius=result["celsius"])
+
+
+# TABLE
+
+COLUMNS = ("n", "n by log ID fit", "IS per um", "VT0", "ID per um", "gm/ID", "gms/gmd", "ACM ID per um", "ACM gms/gmd",
+           "cgg per um")
+
+
+def row(result):
+    width = result["width_um"]
+    return [f"{result['n']:.3f}", f"{result['n_fit']:.3f}", f"{result['specific_ua'] / width * 1e3:.1f} nA",
+            f"{result['vt0_mv']:.1f} mV", f"{result['id_ua'] / width:.3f} uA", f"{result['gm_ms'] / result['id_ua'] * 1e3:.2f}/V",
+            f"{result['gms_ms'] / result['gds_ms']:.2f}", f"{result['acm_id_ua'] / width:.3f} uA",
+            f"{result['acm_gms_ms'] / result['acm_gmd_ms']:.2f}", f"{result['cgg_ff'] / width:.3f} fF"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("device")
+    parser.add_argument("--width", type=float, required=True, help="finger width in um")
+    parser.add_argument("--length", type=float, required=True, help="length in um")
+    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--vdd", type=float, default=0.1)
+    parser.add_argument("--folder", default="build/device")
+    args = parser.parse_args(argv)
+    print(f"| device | W x L | corner | {' | '.join(COLUMNS)} |")
+    print("|---" * (len(COLUMNS) + 3) + "|")
+    for corner in args.corners.split(","):
+        result = characterise(args.device, args.width, args.length, corner, args.vdd, args.folder)
+        name = args.device.removeprefix("sky130_fd_pr__")
+        print(f"| {name} | {args.width:g} x {args.length:g} | {corner} | {' | '.join(row(result))} |")
+
+
+if __name__ == "__main__":
+    main()
