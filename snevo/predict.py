@@ -22,7 +22,8 @@ ITERATIONS = 8
 
 @dataclasses.dataclass(frozen=True)
 class Stage:
-    """One stage of the ring: gate_f is the paper's C (cgd included), drain_f the spiral plates on the drain."""
+    """One stage of the ring. gate_f is the paper's C, with cgd in it, and drain_f the spiral plates on the drain.
+    gate_drain_f (the stage's cgd) and load_s (the gate load's conductance) are in farad and siemens."""
     finger: device.Parameters
     fingers: int
     l1: spiral.Model

@@ -74,6 +74,12 @@ def ratio_c7(n, gmd, gp1, rs2, l1, l2, c, omega):
     return 1 + n * detune + n / gmd * (gp1 * detune + rs2 * c / l1)
 
 
+def vdd_min_c7(n, gmd, gp1, rs2, l1, l2, c, omega, phi_t):
+    """(C7) turned into a supply by the weak-inversion ratio (6), for a gmd held fixed; a lower bound, since the
+    triode device at the supply is in moderate inversion and its gms/gmd grows slower than (6)."""
+    return phi_t * math.log(ratio_c7(n, gmd, gp1, rs2, l1, l2, c, omega))
+
+
 def omega_c4(l1, l2, c, rs2, gmd, gp1):
     """(C4): the angular frequency at which one stage turns the phase by pi, in rad/s."""
     _positive(l1=l1, l2=l2, c=c)
@@ -94,25 +100,18 @@ def parallel_conductance(rs, inductance, omega):
     return rs / (omega * inductance) ** 2
 
 
-def stage_transfer(s, gm, gmd, gp1, l1, l2, rs2, c, cd=0.0, gout=0.0, rs1=0.0):
-    """(C1): vout / vin of one stage at the complex frequency s.
-
-    Leave cd (drain node capacitance), gout (output node conductance) and rs1 (L1's series loss) at zero for the
-    paper's stage of Fig. 4. The paper leaves them out, and the sizing adds them to see how far they move the
-    frequency and the start-up.
-    """
+def stage_transfer(s, gm, gmd, gp1, l1, l2, rs2, c):
+    """(C1): vout / vin of the stage of Fig. 4 at the complex frequency s."""
     _positive(l1=l1, l2=l2, c=c)
-    output = s * c + gout
-    branch = 1 / (s * l2 + rs2 + 1 / output)
-    drain = gmd + gp1 + 1 / (s * l1 + rs1) + s * cd + branch
-    return -gm / drain * branch / output
+    return -gm / (s * c + (gmd + gp1 + 1 / (s * l1)) * (l2 * c * s ** 2 + rs2 * c * s + 1))
 
 
 def ring_determinant(s, gm, gmd, gp1, l1, l2, rs2, c, cd=0.0, gout=0.0, rs1=0.0, cgd=0.0):
     """Determinant of the two-stage ring's nodal equations in its differential mode, with G2 = -G1 and D2 = -D1.
 
-    The unknowns are the drain and gate voltages of one stage. With cgd at zero it vanishes exactly where
-    stage_transfer(s) = -1; cgd couples each gate to its own drain, which (C1) cannot hold.
+    The unknowns are the drain and gate voltages of one stage. It adds what the stage of Fig. 4 leaves out: cd
+    (drain node capacitance), gout (gate node conductance), rs1 (L1's series loss) and cgd (each gate's capacitance
+    to its own drain). With those at zero it vanishes exactly where stage_transfer(s) = -1.
     """
     _positive(l1=l1, l2=l2, c=c)
     coupling = 1 / (s * l2 + rs2)

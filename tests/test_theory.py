@@ -38,6 +38,16 @@ def test_c7_without_losses_reduces_to_c8():
     assert theory.ratio_c7(N, GMD, 0.0, 0.0, L1, L2, C, omega) == pytest.approx(theory.ratio_c8(N, L1, L2), rel=1e-12)
 
 
+def test_c7_as_a_supply():
+    phi_t = theory.thermal_voltage(27)
+    omega = 2 * math.pi * theory.frequency_c5(L1, L2, C)
+    lossless = theory.vdd_min_c7(N, GMD, 0.0, 0.0, L1, L2, C, omega, phi_t)
+    assert lossless == pytest.approx(theory.vdd_min_c9(N, L1, L2, phi_t), rel=1e-12)
+    # With R_S2 alone: 1 + n (1 - L2 C w^2) + n R_S2 C / (gmd L1) = 1.2457 + 0.5038 at these values
+    lossy = theory.vdd_min_c7(N, GMD, 0.0, RS2, L1, L2, C, omega, phi_t)
+    assert lossy == pytest.approx(phi_t * math.log(1.2457 + 1.14 * 15.5 * 5e-12 / (13.7e-3 * 12.8e-9)), rel=1e-4)
+
+
 def test_c7_losses_raise_the_ratio():
     omega = theory.omega_c4(L1, L2, C, RS2, GMD, GP1)
     lossless = theory.ratio_c8(N, L1, L2)
@@ -101,16 +111,14 @@ def test_ring_pole_against_a_transient_of_the_same_linear_network(tmp_path):
     assert growth == pytest.approx(pole.real, rel=0.03)
 
 
-def test_ring_determinant_without_cgd_is_the_stage_condition():
+def test_ring_determinant_on_the_paper_stage_is_the_stage_condition():
+    """det = (gate admittance) x (drain admittance with the loaded L2 branch) x (1 + H), the same zeros."""
     s = complex(2e8, 1.5e9)
-    values = (30e-3, GMD, GP1, L1, L2, RS2, C, 4e-12, 1e-4, 5.0)
-    stage = theory.stage_transfer(s, *values)
-    coupling = 1 / (s * L2 + RS2)
-    gate = s * C + 1e-4 + coupling
-    # det = gate x (stage's drain admittance) x (1 + H) / (drain's own share), the same zeros
-    drain = GMD + GP1 + 1 / (s * L1 + 5.0) + s * 4e-12 + coupling
-    branch = 1 / (s * L2 + RS2 + 1 / (s * C + 1e-4))
-    assert theory.ring_determinant(s, *values) == pytest.approx(gate * (drain - coupling + branch) * (1 + stage), rel=1e-9)
+    values = (30e-3, GMD, GP1, L1, L2, RS2, C)
+    gate = s * C + 1 / (s * L2 + RS2)
+    drain = GMD + GP1 + 1 / (s * L1) + 1 / (s * L2 + RS2 + 1 / (s * C))
+    expected = gate * drain * (1 + theory.stage_transfer(s, *values))
+    assert theory.ring_determinant(s, *values) == pytest.approx(expected, rel=1e-9)
 
 
 # SECTION IV AND APPENDIX D

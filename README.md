@@ -34,9 +34,19 @@ The sizing is a first version. These numbers are starting points from pre-layout
 - the device length (0.65 um), finger width (40 um), finger count (40 a stage) and MIM bank (one 10 um square a gate) in snevo/sizing.py
 - the spiral geometries (L1 500 um outer with 7 turns of 30 um, L2 600 um outer with 12 turns of 20 um, both at 2 um spacing)
 - the patterned li shield under the spirals, whose capacitance and resistance the spiral model takes, since no spiral is drawn yet
-- the frequency by (C4), which reads 20 to 25% above the simulated one because the paper's stage model leaves out the drain node's capacitance
+- the frequency by (C4), which reads 20 to 25% above the settled one, mostly because (C4) is the frequency at which the ring just starts (doc/device.md, section Frequency)
 
 The most that the multiplier may load each gate with (configs/teg.yaml, gate_load) is the chip team's figure, and the benches hold the core to it.
+
+## Sizing library
+
+| file | holds |
+| --- | --- |
+| snevo/theory.py | the paper's closed forms: (1), (7), (9), (13), (C1), (C4), (C5) and (C7) to (C9), the ESCO's (16), (17), (23), (24), (29) and (D1) to (D4), and the ring's small-signal pole |
+| snevo/device.py | n, IS and VT0 of a native finger at one corner by the gm/ID method of the ACM model, and gms and gmd at any bias |
+| snevo/predict.py | the predicted Vdd(min) of a sizing at one corner, by (C7) and by the ring's small-signal network |
+
+`make sizing` prints the predicted Vdd(min) per corner beside the lossless (13) and (C9), and writes it into the sizing record. `python -m snevo.device DEVICE --width W --length L` prints the device table of doc/device.md.
 
 ## Layout
 
@@ -54,6 +64,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | document | holds |
 | --- | --- |
 | doc/esilro_teg.md | the thermoelectric core's sizing and its start-up figures, pre-layout and extracted |
+| doc/device.md | the native devices' ACM parameters per corner, and the predicted Vdd(min) of the current sizing |
 | doc/design_review.rst | the project's table of the faults found in the plan, with the fix and the test or run for each |
 | doc/ci_budget.md | the measured CPU time of the benches and of CI |
 
