@@ -2,8 +2,9 @@
 and its gms and gmd at any bias by the all-region ACM expressions.
 
 One ngspice run per device, geometry and corner sweeps VGS at a small VDS (phi_t / 2, for the extraction) and at
-VDS = the supply (for the operating-point figures), with the models as the sign-off loads them. Results are cached
-as JSON beside the deck and reused while the deck text is the same.
+VDS = the supply (for the operating-point figures), then takes the finger's admittances at VGS = VDS = the supply
+by two small-signal runs, with the models as the sign-off loads them. Results are cached as JSON beside the deck
+and reused while the deck text is the same.
 """
 
 import argparse
@@ -23,7 +24,12 @@ SWEEP_FROM_V = -0.8
 SWEEP_TO_V = 0.5
 SWEEP_STEP_V = 0.005
 POINTS = round((SWEEP_TO_V - SWEEP_FROM_V) / SWEEP_STEP_V) + 1
-QUANTITIES = ("gm", "gds", "gmbs", "cgg", "cgd")
+QUANTITIES = ("gm", "gds", "gmbs")
+
+# ADMITTANCES
+# Take the capacitances from the admittances, not from the operating point: BSIM's cgg and cgd there leave out the
+# overlap and fringe capacitance, a third of the gate's at the first core's finger.
+AC_FREQUENCY_HZ = 100e6
 
 # WEAK-INVERSION FIT, the second method for n
 FIT_LEVELS = (1e-4, 1e-2)
@@ -116,21 +122,27 @@ def probe(device):
 
 
 def deck(device, width_um, length_um, vds_small, vds_supply):
-    """The body of the sweep deck, after the model lines: two DC sweeps of VGS, each written to a raw file."""
+    """The body of the sweep deck, after the model lines: two DC sweeps of VGS and a small-signal run from each
+    port at VGS = VDS = vds_supply, each written to a raw file."""
     saved = " ".join(f"{probe(device)}[{name}]" for name in QUANTITIES)
     sweep = f"dc vg {SWEEP_FROM_V} {SWEEP_TO_V} {SWEEP_STEP_V}"
+    small_signal = f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}"
     return "\n".join([
         f"Vd d 0 {vds_small:.6g}", "Vg g 0 0",
         f"Xfinger d g 0 0 {device} w={width_um:g} l={length_um:g}",
-        ".control", f"save i(vd) {saved}",
+        ".control", f"save i(vd) i(vg) {saved}",
         sweep, "write small.raw",
-        f"alter vd dc {vds_supply:.6g}",
+        f"alter vd dc = {vds_supply:.6g}",
         sweep, "write supply.raw",
+        f"alter vg dc = {vds_supply:.6g}", "alter @vg[acmag] = 1",
+        small_signal, "write gate.raw",
+        "alter @vg[acmag] = 0", "alter @vd[acmag] = 1",
+        small_signal, "write drain.raw",
         ".endc"])
 
 
 def read_sweep(path, device):
-    """{vg, id, gm, gds, gmbs, cgg, cgd} of one raw file, every point finite, ID and gm positive."""
+    """{vg, id, gm, gds, gmbs} of one raw file, every point finite, ID and gm positive."""
     from spicelib import RawRead
 
     path = Path(path)
@@ -156,6 +168,33 @@ def read_sweep(path, device):
     return sweep
 
 
+def read_admittances(folder):
+    """(y11, y12, y21, y22) of one finger in siemens, from the runs driven at the gate and at the drain."""
+    from spicelib import RawRead
+
+    found = {}
+    for port in ("gate", "drain"):
+        path = Path(folder) / f"{port}.raw"
+        if not path.is_file():
+            raise DeviceError(f"ngspice wrote no small-signal run at {path}")
+        try:
+            raw = RawRead(path, dialect="ngspice", verbose=False)
+            names = {name.lower(): name for name in raw.get_trace_names()}
+            # A source's current flows into its + node, so the current into the device is its negative
+            found[port] = [-complex(np.asarray(raw.get_trace(names[name]).get_wave())[0]) for name in ("i(vg)", "i(vd)")]
+        except KeyError as missing:
+            raise DeviceError(f"{path} has no trace {missing}") from None
+        except Exception as problem:
+            raise DeviceError(f"{path} is not a raw file that can be read: {problem}") from None
+    (y11, y21), (y12, y22) = found["gate"], found["drain"]
+    values = (y11, y12, y21, y22)
+    if not all(np.isfinite([value.real for value in values] + [value.imag for value in values])):
+        raise DeviceError(f"the small-signal runs in {folder} hold a value that is not a number")
+    if not (y11.imag > 0 and y12.imag < 0 and y21.real > 0 and y22.real > 0):
+        raise DeviceError(f"the admittances in {folder} have the wrong sense: {values}")
+    return values
+
+
 # ONE DEVICE AT ONE CORNER
 
 def point(sweep, vg):
@@ -178,6 +217,8 @@ def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0)
             return found["result"]
     models.run_deck(text, folder, "sweep", f"gm/ID sweeps of {device} at {corner}")
     small, supply = read_sweep(folder / "small.raw", device), read_sweep(folder / "supply.raw", device)
+    y11, y12, y21, y22 = read_admittances(folder)
+    omega = 2 * math.pi * AC_FREQUENCY_HZ
     parameters = extract(small, vds_small, celsius)
     simulated = point(supply, vdd)
     drain, gms, gmd = parameters.currents(vdd, 0.0, vdd)
@@ -188,8 +229,9 @@ def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0)
         # Simulated at VGS = VDS = vdd; gms is -dID/dVS = gm + gds + gmbs with the bulk as reference
         "id_ua": simulated["id"] * 1e6, "gm_ms": simulated["gm"] * 1e3, "gds_ms": simulated["gds"] * 1e3,
         "gms_ms": (simulated["gm"] + simulated["gds"] + simulated["gmbs"]) * 1e3,
-        # BSIM gives cgd as -dQg/dVd, negative
-        "cgg_ff": simulated["cgg"] * 1e15, "cgd_ff": -simulated["cgd"] * 1e15,
+        # From the admittances at the same bias
+        "cgg_ff": y11.imag / omega * 1e15, "cgd_ff": -y12.imag / omega * 1e15,
+        "ac_gm_ms": y21.real * 1e3, "ac_gds_ms": y22.real * 1e3,
         # The ACM model at the same bias
         "acm_id_ua": drain * 1e6, "acm_gms_ms": gms * 1e3, "acm_gmd_ms": gmd * 1e3,
     }

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -17,7 +18,7 @@ def synthetic(parameters, vds):
     points = [parameters.currents(vg, 0.0, vds) for vg in gate]
     drain = np.array([one[0] for one in points]) + 1e-16
     gm = np.array([(one[1] - one[2]) / parameters.n for one in points])
-    return {"vg": gate, "id": drain, "gm": gm} | {name: np.ones(device.POINTS) for name in ("gds", "gmbs", "cgg", "cgd")}
+    return {"vg": gate, "id": drain, "gm": gm} | {name: np.ones(device.POINTS) for name in ("gds", "gmbs")}
 
 
 def ascii_raw(path, sweep, replace=None):
@@ -141,7 +142,7 @@ def test_sweep_with_a_negative_current_fails(tmp_path):
 def test_sweep_without_a_trace_fails(tmp_path):
     sweep = synthetic(KNOWN, 0.013)
     path = ascii_raw(tmp_path / "small.raw", sweep)
-    path.write_text(path.read_text().replace("[cgd]", "[cgx]"))
+    path.write_text(path.read_text().replace("[gmbs]", "[gmbx]"))
     with pytest.raises(device.DeviceError, match="no trace"):
         device.read_sweep(path, DEVICE)
 
@@ -175,6 +176,35 @@ def test_acm_against_the_simulated_operating_point(finger):
     assert finger["acm_id_ua"] == pytest.approx(finger["id_ua"], rel=0.25)
     assert finger["acm_gms_ms"] / finger["acm_gmd_ms"] == pytest.approx(finger["gms_ms"] / finger["gds_ms"], rel=0.25)
     assert 0 < finger["cgd_ff"] < finger["cgg_ff"]
+
+
+def test_admittances_at_the_same_bias_as_the_sweep(finger):
+    assert finger["ac_gm_ms"] == pytest.approx(finger["gm_ms"], rel=0.01)
+    assert finger["ac_gds_ms"] == pytest.approx(finger["gds_ms"], rel=0.01)
+
+
+def test_gate_capacitance_against_the_operating_point(finger, tmp_path):
+    """A second simulation: the intrinsic cgg of the operating point plus the overlap capacitances cgso and cgdo."""
+    names = ("cgg", "cgso", "cgdo")
+    body = "\n".join(["Vd d 0 0.1", "Vg g 0 0.1", f"Xfinger d g 0 0 {DEVICE} w=40 l=0.65", ".op", ".control", "run"]
+                     + [f"print {device.probe(DEVICE)}[{name}]" for name in names] + [".endc"])
+    text = models.run(body, "tt", 0.1, tmp_path)
+    found = {name: float(re.search(rf"\[{name}\] = (\S+)", text)[1]) for name in names}
+    assert finger["cgg_ff"] == pytest.approx((found["cgg"] + found["cgso"] + found["cgdo"]) * 1e15, rel=0.03)
+    assert finger["cgg_ff"] > 1.3 * found["cgg"] * 1e15
+
+
+def test_admittances_missing_or_swapped_fail(tmp_path):
+    need("ngspice")
+    with pytest.raises(device.DeviceError, match="no small-signal run"):
+        device.read_admittances(tmp_path)
+    device.characterise(DEVICE, 40.0, 0.65, "tt", 0.1, tmp_path)
+    folder = next(tmp_path.iterdir())
+    (folder / "gate.raw").rename(folder / "held.raw")
+    (folder / "drain.raw").rename(folder / "gate.raw")
+    (folder / "held.raw").rename(folder / "drain.raw")
+    with pytest.raises(device.DeviceError, match="wrong sense"):
+        device.read_admittances(folder)
 
 
 def test_cache_is_reused_and_renewed(tmp_path, monkeypatch):

@@ -1,9 +1,11 @@
 import math
+import re
 
 import pytest
 from scipy.optimize import brentq
 
-from snevo import device, predict, spiral, theory
+from conftest import need
+from snevo import bench, device, models, predict, spiral, theory
 
 FINGER = device.Parameters(n=1.2, specific_a=5e-6, vt0_v=0.01)
 SHAPE = spiral.Geometry(outer_um=400, turns=4, width_um=20, spacing_um=2)
@@ -88,3 +90,19 @@ def test_no_start_on_the_grid_is_infinite():
     assert predict.lowest_supply(lambda vdd: -1.0) == math.inf
     assert predict.millivolts(math.inf) is None
     assert predict.millivolts(0.0456) == pytest.approx(45.6)
+
+
+# THE SIZING'S POLE AGAINST THE SCHEMATIC
+
+def test_pole_against_the_schematic_linearised_by_ngspice(built, sizing, tmp_path):
+    """A second simulation: ngspice's pole-zero analysis of the startup bench, kick removed, at tt and 100 mV."""
+    need("ngspice")
+    deck = bench.body(built / "bench/startup.sp").split("* KICK")[0]
+    text = models.run(deck + "\nIprobe 0 g1 dc 0\n.control\npz g1 0 g1 0 cur pol\nprint all\n.endc", "tt", 0.1, tmp_path)
+    poles = [complex(float(real), float(imaginary))
+             for real, imaginary in re.findall(r"(?m)^pole\(\d+\) = (\S+),(\S+)$", text)]
+    growing = [pole for pole in poles if pole.real > 0 and pole.imag > 0]
+    assert len(growing) == 1, poles
+    entry = sizing["corners"]["tt"]
+    assert growing[0].imag / (2e6 * math.pi) == pytest.approx(entry["frequency_pole_mhz"], rel=0.03)
+    assert growing[0].real * 1e-6 == pytest.approx(entry["growth_pole_per_us"], rel=0.15)
