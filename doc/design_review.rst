@@ -27,7 +27,7 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 3
      - native_w_third cannot fail B1 on a core with start-up margin.
      - high
-     - It holds for this core too. With 14 of its 40 fingers the extracted core still starts at tt, ss and ff, with swings of 119, 90 and 139 mV (fault native_w_third in the CI run of commit ac9365b). The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. The sizing library has landed and predicts Vdd(min) per corner (45.8, 50.6 and 46.0 mV by (C7)), and the least-current search that uses it comes with the sizing search.
+     - It holds for this core too. With 14 of its 40 fingers the extracted core still starts at tt, ss and ff, with swings of 119, 90 and 139 mV (fault native_w_third in the CI run of commit ac9365b). The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. The sizing library has landed and predicts Vdd(min) per corner (50.8, 56.2 and 50.6 mV by (C7) at tt, ss and ff), and the least-current search that uses it comes with the sizing search.
      - signoff faults check, entries native_w_third and native_w_third_swing.
    * - 4
      - spiral_q_halved is caught only by chance.
@@ -95,7 +95,7 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - Open, comes with the spiral issue, which adds that rule.
      - signoff/pending row.
    * - 17
-     - The frequency by (C4) is about 20% above the simulated one (274 to 286 against 232 to 235 MHz). The drain node's capacitance, which the paper's stage model leaves out, was taken for the cause.
+     - The frequency by (C4) is about 20% above the simulated one (273 to 285 against 232 to 235 MHz). The drain node's capacitance, which the paper's stage model leaves out, was taken for the cause.
      - low
-     - The sizing library's small-signal network of the ring showed that the drain capacitance and cgd move the frequency by about 3% each. (C4) is the frequency at which the ring just starts, and at 100 mV the ring grows fast, so its pole sits lower. The record carries the pole's frequency at the supply (229, 243 and 219 MHz at tt, ss and ff) beside (C4). The sizing's band check still uses (C4), and the band is met with room.
-     - tests/test_theory.py, the pole against a transient of the same linear network in ngspice; doc/device.md, section Frequency.
+     - Most of the gap was the gate capacitance. BSIM's cgg at the operating point leaves out the overlap capacitance, 0.92 pF a gate at tt. The sizing library takes the gate and gate-drain capacitance from the finger's admittances instead, and (C4) now reads 251 to 263 MHz. The ring's small-signal network adds the gate-drain capacitance (about 5%) and the drain capacitance (about 3%), and its pole at the start-up threshold (231 to 243 MHz) lies near the settled frequency. The sizing's band check still uses (C4), and the band is met with room.
+     - tests/test_device.py, the admittance's gate capacitance against the operating point's cgg plus cgso and cgdo; tests/test_predict.py, the sizing's pole against ngspice's pole-zero analysis of the schematic; doc/device.md, section Frequency.

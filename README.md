@@ -34,7 +34,7 @@ The sizing is a first version. These numbers are starting points from pre-layout
 - the device length (0.65 um), finger width (40 um), finger count (40 a stage) and MIM bank (one 10 um square a gate) in snevo/sizing.py
 - the spiral geometries (L1 500 um outer with 7 turns of 30 um, L2 600 um outer with 12 turns of 20 um, both at 2 um spacing)
 - the patterned li shield under the spirals, whose capacitance and resistance the spiral model takes, since no spiral is drawn yet
-- the frequency by (C4), which reads 20 to 25% above the settled one, mostly because (C4) is the frequency at which the ring just starts (doc/device.md, section Frequency)
+- the frequency by (C4), which reads 8 to 12% above the settled one, since (C4) leaves out the gate-drain and drain capacitance (doc/device.md, section Frequency)
 
 The most that the multiplier may load each gate with (configs/teg.yaml, gate_load) is the chip team's figure, and the benches hold the core to it.
 

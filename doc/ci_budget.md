@@ -8,7 +8,7 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | --- | --- | --- | --- | --- |
 | one extracted startup run, reduced netlist (605 resistors) | `python -m snevo.bench build/teg/bench/startup.sp --corner tt --core build/teg/extracted/esilro_core.spice --folder build/work/reduced_tt` | a4ce7d2 | 13 s | 13 s |
 | one extracted startup run, Magic's network (17225 resistors) | the same with `--core build/teg/extracted/esilro_core.magic.spice` | a4ce7d2 | 1115 s | 1115 s |
-| the sizing with its three device sweeps, cache empty | `python -m snevo.sizing configs/teg.yaml build/teg/sizing.json` | 39430a4 | 2 s | 2 s |
+| the sizing with its device sweeps and small-signal runs at three corners, cache empty | `python -m snevo.sizing configs/teg.yaml build/teg/sizing.json` | 6175963 | 2 s | 1 s |
 | one pre-layout startup run, schematic | `python -m snevo.bench build/teg/bench/startup.sp --corner tt --folder build/work/pre_tt` | ac9365b | 4 s | 4 s |
 | the unit tests | `make test` | ac9365b | 24 s | 18 s |
 | the whole sign-off of the thermoelectric core | `signoff run signoff/esilro_teg.toml` | ac9365b | 1673 s | 235 s |

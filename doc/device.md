@@ -16,35 +16,37 @@ gms and gmd then follow at any bias from the all-region expressions, gms = (2 IS
 
 The sweep at VDS = the supply gives the kit's own operating point at VGS = VDS = 100 mV, which the tables print beside the ACM figures. As a second method for n, a least-squares line through log ID between 1e-4 and 1e-2 of IS gives the slope factor.
 
+The gate capacitance and the gate-drain capacitance come from two small-signal runs at 100 MHz at the same bias, one driven at the gate and one at the drain, as Im(Y11) / omega and -Im(Y12) / omega. BSIM's cgg and cgd at the operating point leave out the overlap and fringe capacitance, which at the first core's finger is a third of the gate's (68.2 fF against 45.3 fF at tt). A unit test holds the admittance figure to the operating point's cgg plus cgso and cgdo within 3%.
+
 `make sizing` runs the sweeps of the sized finger and caches them in build/CHIP/device/, one folder a corner. A cache entry is reused only while its deck text is the same, so a new model path, supply or temperature runs again.
 
 ## Tables
 
-Each table is the output of `python -m snevo.device DEVICE --width W --length L --folder build/device` at commit 39430a4, at 27 C. IS is per um of width. ID, gm/ID, gms/gmd (with gms = gm + gds + gmbs) and cgg are the kit's at VGS = VDS = 100 mV. The two ACM columns are the model's at the same bias.
+Each table is the output of `python -m snevo.device DEVICE --width W --length L --folder build/device` at commit 6175963, at 27 C. IS is per um of width. ID, gm/ID, gms/gmd (with gms = gm + gds + gmbs) and cgg (from the admittance) are the kit's at VGS = VDS = 100 mV. The two ACM columns are the model's at the same bias.
 
 nfet_03v3_nvt, the current sizing's finger:
 
 | device | W x L | corner | n | n by log ID fit | IS per um | VT0 | ID per um | gm/ID | gms/gmd | ACM ID per um | ACM gms/gmd | cgg per um |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_03v3_nvt | 40 x 0.65 | tt | 1.137 | 1.171 | 123.7 nA | 10.5 mV | 1.880 uA | 13.23/V | 4.49 | 1.608 uA | 4.67 | 1.133 fF |
-| nfet_03v3_nvt | 40 x 0.65 | ss | 1.137 | 1.172 | 119.0 nA | 37.4 mV | 1.231 uA | 15.49/V | 5.61 | 1.080 uA | 6.75 | 1.072 fF |
-| nfet_03v3_nvt | 40 x 0.65 | ff | 1.137 | 1.172 | 128.5 nA | -16.5 mV | 2.705 uA | 11.12/V | 3.59 | 2.254 uA | 3.50 | 1.188 fF |
+| nfet_03v3_nvt | 40 x 0.65 | tt | 1.137 | 1.171 | 123.7 nA | 10.5 mV | 1.880 uA | 13.23/V | 4.49 | 1.608 uA | 4.67 | 1.705 fF |
+| nfet_03v3_nvt | 40 x 0.65 | ss | 1.137 | 1.172 | 119.0 nA | 37.4 mV | 1.231 uA | 15.49/V | 5.61 | 1.080 uA | 6.75 | 1.621 fF |
+| nfet_03v3_nvt | 40 x 0.65 | ff | 1.137 | 1.172 | 128.5 nA | -16.5 mV | 2.705 uA | 11.12/V | 3.59 | 2.254 uA | 3.50 | 1.787 fF |
 
 nfet_03v3_nvt at the plan's length:
 
 | device | W x L | corner | n | n by log ID fit | IS per um | VT0 | ID per um | gm/ID | gms/gmd | ACM ID per um | ACM gms/gmd | cgg per um |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_03v3_nvt | 10 x 0.5 | tt | 1.512 | 1.554 | 614.0 nA | -57.3 mV | 12.340 uA | 5.58/V | 1.85 | 10.971 uA | 3.44 | 0.978 fF |
-| nfet_03v3_nvt | 10 x 0.5 | ss | 1.482 | 1.519 | 541.3 nA | -24.5 mV | 9.053 uA | 7.14/V | 2.15 | 7.564 uA | 4.35 | 0.950 fF |
-| nfet_03v3_nvt | 10 x 0.5 | ff | 1.544 | 1.588 | 700.7 nA | -90.5 mV | 16.152 uA | 4.40/V | 1.64 | 15.386 uA | 2.87 | 1.000 fF |
+| nfet_03v3_nvt | 10 x 0.5 | tt | 1.512 | 1.554 | 614.0 nA | -57.3 mV | 12.340 uA | 5.58/V | 1.85 | 10.971 uA | 3.44 | 1.550 fF |
+| nfet_03v3_nvt | 10 x 0.5 | ss | 1.482 | 1.519 | 541.3 nA | -24.5 mV | 9.053 uA | 7.14/V | 2.15 | 7.564 uA | 4.35 | 1.499 fF |
+| nfet_03v3_nvt | 10 x 0.5 | ff | 1.544 | 1.588 | 700.7 nA | -90.5 mV | 16.152 uA | 4.40/V | 1.64 | 15.386 uA | 2.87 | 1.599 fF |
 
 nfet_05v0_nvt, the option:
 
 | device | W x L | corner | n | n by log ID fit | IS per um | VT0 | ID per um | gm/ID | gms/gmd | ACM ID per um | ACM gms/gmd | cgg per um |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_05v0_nvt | 10 x 0.9 | tt | 1.266 | 1.309 | 120.6 nA | 156.3 mV | 0.126 uA | 25.15/V | 21.23 | 0.095 uA | 34.19 | 0.627 fF |
-| nfet_05v0_nvt | 10 x 0.9 | ss | 1.266 | 1.308 | 117.8 nA | 183.1 mV | 0.062 uA | 25.74/V | 26.42 | 0.045 uA | 40.11 | 0.587 fF |
-| nfet_05v0_nvt | 10 x 0.9 | ff | 1.265 | 1.309 | 123.4 nA | 129.4 mV | 0.252 uA | 23.87/V | 15.04 | 0.189 uA | 26.69 | 0.675 fF |
+| nfet_05v0_nvt | 10 x 0.9 | tt | 1.266 | 1.309 | 120.6 nA | 156.3 mV | 0.126 uA | 25.15/V | 21.23 | 0.095 uA | 34.19 | 1.233 fF |
+| nfet_05v0_nvt | 10 x 0.9 | ss | 1.266 | 1.308 | 117.8 nA | 183.1 mV | 0.062 uA | 25.74/V | 26.42 | 0.045 uA | 40.11 | 1.168 fF |
+| nfet_05v0_nvt | 10 x 0.9 | ff | 1.265 | 1.309 | 123.4 nA | 129.4 mV | 0.252 uA | 23.87/V | 15.04 | 0.189 uA | 26.69 | 1.307 fF |
 
 What the tables show:
 
@@ -55,28 +57,32 @@ What the tables show:
 
 ## Vdd(min) prediction
 
-For one corner, snevo/predict.py solves (C7) for the supply: gms and gmd of the stage from the ACM model at VG = VD = VDD, the frequency by (C4), L1's series loss as the parallel conductance G_P1, and L2's series resistance as R_S2. We add the losses that the spiral model and the chip file carry. The half plates' shield resistance gives a parallel loss at the drain (into G_P1) and at the gate. The gate's parallel losses, the plate's and the multiplier load's 20 kohm, enter R_S2 in series form, G / (omega C)^2. C is the gate node's capacitance, the same as in the sizing: the fingers' cgg at the supply, the MIM bank, L2's half plate and the load's 0.5 pF. The supply search runs from 1 mV to 500 mV in 2 mV steps and refines the lowest crossing.
+For one corner, snevo/predict.py solves (C7) for the supply: gms and gmd of the stage from the ACM model at VG = VD = VDD, the frequency by (C4), L1's series loss as the parallel conductance G_P1, and L2's series resistance as R_S2. We add the losses that the spiral model and the chip file carry. The half plates' shield resistance gives a parallel loss at the drain (into G_P1) and at the gate. The gate's parallel losses, the plate's and the multiplier load's 20 kohm, enter R_S2 in series form, G / (omega C)^2. C is the gate node's capacitance, the same as in the sizing: the fingers' gate capacitance from the admittance at the supply, the MIM bank, L2's half plate and the load's 0.5 pF. The supply search runs from 1 mV to 500 mV in 2 mV steps and refines the lowest crossing.
 
 Beside it the record carries:
 
 - (13) and (C9), the lossless weak-inversion limit, which are the same number by two routes.
 - The ring's small-signal network, as a second calculation. It is the differential half circuit of the two-stage ring with everything that Fig. 4 leaves out: the drain node's capacitance (the spiral plates), each gate's capacitance to its own drain (cgd), L1's series loss in place of its parallel image, and the gate's parallel losses where they are. Its pole gives a growth rate and a frequency at any supply, and its Vdd(min) is where the growth rate turns positive. A unit test runs the same linear network in ngspice and matches the pole's frequency within 1% and its growth rate within 3%.
 
-For the current sizing, from `make sizing` at commit 39430a4:
+A second unit test runs ngspice's pole-zero analysis on the schematic startup bench (kick removed) at tt and 100 mV and holds the sizing's pole to it. ngspice finds 207.5 MHz growing at 229 per us, and the network, with the ACM device, 210.8 MHz at 242 per us.
+
+For the current sizing, from `make sizing` at commit 6175963:
 
 | corner | (C7) | network | (13) and (C9) | schematic, decays at | schematic, holds at |
 | --- | --- | --- | --- | --- | --- |
-| tt | 45.8 mV | 45.2 mV | 5.7 mV | 52 mV | 54 mV |
-| ss | 50.6 mV | 48.4 mV | 5.7 mV | 56 mV | 58 mV |
-| ff | 46.0 mV | 46.8 mV | 5.7 mV | 52 mV | 54 mV |
+| tt | 50.8 mV | 50.2 mV | 5.7 mV | 52 mV | 53 mV |
+| ss | 56.2 mV | 54.0 mV | 5.7 mV | 57 mV | 58 mV |
+| ff | 50.6 mV | 51.6 mV | 5.7 mV | 53 mV | 54 mV |
 
-The schematic columns are a coarse bracket from startup runs on the pre-layout netlist, `python -m snevo.bench build/teg/bench/startup.sp --corner C --vdd V --folder build/work/vdd_C_V`, at 40, 46, 50, 52, 54, 56, 58 and 60 mV. A run decays when its late-window swing ends below the kick, and holds when a steady oscillation remains (18 to 29 mV at the lower supply). The bracket is not the vmin bench of B6, which bisects on the growth rate and comes with its own issue. On this bracket the prediction reads 10 to 15% low at every corner, and the network agrees with (C7) within 5%. The ACM model is not the cause: the same (C7) with the kit's own gms and gmd from that VG = VD sweep reads lower still (41, 48 and 39 mV, a calculation run once and not committed). What the small-signal stage still misses is not studied yet.
+The schematic columns bracket the start-up supply with startup runs on the pre-layout netlist from 50 to 58 mV in 1 mV steps, `python -m snevo.bench build/teg/bench/startup.sp --corner C --vdd V --folder build/work/vdd_C_V`, at the same commit. A run decays when its late-window swing ends below the kick (0.2 to 0.3 mV against 3.2 mV), and holds when a steady oscillation remains (18 to 22 mV at the lower supply). The bracket is not the vmin bench of B6, which bisects on the growth rate and comes with its own issue. On this bracket (C7) reads 1 to 6% low and the network 3 to 7% low. Before the gate capacitance took in the overlap capacitance (commit 39430a4), (C7) read 45.8, 50.6 and 46.0 mV, 10 to 15% low.
 
 The lossless limit is 5.7 mV because L2 steps the gate up 4.6 times and n is 1.14. The losses, not the device, set the supply.
 
 ## Frequency
 
-(C4) reads 274 to 286 MHz for the current sizing, while the startup runs settle at 232 to 235 MHz (doc/esilro_teg.md). At its own Vdd(min) the network turns the phase by pi at 263, 269 and 256 MHz, 6% under (C4). The drain capacitance and cgd take about 3% each, little because the drain swings only about a fifth of the gate. We computed that once with snevo.predict, zeroing each in turn, and did not commit it. The larger part of the gap is that (C4) is the frequency at which the ring just starts. At 100 mV the network's pole grows at 287 to 312 per us, well off the axis, and its frequency is 229, 243 and 219 MHz at tt, ss and ff. The record carries it as frequency_pole_mhz beside frequency_c4_mhz. The band check of the sizing still uses (C4).
+At 100 mV (C4) reads 251 to 263 MHz for the current sizing, and the startup runs settle at 232 to 235 MHz (doc/esilro_teg.md). With the operating point's gate capacitance, which lacks 0.92 pF of overlap a gate at tt, (C4) read 274 to 286 MHz, and that was most of the gap in row 17 of the review table.
+
+At its own Vdd(min) the network turns the phase by pi at 237, 243 and 231 MHz at tt, ss and ff, 7 to 8% under (C4) there. Taking out the gate-drain capacitance raises it about 5% and taking out the drain capacitance about 3%, since the drain swings about a fifth of the gate. We computed those two once with snevo.predict and did not commit them. ngspice's pole-zero analysis of the schematic at 53 mV, just above the tt threshold, finds 233.6 MHz. At 100 mV the pole leaves the axis and its frequency falls to 211, 223 and 202 MHz, while the ring settles at full swing near its threshold frequency. The record carries the pole at the supply as frequency_pole_mhz beside frequency_c4_mhz. The band check of the sizing still uses (C4).
 
 ## Not modelled
 
