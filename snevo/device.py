@@ -213,7 +213,7 @@ def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0)
             found = json.loads(cache.read_text())
         except json.JSONDecodeError:
             found = {}
-        if found.get("deck") == text:
+        if found.get("deck") == text and isinstance(found.get("result"), dict):
             return found["result"]
     models.run_deck(text, folder, "sweep", f"gm/ID sweeps of {device} at {corner}")
     small, supply = read_sweep(folder / "small.raw", device), read_sweep(folder / "supply.raw", device)
