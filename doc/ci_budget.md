@@ -14,7 +14,7 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole sign-off of the thermoelectric core | `signoff run signoff/esilro_teg.toml` | ac9365b | 1673 s | 235 s |
 | the whole CI job, in a fresh clone with an empty HOME | `bash .ci/run` | ac9365b | 1830 s | 339 s |
 | the same on two cores | `taskset -c 0,1 bash .ci/run` | 8df828c | 1814 s | 947 s on 2 cores |
-| the whole CI job, after the sizing library landed | `bash .ci/run` | 39430a4 | 1865 s | 337 s |
+| the whole CI job, after the sizing library landed | `bash .ci/run` | 4176905 | 1678 s | 291 s |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
