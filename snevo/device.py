@@ -141,22 +141,27 @@ def deck(device, width_um, length_um, vds_small, vds_supply):
         ".endc"])
 
 
-def read_sweep(path, device):
-    """{vg, id, gm, gds, gmbs} of one raw file, every point finite, ID and gm positive."""
+def read_traces(path, wanted, what):
+    """{key: values} of the traces that wanted names, from one raw file that ngspice wrote."""
     from spicelib import RawRead
 
     path = Path(path)
     if not path.is_file():
-        raise DeviceError(f"ngspice wrote no sweep at {path}")
+        raise DeviceError(f"ngspice wrote no {what} at {path}")
     try:
         raw = RawRead(path, dialect="ngspice", verbose=False)
         names = {name.lower(): name for name in raw.get_trace_names()}
-        wanted = {"vg": "v(v-sweep)", "id": "i(vd)"} | {name: f"{probe(device)}[{name}]".lower() for name in QUANTITIES}
-        sweep = {key: np.asarray(raw.get_trace(names[name]).get_wave(), dtype=float) for key, name in wanted.items()}
+        return {key: np.asarray(raw.get_trace(names[name.lower()]).get_wave()) for key, name in wanted.items()}
     except KeyError as missing:
         raise DeviceError(f"{path} has no trace {missing}") from None
     except Exception as problem:
         raise DeviceError(f"{path} is not a raw file that can be read: {problem}") from None
+
+
+def read_sweep(path, device):
+    """{vg, id, gm, gds, gmbs} of one raw file, every point finite, ID and gm positive."""
+    wanted = {"vg": "v(v-sweep)", "id": "i(vd)"} | {name: f"{probe(device)}[{name}]" for name in QUANTITIES}
+    sweep = {key: values.astype(float) for key, values in read_traces(path, wanted, "sweep").items()}
     sweep["id"] = -sweep["id"]
     if any(len(values) != POINTS for values in sweep.values()):
         raise DeviceError(f"{path} holds {len(sweep['vg'])} points where the sweep has {POINTS}")
@@ -170,22 +175,14 @@ def read_sweep(path, device):
 
 def read_admittances(folder):
     """(y11, y12, y21, y22) of one finger in siemens, from the runs driven at the gate and at the drain."""
-    from spicelib import RawRead
-
     found = {}
     for port in ("gate", "drain"):
         path = Path(folder) / f"{port}.raw"
-        if not path.is_file():
-            raise DeviceError(f"ngspice wrote no small-signal run at {path}")
-        try:
-            raw = RawRead(path, dialect="ngspice", verbose=False)
-            names = {name.lower(): name for name in raw.get_trace_names()}
-            # A source's current flows into its + node, so the current into the device is its negative
-            found[port] = [-complex(np.asarray(raw.get_trace(names[name]).get_wave())[0]) for name in ("i(vg)", "i(vd)")]
-        except KeyError as missing:
-            raise DeviceError(f"{path} has no trace {missing}") from None
-        except Exception as problem:
-            raise DeviceError(f"{path} is not a raw file that can be read: {problem}") from None
+        currents = read_traces(path, {"gate": "i(vg)", "drain": "i(vd)"}, "small-signal run")
+        if any(len(values) != 1 for values in currents.values()):
+            raise DeviceError(f"{path} holds {len(currents['gate'])} points where the run has one")
+        # A source's current flows into its + node, so the current into the device is its negative
+        found[port] = [-complex(currents[name][0]) for name in ("gate", "drain")]
     (y11, y21), (y12, y22) = found["gate"], found["drain"]
     values = (y11, y12, y21, y22)
     if not all(np.isfinite([value.real for value in values] + [value.imag for value in values])):

@@ -205,6 +205,9 @@ def test_admittances_missing_or_swapped_fail(tmp_path):
     (folder / "held.raw").rename(folder / "drain.raw")
     with pytest.raises(device.DeviceError, match="wrong sense"):
         device.read_admittances(folder)
+    (folder / "small.raw").rename(folder / "gate.raw")
+    with pytest.raises(device.DeviceError, match="points where the run has one"):
+        device.read_admittances(folder)
 
 
 def test_cache_is_reused_and_renewed(tmp_path, monkeypatch):
