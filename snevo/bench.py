@@ -27,14 +27,15 @@ def values(text):
     return found
 
 
-def startup(deck_path, corner, vdd, folder, temp=27, seed=None, core=None):
-    """Figures of one startup run, the post script's included."""
+def startup(deck_path, corner, vdd, folder, temp=27, seed=None, core=None, kick_ua=None):
+    """Figures of one startup run, the post script's included; kick_ua replaces the bench's kick for studies."""
     folder = Path(folder)
     # A deck holds its own vdd for the sign-off, which appends the corner's after it; so does this.
-    text = models.run(body(deck_path, core) + f"\n.param vdd={vdd}", corner, vdd, folder, name="startup", temp=temp, seed=seed)
+    extra = f"\n.param vdd={vdd}" + (f"\n.param kick_ua={kick_ua}" if kick_ua is not None else "")
+    text = models.run(body(deck_path, core) + extra, corner, vdd, folder, name="startup", temp=temp, seed=seed)
     (folder / "run.log").write_text(text)
     found = values(text)
-    found.update(startup_post.figures(startup_post.read(text)))
+    found.update(startup_post.figures(startup_post.read(text), folder / startup_post.RAW))
     return found
 
 
@@ -45,8 +46,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=0.1)
     parser.add_argument("--folder", required=True)
     parser.add_argument("--core", help="an extracted esilro_core netlist in place of the schematic")
+    parser.add_argument("--kick-ua", type=float, help="another kick than the bench's, for studies")
     args = parser.parse_args(argv)
-    found = startup(args.deck, args.corner, args.vdd, args.folder, core=args.core)
+    found = startup(args.deck, args.corner, args.vdd, args.folder, core=args.core, kick_ua=args.kick_ua)
     for name in ("osc", "swing_mv", "freq_mhz", "t90_us", "idd_ua", "growth_ns", "kick_mv", "first_swing_mv"):
         print(f"{name} = {found[name]:.5g}" if name in found else f"{name} = none")
 

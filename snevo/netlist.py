@@ -17,6 +17,14 @@ FLOOR_MV = 50
 SETTLE = 0.05
 PERIODS = 10
 
+# KICK, the same in every run of both benches
+KICK_UA = 20
+KICK_DELAY_NS = 1
+KICK_WIDTH_NS = 1
+KICK_EDGE_NS = 0.1
+KICK_FROM_NS = 2
+KICK_TO_NS = 12
+
 
 def render(name, **values):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
@@ -32,17 +40,20 @@ def write(path, text):
 
 
 def measure_values(sizing):
-    """The window and level settings that the startup measures take."""
+    """The window, kick and level settings that the startup and vmin benches take."""
     target = sizing["target"]["frequency_mhz"]
     return {"stop": STOP_US, "late_from": LATE_FROM_US, "prior_from": PRIOR_FROM_US, "floor_mv": FLOOR_MV,
             "settle": SETTLE, "periods": PERIODS, "step": f"{sizing['step_ns']:.4g}", "first_to": f"{1 + 1e3 / target:.4g}",
-            "noise_uv": f"{min(entry['noise_amplitude_uv'] for entry in sizing['corners'].values()):.4g}"}
+            "noise_uv": f"{min(entry['noise_amplitude_uv'] for entry in sizing['corners'].values()):.4g}",
+            "kick_ua": KICK_UA, "kick_delay_ns": KICK_DELAY_NS, "kick_width_ns": KICK_WIDTH_NS,
+            "kick_end_ns": f"{KICK_DELAY_NS + KICK_WIDTH_NS + 2 * KICK_EDGE_NS:.4g}", "kick_from_ns": KICK_FROM_NS,
+            "kick_to_ns": KICK_TO_NS}
 
 
-def startup_deck(sizing, sizing_path, core, spirals):
-    """The startup bench on the given core and spiral netlists, named from the project root."""
+def bench_deck(template, sizing, sizing_path, core, spirals):
+    """The startup or vmin bench on the given core and spiral netlists, named from the project root."""
     load = sizing["gate_load"]
-    return render("startup.sp.j2", sizing_path=sizing_path, core=core, spirals=spirals, vdd=sizing["target"]["vdd_v"],
+    return render(template, sizing_path=sizing_path, core=core, spirals=spirals, vdd=sizing["target"]["vdd_v"],
                   load_pf=load["capacitance_pf"], load_kohm=load["resistance_kohm"], **measure_values(sizing))
 
 
@@ -51,7 +62,8 @@ def write_all(sizing_path, folder):
     sizing, folder = record.load(sizing_path), Path(folder)
     core = write(folder / "netlist/esilro_core.spice", render("esilro_core.spice.j2", sizing=sizing, sizing_path=sizing_path))
     spirals = write(folder / "netlist/spiral_models.spice", render("spiral_models.spice.j2", sizing=sizing, sizing_path=sizing_path))
-    write(folder / "bench/startup.sp", startup_deck(sizing, sizing_path, core, spirals))
+    write(folder / "bench/startup.sp", bench_deck("startup.sp.j2", sizing, sizing_path, core, spirals))
+    write(folder / "bench/vmin.sp", bench_deck("vmin.sp.j2", sizing, sizing_path, core, spirals))
     write(folder / "bench/op.sp", render("op.sp.j2", core=core, vdd=sizing["target"]["vdd_v"]))
 
 

@@ -69,7 +69,8 @@ def size(chip, folder):
             "noise_amplitude_uv": 2e6 * math.sqrt(theory.BOLTZMANN * (theory.KELVIN + chip["temperature_c"]) / node_f),
         } | predict.figures(stage, vdd, chip["temperature_c"])
     predicted = [entry["frequency_c4_mhz"] for entry in corners.values()]
-    record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": [low, high], "vdd_v": vdd}
+    record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": [low, high], "vdd_v": vdd,
+                        "temperature_c": chip["temperature_c"]}
     record["gate_load"] = dict(chip["gate_load"])
     record["mim"]["capacitance_pf"] = mim_f * 1e12
     record["spiral_models"] = {name: one.figures(min(predicted) * 1e6) for name, one in spirals.items()}

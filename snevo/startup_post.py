@@ -1,18 +1,21 @@
-"""Frequency and start-up time of one startup run, from the measures in its log.
+"""Frequency, growth rate and start-up time of one startup run, from the measures in its log and its vdiff.raw.
 
-The deck leaves the period crossings, the growth crossings and the 90% crossing in may_fail, since a dead core has
-none. Here they are read and combined, and a figure whose inputs are missing is not printed at all.
+The deck leaves the period crossings and the 90% crossing in may_fail, since a dead core has none. Here they are
+read and combined, and a figure whose inputs are missing is not printed at all. A run that oscillates but whose
+growth rate cannot be fitted is an error.
 """
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
+from . import growth
+
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-ALWAYS = ("osc", "kick_mv", "noise_uv", "periods")
-MAY_FAIL = ("cross_first", "cross_last", "grow_first", "grow_second", "reach_t90")
+ALWAYS = ("osc", "kick_mv", "noise_uv", "periods", "kick_end_ns", "prior_from_us", "late_from_us")
+MAY_FAIL = ("cross_first", "cross_last")
+RAW = "vdiff.raw"
 
 
 class PostError(RuntimeError):
@@ -41,24 +44,32 @@ def read(text):
     return {name: value for name, value in values.items() if name not in failed}
 
 
-def figures(values):
-    """freq_mhz and t90_us of a run that oscillates, where their measures exist."""
+def figures(values, raw=None):
+    """freq_mhz, growth_ns and t90_us of a run that oscillates, where their inputs exist."""
     found = {}
-    if values["osc"] > 0.5 and "cross_first" in values and "cross_last" in values:
+    if values["osc"] < 0.5:
+        return found
+    if "cross_first" in values and "cross_last" in values:
         span = values["cross_last"] - values["cross_first"]
         if span <= 0:
             raise PostError(f"the period crossings are out of order: {values['cross_first']} then {values['cross_last']}")
         found["freq_mhz"] = values["periods"] / span / 1e6
-    if values["osc"] > 0.5 and all(name in values for name in ("grow_first", "grow_second", "reach_t90")):
-        rise = values["grow_second"] - values["grow_first"]
-        noise, start = values["noise_uv"] * 1e-6, 2e-3 * values["kick_mv"]
-        if rise <= 0 or noise <= 0 or start <= noise:
-            raise PostError(f"the growth crossings give no growth time constant (rise {rise}, start {start}, noise {noise})")
-        # Growth from thermal noise to the first level, then the kicked run's own time from there to 90%.
-        tau = rise / math.log(2)
-        found["growth_ns"] = tau * 1e9
-        found["t90_kick_us"] = values["reach_t90"] * 1e6
-        found["t90_us"] = (tau * math.log(start / noise) + values["reach_t90"] - values["grow_first"]) * 1e6
+    if raw is None:
+        raise PostError("an oscillating run needs its vdiff.raw for the growth rate")
+    try:
+        fit = growth.analyse(*growth.read_raw(raw), values["kick_end_ns"] * 1e-9, values["late_from_us"] * 1e-6,
+                             values["prior_from_us"] * 1e-6)
+    except growth.GrowthError as error:
+        raise PostError(str(error)) from None
+    if fit.verdict != "grows":
+        raise PostError(f"the run oscillates, but its envelope fit says it {fit.verdict} (sigma {fit.sigma})")
+    found["growth_ns"] = 1e9 / fit.sigma
+    found["fit_peaks"] = fit.peaks
+    if fit.reach_90 is None:
+        raise PostError("the run oscillates, but its peak envelope never reaches 90% of the late amplitude")
+    # Growth from thermal noise along the fitted line, then the kicked run's own time to 90%.
+    found["t90_kick_us"] = fit.reach_90 * 1e6
+    found["t90_us"] = (fit.reach_90 - fit.time_at(values["noise_uv"] * 1e-6)) * 1e6
     return found
 
 
@@ -70,7 +81,7 @@ def main(argv=None):
         print(f"Error: no run.log in {folder}", file=sys.stderr)
         return 1
     try:
-        found = figures(read(log.read_text(errors="replace")))
+        found = figures(read(log.read_text(errors="replace")), folder / RAW)
     except PostError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

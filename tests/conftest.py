@@ -25,3 +25,13 @@ def sizing(built):
 def need(tool):
     if not shutil.which(tool):
         pytest.fail(f"{tool} is not on the PATH")
+
+
+def write_raw(path, time, values, name="vdiff"):
+    """An ASCII ngspice raw file of one transient vector."""
+    lines = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 2",
+             f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime", f"\t1\t{name}\tvoltage", "Values:"]
+    for index, (moment, value) in enumerate(zip(time, values)):
+        lines += [f" {index}\t{moment:.15e}", f"\t{value:.15e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path

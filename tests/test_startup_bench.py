@@ -8,7 +8,7 @@ from snevo import bench, models, netlist, startup_post
 FREQUENCY_HZ = 250e6
 NOISE_UV = 50.0
 SETTINGS = {"stop": 1.2, "late_from": 0.96, "prior_from": 0.72, "floor_mv": 50, "settle": 0.05, "periods": 10,
-            "step": "0.1", "first_to": "5", "noise_uv": NOISE_UV}
+            "step": "0.1", "first_to": "5", "noise_uv": NOISE_UV, "kick_end_ns": 2.2, "kick_from_ns": 2, "kick_to_ns": 12}
 
 
 def synthetic(folder, first, second=None):
@@ -22,7 +22,7 @@ def synthetic(folder, first, second=None):
         ".tran 0.1n 1.2u 0 0.1n", netlist.render("startup_measure.j2", **SETTINGS)])
     text = models.run_deck(body, folder, "synthetic")
     found = bench.values(text)
-    found.update(startup_post.figures(startup_post.read(text)))
+    found.update(startup_post.figures(startup_post.read(text), folder / startup_post.RAW))
     return found, text
 
 
@@ -56,7 +56,7 @@ def test_never_starting_core_is_dead(tmp_path):
     found, text = synthetic(tmp_path, "0")
     assert found["osc"] == 0
     assert "t90_us" not in found
-    assert "reach_t90" in startup_post.read(text) or "failed" in text
+    assert "cross_first" not in startup_post.read(text)
 
 
 def test_swing_takes_the_smaller_gate_in_either_order(tmp_path):
@@ -96,3 +96,14 @@ def test_settling_just_inside_and_just_past_the_limit(tmp_path, growth, starts):
     ramp = f"0.2 * (1 + {growth} * (time - 0.96u) / 0.24u)"
     found, _ = synthetic(tmp_path, f"min(1e-3 * exp(time / 30n), {ramp})")
     assert found["osc"] == starts
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_t90_does_not_move_with_the_kick(built, tmp_path, corner):
+    """Kicks of 0.2, 2 and 20 uA, two decades; the growth from thermal noise is fitted, so t90 must stay within 5%."""
+    need("ngspice")
+    found = {kick: bench.startup(built / "bench/startup.sp", corner, 0.1, tmp_path / str(kick), kick_ua=kick)
+             for kick in (0.2, 2, 20)}
+    t90 = [entry["t90_us"] for entry in found.values()]
+    assert max(t90) < 1.05 * min(t90)
+    assert found[0.2]["kick_mv"] < 0.02 * found[20]["kick_mv"]

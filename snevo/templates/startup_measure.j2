@@ -1,6 +1,7 @@
 .control
 run
 let vdiff = v(g1) - v(g2)
+write vdiff.raw vdiff
 
 * LATE WINDOWS
 meas tran g1_late_max max v(g1) from={{ late_from }}u to={{ stop }}u
@@ -14,10 +15,10 @@ meas tran g2_prior_min min v(g2) from={{ prior_from }}u to={{ late_from }}u
 meas tran supply_current avg i(vdd) from={{ late_from }}u to={{ stop }}u
 
 * KICK WINDOW
-meas tran g1_kick_max max v(g1) from=2n to=12n
-meas tran g1_kick_min min v(g1) from=2n to=12n
-meas tran g2_kick_max max v(g2) from=2n to=12n
-meas tran g2_kick_min min v(g2) from=2n to=12n
+meas tran g1_kick_max max v(g1) from={{ kick_from_ns }}n to={{ kick_to_ns }}n
+meas tran g1_kick_min min v(g1) from={{ kick_from_ns }}n to={{ kick_to_ns }}n
+meas tran g2_kick_max max v(g2) from={{ kick_from_ns }}n to={{ kick_to_ns }}n
+meas tran g2_kick_min min v(g2) from={{ kick_from_ns }}n to={{ kick_to_ns }}n
 meas tran g1_first_max max v(g1) from=1n to={{ first_to }}n
 meas tran g1_first_min min v(g1) from=1n to={{ first_to }}n
 
@@ -43,18 +44,14 @@ if swing_mv > {{ floor_mv }}
 end
 print osc swing_mv idd_ua kick_mv first_swing_mv noise_uv
 
-* PERIOD, GROWTH AND T90
+* PERIOD
 * These may find nothing on a dead core, so they stand in may_fail and no let reads them; the post script does.
-let level_t90 = 0.45 * late_sum
-if osc < 0.5
-  let level_t90 = 1e3
-end
-let level_grow1 = 2e-3 * kick_mv
-let level_grow2 = 4e-3 * kick_mv
 meas tran cross_first when vdiff=0 rise=1 from={{ late_from }}u
 meas tran cross_last when vdiff=0 rise={{ periods + 1 }} from={{ late_from }}u
-meas tran grow_first when vdiff=$&level_grow1 rise=1
-meas tran grow_second when vdiff=$&level_grow2 rise=1
-meas tran reach_t90 when vdiff=$&level_t90 rise=1
+
+* WINDOWS FOR THE GROWTH FIT, read by the post script with vdiff.raw
 echo "periods = {{ periods }}"
+echo "kick_end_ns = {{ kick_end_ns }}"
+echo "prior_from_us = {{ prior_from }}"
+echo "late_from_us = {{ late_from }}"
 .endc
