@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, and rows 18, 22 and 23 come with the spiral cells and the sizing search.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -47,8 +47,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 7
      - Ratio-only bisection misjudges a saturated oscillation.
      - medium
-     - Open, comes with the vmin bench (B6 is pending).
-     - signoff/pending row esilro_teg:spec:B6.
+     - The vmin bench decides each step on the sign of the fitted growth rate, or on an envelope that has settled above three times the kick before four peaks could be fitted. No amplitude ratio or floor decides.
+     - tests/test_growth.py (small and large saturated oscillations, saturation before four peaks, each limit just inside and just past); tests/test_vmin.py; B6 in every sign-off run.
    * - 8
      - A dead core voids its run, so a B1 fault reads as a crash.
      - medium
@@ -87,8 +87,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 15
      - The kick skips most of the growth time that B4 limits. On the plan's core the kicked t90 is about half the time from thermal noise (0.078 against 0.157 us at tt, 0.21 against 0.47 us at ff).
      - medium
-     - t90_us is the growth constant, measured between two levels at two and four times the kick's amplitude, times ln(level / noise amplitude), plus the kicked run's own time from that level to 90%. The noise amplitude is 2 sqrt(kT/C) of the gate node.
-     - tests/test_startup_bench.py (exponential growth of known constant) and tests/test_startup_post.py (hand values).
+     - t90_us is the time along the fitted growth line from the thermal-noise amplitude 2 sqrt(kT/C) of the gate node to the first fitted level, plus the kicked run's own time from there to 90%. The growth constant is fitted since row 19.
+     - tests/test_startup_post.py (hand values on a van der Pol envelope) and tests/test_startup_bench.py (t90 for kicks of 0.2, 2 and 20 uA at tt and ss).
    * - 16
      - L2's self-resonance with one port grounded (463 MHz) is under twice the 300 MHz target, which the plan's sizing rule would reject.
      - medium
@@ -99,3 +99,23 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - low
      - Most of the gap was the gate capacitance. BSIM's cgg at the operating point leaves out the overlap capacitance, 0.92 pF a gate at tt. The sizing library takes the gate and gate-drain capacitance from the finger's admittances instead, and (C4) now reads 251 to 263 MHz. The ring's small-signal network adds the gate-drain capacitance (about 5%) and the drain capacitance (about 3%), and its pole at the start-up threshold (231 to 243 MHz) lies near the settled frequency. The sizing's band check still uses (C4), and the band is met with room.
      - tests/test_device.py, the admittance's gate capacitance against the operating point's cgg plus cgso and cgdo; tests/test_predict.py, the sizing's pole against ngspice's pole-zero analysis of the schematic; doc/device.md, section Frequency.
+   * - 19
+     - The growth constant was read from two levels a factor of 2 apart, and a ring that grows 1.72 times a half period crosses both on neighbouring edges. On the schematic at commit 639418c the bench read 6.72 ns at tt against a fitted 4.42 ns, and t90 moved with the kick (0.0515, 0.0572 and 0.0625 us for 0.2, 2 and 20 uA).
+     - medium
+     - snevo/growth.py fits a least-squares line to the logarithm of successive half-period peaks of the differential gate voltage, which the startup deck writes to vdiff.raw. The 90% time is read on the peak envelope. t90 now moves by 1% or less over two decades of kick (doc/esilro_teg.md, section Growth rate and t90).
+     - tests/test_startup_bench.py, t90 within 5% for kicks of 0.2, 2 and 20 uA at tt and ss; tests/test_growth.py, fast (2.75 times a period) and slow (1.1 times) growth of known sigma.
+   * - 20
+     - A decaying fit runs into ngspice's numerical floor. At 10 mV the ring decays 0.65 times a half period. The review found its peaks non-monotonic at about 1e-10 V after 83 ns at tt, inside a 20-period window, so the bracket check would fail and B6 would never be measured.
+     - high
+     - Only peaks above 1% of the first one after the kick, and above 1 uV, count. A run with fewer than four of them is decaying. At 10 mV the fit ends near 24 ns at tt.
+     - tests/test_vmin.py, the 10 mV bracket end on the schematic at tt and ff reads decaying without an error; tests/test_growth.py, a decay into added 1e-10 V noise and the floor just inside and just past 1%.
+   * - 21
+     - A growth window of 3 to 30 times kick_mv reaches the plateau. kick_mv already holds about two periods of growth (10.4 mV at ss on the extracted core against a first peak after the kick of 3.9 mV), so the window's top lies at the 312 mV plateau.
+     - high
+     - The window runs from twice the first peak after the kick to 10% of the late-window peak-to-peak amplitude, with at least four peaks. We read the amplitude as peak to peak, since the schematic at tt holds only two peaks under 10% of the peak. Where fewer than four remain, the window starts at the first peak. Near Vdd(min), where the window is empty, the fit runs from the first peak to half the plateau.
+     - tests/test_growth.py (large saturated oscillation at its small-signal rate, the plateau under four first peaks); B4 in every sign-off run.
+   * - 24
+     - The startup bench's 50 mV osc floor is no Vdd(min) criterion. The extracted core keeps oscillating at 60 mV on tt with a swing under that floor, so osc reads 0, and S1 is missed, although its Vdd(min) is 57.9 mV.
+     - medium
+     - The vmin bench decides on the sign of sigma or a settled envelope above three times the kick, never on the floor.
+     - tests/test_growth.py, small saturated oscillation (31 mV) and a plateau of 2.7 first peaks; tests/test_vmin.py, the bisection against sigma interpolated to zero at three supplies.

@@ -97,28 +97,20 @@ def test_saturated_before_four_peaks_fit():
 
 # LIMITS
 
-@pytest.mark.parametrize("scale, saturated", [(1.01, True), (0.99, False)])
-def test_plateau_just_over_and_just_under_three_kicks(scale, saturated):
+@pytest.mark.parametrize("kicks, rise, saturated", [(3.03, 1.0, True), (2.97, 1.0, False),
+                                                    (None, 1.052, True), (None, 1.053, False)])
+def test_saturation_just_inside_and_just_past_each_limit(kicks, rise, saturated):
+    """The plateau against three kicks, and settling: late and prior windows within 5% of the late one (1/0.95)."""
     time, values, _ = ring(20.0, 0.4, 20e-3)
-    kick = growth.window_amplitude(time, values, *SHORT_KICK)
-    scaled = values * np.where(time >= 20e-9, scale * 3 * kick / 0.4, 1.0)
+    if kicks:
+        kick = growth.window_amplitude(time, values, *SHORT_KICK)
+        values = values * np.where(time >= 20e-9, kicks * kick / 0.4, 1.0)
+    values = values * np.where(time >= LATE_FROM, rise, 1.0)
     if saturated:
-        assert growth.analyse(time, scaled, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK).verdict == "saturated"
+        assert growth.analyse(time, values, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK).verdict == "saturated"
     else:
         with pytest.raises(growth.GrowthError):
-            growth.analyse(time, scaled, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK)
-
-
-@pytest.mark.parametrize("rise, saturated", [(1.052, True), (1.053, False)])
-def test_plateau_settled_just_inside_and_just_past_five_percent(rise, saturated):
-    """Settled means the late and prior windows differ by less than 5% of the late one, a ratio of 1/0.95."""
-    time, values, _ = ring(20.0, 0.4, 20e-3)
-    rising = values * np.where(time >= LATE_FROM, rise, 1.0)
-    if saturated:
-        assert growth.analyse(time, rising, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK).verdict == "saturated"
-    else:
-        with pytest.raises(growth.GrowthError):
-            growth.analyse(time, rising, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK)
+            growth.analyse(time, values, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK)
 
 
 @pytest.mark.parametrize("ratio, fitted", [(0.2, False), (0.25, True)])

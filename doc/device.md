@@ -1,6 +1,6 @@
 # Native devices and the Vdd(min) prediction
 
-The sizing rests on the triode analysis of "On the Minimum Supply Voltage for MOSFET Oscillators" (sections II to IV, appendices A to D). snevo/theory.py holds its closed forms. snevo/device.py measures the three ACM parameters of a native finger at each corner. snevo/predict.py puts both together into the predicted Vdd(min) of a sizing, which the sizing record carries per corner and which B6 will hold against the ngspice bisection.
+The sizing rests on the triode analysis of "On the Minimum Supply Voltage for MOSFET Oscillators" (sections II to IV, appendices A to D). snevo/theory.py holds its closed forms. snevo/device.py measures the three ACM parameters of a native finger at each corner. snevo/predict.py puts both together into the predicted Vdd(min) of a sizing, which the sizing record carries per corner and which B6 holds against the vmin bench's bisection (doc/esilro_teg.md, section Vdd(min)).
 
 ## Device parameters
 
@@ -74,7 +74,7 @@ For the current sizing, from `make sizing` at commit 6175963:
 | ss | 56.2 mV | 54.0 mV | 5.7 mV | 57 mV | 58 mV |
 | ff | 50.6 mV | 51.6 mV | 5.7 mV | 53 mV | 54 mV |
 
-The schematic columns bracket the start-up supply with startup runs on the pre-layout netlist from 50 to 58 mV in 1 mV steps, `python -m snevo.bench build/teg/bench/startup.sp --corner C --vdd V --folder build/work/vdd_C_V`, at the same commit. A run decays when its late-window swing ends below the kick (0.2 to 0.3 mV against 3.2 mV), and holds when a steady oscillation remains (18 to 22 mV at the lower supply). The bracket is not the vmin bench of B6, which bisects on the growth rate and comes with its own issue. On this bracket (C7) reads 1 to 6% low and the network 3 to 7% low. Before the gate capacitance took in the overlap capacitance (commit 39430a4), (C7) read 45.8, 50.6 and 46.0 mV, 10 to 15% low.
+The schematic columns bracket the start-up supply with startup runs on the pre-layout netlist from 50 to 58 mV in 1 mV steps, `python -m snevo.bench build/teg/bench/startup.sp --corner C --vdd V --folder build/work/vdd_C_V`, at the same commit. A run decays when its late-window swing ends below the kick (0.2 to 0.3 mV against 3.2 mV), and holds when a steady oscillation remains (18 to 22 mV at the lower supply). The vmin bench of B6, which bisects on the growth rate, lands inside each bracket (doc/esilro_teg.md, section Vdd(min)). On this bracket (C7) reads 1 to 6% low and the network 3 to 7% low. Before the gate capacitance took in the overlap capacitance (commit 39430a4), (C7) read 45.8, 50.6 and 46.0 mV, 10 to 15% low.
 
 The lossless limit is 5.7 mV because L2 steps the gate up 4.6 times and n is 1.14. The losses, not the device, set the supply.
 

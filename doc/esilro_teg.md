@@ -28,21 +28,58 @@ We moved from the plan's 0.5 um length to 0.65 um. At 0.5 um the native device i
 
 ## Start-up figures
 
-Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit ac9365b (the CI run of that commit). Pre-layout figures come from `python -m snevo.study design -j 3` at the same commit, on the schematic with the same bench.
+Extracted figures come from `signoff run signoff/esilro_teg.toml` on the tree of commit fcc1127. Pre-layout figures come from `signoff sim signoff/esilro_teg.toml startup --schematic` at the same commit. The supply current is the late-window mean.
 
 | corner | netlist | osc | swing_mv | freq_mhz | t90_us | idd_ua |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | extracted | 1 | 168.9 | 223.1 | 0.066 | 4066 |
-| ss | extracted | 1 | 156.2 | 225.9 | 0.067 | 3273 |
-| ff | extracted | 1 | 183.6 | 222.8 | 0.067 | 4948 |
-| tt | schematic | 1 | 195.7 | 232.2 | 0.062 | 4016 |
-| ss | schematic | 1 | 182.6 | 234.9 | 0.058 | 3278 |
-| ff | schematic | 1 | 210.6 | 232.0 | 0.063 | 4844 |
+| tt | extracted | 1 | 169.0 | 223.1 | 0.0558 | 4066 |
+| ss | extracted | 1 | 156.2 | 225.9 | 0.0617 | 3273 |
+| ff | extracted | 1 | 183.6 | 222.8 | 0.0627 | 4948 |
+| tt | schematic | 1 | 195.7 | 232.2 | 0.0464 | 4016 |
+| ss | schematic | 1 | 182.6 | 234.9 | 0.0512 | 3278 |
+| ff | schematic | 1 | 210.6 | 232.0 | 0.0500 | 4845 |
 
 - B5 starts in all 40 mismatch samples at each of tt, ss and ff.
 - The tightest row is B2 at ss, 156 mV against 150 mV. Wiring capacitance (1.38 pF in all) and gate resistance take about 26 mV of the schematic's swing there.
-- Stretch rows. S1 (60 mV) is missed: the extracted core swings about 42 mV at tt and ff, under the 50 mV floor of osc, and does not start at ss. S2 (-40 C and 85 C) is met at every corner. S4 is met.
-- t90_us counts the growth from thermal noise (rows 15 of the review table). The kicked run alone reaches 90% in about 0.04 us.
+- Stretch rows. S1 (60 mV) is missed, although the extracted core starts below 60 mV at tt (Vdd(min) below). At 60 mV its steady swing is under the 50 mV floor of osc, which judges sustained oscillation and not start-up. S2 (-40 C and 85 C) is met at every corner. S4 is met.
+
+## Growth rate and t90
+
+After the kick the differential gate voltage grows as exp(sigma t) while it is small. The startup deck writes it to vdiff.raw in its run folder, and snevo/startup_post.py fits sigma with snevo/growth.py. It takes the largest excursion between successive zero crossings (both half periods, refined by a parabola), keeps the peaks after the kick above 1% of the first one, and fits a least-squares line to their logarithm.
+
+- A run that grows is fitted from twice its first peak to 10% of its late-window peak-to-peak amplitude. We read the amplitude as peak to peak because the schematic at tt grows 1.72 times a half period, and 10% of the peak would leave two peaks in the window. Where even this window holds fewer than four peaks, it starts at the first peak.
+- A run that never doubles, or decays, is fitted over all its peaks above the floor. One that falls below the floor within four peaks is decaying.
+- t90_us is the time from the thermal-noise amplitude of the gate node to the first fitted level along the fitted line, plus the kicked run's own time from there to 90% of the late amplitude. The 90% time is read on the peak envelope, interpolated in its logarithm, and not on a rising crossing, which moves in steps of a period.
+- A run that oscillates but whose sigma cannot be fitted (too few peaks, an envelope that turns in the window) fails the post script, so its run gives no figures.
+
+The old bench took the growth constant from the crossings of two levels a factor of 2 apart, and both fell on neighbouring edges. We ran both benches with kicks of 0.2, 2 and 20 uA, the old one at commit 639418c with its kick edited in the deck, the new one with `python -m snevo.bench build/teg/bench/startup.sp --corner C --kick-ua K --folder DIR` (and `--core build/teg/extracted/esilro_core.spice`) at fcc1127.
+
+| corner | netlist | bench | growth_ns | t90_us at 0.2 uA | at 2 uA | at 20 uA | spread |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | schematic | two levels | 6.72 | 0.0515 | 0.0572 | 0.0625 | 21% |
+| ss | schematic | two levels | 6.39 | 0.0522 | 0.0575 | 0.0588 | 13% |
+| tt | schematic | fitted | 4.42 to 4.50 | 0.0459 | 0.0460 | 0.0464 | 1.0% |
+| ss | schematic | fitted | 4.90 to 5.00 | 0.0506 | 0.0507 | 0.0512 | 1.1% |
+| tt | extracted | fitted | 5.50 to 5.56 | 0.0555 | 0.0555 | 0.0558 | 0.6% |
+| ss | extracted | fitted | 6.13 to 6.20 | 0.0612 | 0.0613 | 0.0617 | 0.7% |
+
+The fitted growth constant at 20 uA reads about 1.5% long, since its window reaches the start of saturation. The extracted t90 at the sign-off's kick fell from 0.066, 0.067 and 0.067 us (tt, ss, ff, CI run of ac9365b) to 0.056, 0.062 and 0.063 us.
+
+## Vdd(min)
+
+The vmin bench (snevo/vmin.py, the sign-off's command bench vmin) bisects VDD between 10 and 200 mV in one ngspice session a corner. It checks both ends first, then halves the bracket eight times, so it runs 10 transients and reads Vdd(min) to within 0.37 mV. A step oscillates when its fitted sigma is positive, or when its envelope has settled above three times the kick before four peaks could be fitted. The startup bench's 50 mV floor plays no part. Near Vdd(min) the plateau is so small that the growth window is empty, and there the fit runs from the first peak to half the plateau.
+
+The prediction is the sizing library's (C7) for the corner, from the sizing record. error_pct is 100 (predicted - vmin) / vmin, and B6 holds it within 40%. Extracted figures come from the sign-off run above, pre-layout ones from `signoff sim signoff/esilro_teg.toml vmin --schematic` at fcc1127.
+
+| corner | predicted (C7) | vmin, schematic | error, schematic | vmin, extracted | error, extracted |
+| --- | --- | --- | --- | --- | --- |
+| tt | 50.79 mV | 52.68 mV | -3.6% | 57.87 mV | -12.2% |
+| ss | 56.19 mV | 57.13 mV | -1.6% | 63.07 mV | -10.9% |
+| ff | 50.60 mV | 53.42 mV | -5.3% | 60.10 mV | -15.8% |
+
+- The prediction reads low at every corner, and more so on the extracted core, whose wiring capacitance and gate resistance the sizing does not see. B6 is met with 24% to spare at ff.
+- The schematic bisection lies inside the 1 mV brackets of doc/device.md (52 to 53, 57 to 58 and 53 to 54 mV).
+- A second method agrees. With sigma measured at the bisected supply and 1.5 mV either side, a line through the three rates crosses zero at 52.37 mV on the tt schematic (bisection 52.68 mV) and 62.82 mV on the ss extracted core (63.07 mV), inside one step of 0.74 mV. The unit tests repeat the schematic case.
 
 ## Extracted netlist
 
