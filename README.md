@@ -48,6 +48,16 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 
 `make sizing` prints the predicted Vdd(min) per corner beside the lossless (13) and (C9), and writes it into the sizing record. `python -m snevo.device DEVICE --width W --length L` prints the device table of doc/device.md.
 
+## Benches
+
+| bench | file | prints |
+| --- | --- | --- |
+| startup | build/CHIP/bench/startup.sp, with snevo/startup_post.py after each run | osc, swing_mv, freq_mhz, t90_us, idd_ua, growth_ns |
+| vmin | build/CHIP/bench/vmin.sp, run by snevo/vmin.py as a command | vmin_mv, predicted_mv, error_pct |
+| op | build/CHIP/bench/op.sp | stage_id_ua |
+
+`make netlist` writes the decks. snevo/growth.py fits the envelope growth rate of a kicked run to the peaks of its differential gate voltage, and both benches use it. The vmin bench bisects VDD from 10 to 200 mV on the sign of that rate, ten transients in one ngspice session a corner. `python -m snevo.vmin build/teg/bench/vmin.sp build/teg/sizing.json --corner tt` runs it outside the sign-off, and `--core` puts the extracted netlist in place of the schematic. `python -m snevo.bench build/teg/bench/startup.sp --corner tt --folder DIR` does the same for one startup run, and `--kick-ua` changes the kick for studies.
+
 ## Layout
 
 | file | draws |
@@ -63,7 +73,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 
 | document | holds |
 | --- | --- |
-| doc/esilro_teg.md | the thermoelectric core's sizing and its start-up figures, pre-layout and extracted |
+| doc/esilro_teg.md | the thermoelectric core's sizing, its start-up figures and Vdd(min), pre-layout and extracted, and the growth-rate fit |
 | doc/device.md | the native devices' ACM parameters per corner, and the predicted Vdd(min) of the current sizing |
 | doc/design_review.rst | the project's table of the faults found in the plan, with the fix and the test or run for each |
 | doc/ci_budget.md | the measured CPU time of the benches and of CI |

@@ -15,6 +15,11 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole CI job, in a fresh clone with an empty HOME | `bash .ci/run` | ac9365b | 1830 s | 339 s |
 | the same on two cores | `taskset -c 0,1 bash .ci/run` | 8df828c | 1814 s | 947 s on 2 cores |
 | the whole CI job, after the sizing library landed | `bash .ci/run` | 4176905 | 1678 s | 291 s |
+| the unit tests, with the growth-rate and vmin tests (their ngspice runs are on the schematic) | `python -m pytest -q tests` | 39b77c5 | 84 s | 79 s |
+| the vmin bench at ss on the extracted core, ten transients in one session | `python -m snevo.vmin build/teg/bench/vmin.sp build/teg/sizing.json --corner ss --core build/teg/extracted/esilro_core.spice --folder build/work/vmin_ss` | fcc1127 | 79 s | 78 s |
+| the whole sign-off of the thermoelectric core, with B6 | `signoff run signoff/esilro_teg.toml` | fcc1127 | 1848 s | 287 s |
+| the whole CI job, with the vmin bench | `bash .ci/run` | 39b77c5 | 1891 s | 398 s |
+| the same on two cores | `taskset -c 0,1 bash .ci/run` | 39b77c5 | 1925 s | 1035 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -26,11 +31,11 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 | B5 | 120 | 40 mismatch samples at tt, ss and ff |
 | S1 | 3 | 60 mV at each corner |
 | S2 | 6 | -40 C and 85 C at each corner |
-| B6 | 0 | the vmin bench is not built yet (about 9 steps in one session per corner when it is) |
+| B6 | 30 | ten transients in one ngspice session per corner, about 7.8 s each on the extracted core, since the session saves only the two gate voltages |
 | faults | 6 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. poly_space_cut runs DRC, l2_tap_short LVS, and the two layout faults run the own check. l2_tap_short_swing stops at its build |
 
-That is 138 startup runs a chip, about 1650 s of CPU at 12 s each, and most of the sign-off's time.
+That is 138 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time.
 
 ## Projection
 
-On two cores the thermoelectric chip alone took 16 minutes. For two chips we expect about 2 x 1700 s of sign-off and about 200 s of set-up, tests and builds, so some 3600 s of CPU, or about 31 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. The vmin bench will add three sessions of about nine steps a chip, roughly 6 x 9 x 12 s, or 11 minutes of CPU for both chips. That still leaves about 20 minutes of the 60.
+On two cores the whole CI job with the thermoelectric chip took 17 minutes, and the cores were busy 93% of the time. The vmin bench adds about 240 s of CPU a chip. For two chips we expect about 2 x 1850 s of sign-off and about 250 s of set-up, tests and builds, some 3950 s of CPU, or about 36 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. That leaves about 24 minutes of the 60 for the spiral cells, the tile and the sizing search.
