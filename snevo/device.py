@@ -141,27 +141,10 @@ def deck(device, width_um, length_um, vds_small, vds_supply):
         ".endc"])
 
 
-def read_traces(path, wanted, what):
-    """{key: values} of the traces that wanted names, from one raw file that ngspice wrote."""
-    from spicelib import RawRead
-
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceError(f"ngspice wrote no {what} at {path}")
-    try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        names = {name.lower(): name for name in raw.get_trace_names()}
-        return {key: np.asarray(raw.get_trace(names[name.lower()]).get_wave()) for key, name in wanted.items()}
-    except KeyError as missing:
-        raise DeviceError(f"{path} has no trace {missing}") from None
-    except Exception as problem:
-        raise DeviceError(f"{path} is not a raw file that can be read: {problem}") from None
-
-
 def read_sweep(path, device):
     """{vg, id, gm, gds, gmbs} of one raw file, every point finite, ID and gm positive."""
     wanted = {"vg": "v(v-sweep)", "id": "i(vd)"} | {name: f"{probe(device)}[{name}]" for name in QUANTITIES}
-    sweep = {key: values.astype(float) for key, values in read_traces(path, wanted, "sweep").items()}
+    sweep = {key: values.astype(float) for key, values in models.read_traces(path, wanted, "sweep", DeviceError).items()}
     sweep["id"] = -sweep["id"]
     if any(len(values) != POINTS for values in sweep.values()):
         raise DeviceError(f"{path} holds {len(sweep['vg'])} points where the sweep has {POINTS}")
@@ -178,7 +161,7 @@ def read_admittances(folder):
     found = {}
     for port in ("gate", "drain"):
         path = Path(folder) / f"{port}.raw"
-        currents = read_traces(path, {"gate": "i(vg)", "drain": "i(vd)"}, "small-signal run")
+        currents = models.read_traces(path, {"gate": "i(vg)", "drain": "i(vd)"}, "small-signal run", DeviceError)
         if any(len(values) != 1 for values in currents.values()):
             raise DeviceError(f"{path} holds {len(currents['gate'])} points where the run has one")
         # A source's current flows into its + node, so the current into the device is its negative

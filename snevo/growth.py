@@ -7,9 +7,10 @@ that grows 2.75 times a period crosses both on neighbouring edges.
 
 import dataclasses
 import math
-from pathlib import Path
 
 import numpy as np
+
+from . import models
 
 # FITTING RULES
 FLOOR_RATIO = 0.01
@@ -44,10 +45,6 @@ class Growth:
     def oscillates(self):
         return self.verdict in ("grows", "saturated")
 
-    def level(self, time):
-        """The fitted envelope at a time."""
-        return math.exp(self.intercept + self.sigma * time)
-
     def time_at(self, level):
         """When the fitted envelope passes a level."""
         return (math.log(level) - self.intercept) / self.sigma
@@ -55,17 +52,8 @@ class Growth:
 
 def read_raw(path, name="vdiff"):
     """(time, values) of one vector of an ngspice raw file; missing, garbled or short files raise GrowthError."""
-    from spicelib import RawRead
-
-    path = Path(path)
-    if not path.is_file():
-        raise GrowthError(f"no raw file at {path}")
-    try:
-        raw = RawRead(str(path), dialect="ngspice", verbose=False)
-        values = np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex))
-        time = np.abs(np.real(np.asarray(raw.get_axis(), dtype=complex)))
-    except Exception as error:
-        raise GrowthError(f"cannot read {name} from {path}: {error}") from None
+    traces = models.read_traces(path, {"time": "time", "values": name}, "raw file", GrowthError)
+    time, values = np.abs(np.real(traces["time"])), np.real(traces["values"])
     if len(time) < 3 or len(time) != len(values) or not np.all(np.isfinite(values)) or np.any(np.diff(time) < 0):
         raise GrowthError(f"{path} holds no usable transient of {name} ({len(values)} points)")
     return time, values

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 CORNERS = ("tt", "ss", "ff")
 SETTINGS = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
@@ -75,3 +77,20 @@ def run_deck(body, folder, name="run", title="deck", minutes=20):
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b(?!.*measure)|simulation\(s\) aborted|Timestep too small", text):
         raise ModelError(f"ngspice failed on {deck}; see {folder / (name + '.log')}")
     return text
+
+
+def read_traces(path, wanted, what, error=ModelError):
+    """{key: values} of the traces that wanted names, from one raw file that ngspice wrote; failures raise error."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"ngspice wrote no {what} at {path}")
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+        names = {name.lower(): name for name in raw.get_trace_names()}
+        return {key: np.asarray(raw.get_trace(names[name.lower()]).get_wave()) for key, name in wanted.items()}
+    except KeyError as missing:
+        raise error(f"{path} has no trace {missing}") from None
+    except Exception as problem:
+        raise error(f"{path} is not a raw file that can be read: {problem}") from None

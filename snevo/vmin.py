@@ -32,7 +32,8 @@ class VminError(RuntimeError):
 
 def windows(deck_text):
     """The fitting windows that snevo.netlist wrote into the deck's third line, in seconds."""
-    found = dict(re.findall(r"(\w+)=([-+\d.eE]+)", (re.search(r"(?m)^\* windows: (.*)$", deck_text) or [""])[0]))
+    line = re.search(r"(?m)^\* windows: (.*)$", deck_text)
+    found = dict(re.findall(r"(\w+)=([-+\d.eE]+)", line[1])) if line else {}
     if missing := [name for name in WINDOWS if name not in found]:
         raise VminError(f"the vmin deck names no {', '.join(missing)} in its windows line; rebuild it with make netlist")
     scale = {"ns": 1e-9, "us": 1e-6}
@@ -103,10 +104,10 @@ class Session:
         raw = f"step_{self.count:02d}.raw"
         self.send([f"alterparam vdd={vdd_mv * 1e-3:.9g}", "reset", "run", "let vdiff = v(g1) - v(g2)",
                    f"write {raw} vdiff", "destroy all"], f"step_{self.count}")
-        found = self.windows
+        windows = self.windows
         try:
-            return growth.analyse(*growth.read_raw(self.folder / raw), found["kick_end_ns"], found["late_from_us"],
-                                  found["prior_from_us"], (found["kick_from_ns"], found["kick_to_ns"]))
+            return growth.analyse(*growth.read_raw(self.folder / raw), windows["kick_end_ns"], windows["late_from_us"],
+                                  windows["prior_from_us"], (windows["kick_from_ns"], windows["kick_to_ns"]))
         except growth.GrowthError as error:
             raise VminError(f"step {self.count} at {vdd_mv:.4g} mV: {error}") from None
 
