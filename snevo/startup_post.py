@@ -1,8 +1,8 @@
 """Frequency, growth rate and start-up time of one startup run, from the measures in its log and its vdiff.raw.
 
-The deck leaves the period crossings and the 90% crossing in may_fail, since a dead core has none. Here they are
-read and combined, and a figure whose inputs are missing is not printed at all. A run that oscillates but whose
-growth rate cannot be fitted is an error.
+The deck leaves the period crossings in may_fail, since a dead core has none. Here they are read and combined,
+and a figure whose inputs are missing is not printed at all. The growth rate and the 90% time come from the peaks
+in vdiff.raw, and a run that oscillates but whose growth rate cannot be fitted is an error.
 """
 
 import os

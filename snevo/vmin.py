@@ -7,7 +7,6 @@ Run by the sign-off as the vmin bench's command, or alone with --corner for desi
 """
 
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -15,7 +14,7 @@ import sys
 import threading
 from pathlib import Path
 
-from . import bench, growth, models
+from . import bench, growth, models, record
 
 # BISECTION, a fixed count of steps
 LOW_MV = 10.0
@@ -130,11 +129,12 @@ def session_deck(deck_path, header, core=None):
 def prediction(sizing_path, process, temp):
     """The sizing library's Vdd(min) for a corner, in mV, at the record's temperature only."""
     try:
-        record = json.loads(Path(sizing_path).read_text())
-        corner, made_at = record["corners"][process], record["target"]["temperature_c"]
+        sizing = record.load(sizing_path)
+    except record.RecordError as error:
+        raise VminError(str(error)) from None
+    try:
+        corner, made_at = sizing["corners"][process], sizing["target"]["temperature_c"]
         value = float(corner["vdd_min_c7_mv"])
-    except FileNotFoundError:
-        raise VminError(f"no sizing record at {sizing_path}") from None
     except (ValueError, KeyError, TypeError) as error:
         raise VminError(f"{sizing_path} holds no (C7) prediction for corner {process!r}: {error}") from None
     if abs(float(temp) - made_at) > 1e-6:

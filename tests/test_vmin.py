@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -29,8 +30,11 @@ class StandIn:
 
 @pytest.fixture
 def record(tmp_path):
+    """The record of tests/cases with a (C7) prediction at tt only."""
+    values = json.loads((Path(__file__).parent / "cases/sizing_teg.json").read_text())
+    values |= {"target": {"temperature_c": 27}, "corners": {"tt": {"vdd_min_c7_mv": 50.0}}}
     path = tmp_path / "sizing.json"
-    path.write_text(json.dumps({"target": {"temperature_c": 27}, "corners": {"tt": {"vdd_min_c7_mv": 50.0}}}))
+    path.write_text(json.dumps(values))
     return path
 
 
