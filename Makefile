@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all build sizing netlist gds extract check-layout signoff test venv clean
+.PHONY: all build sizing netlist gds extract check-layout check-spirals signoff test venv clean
 
 all: signoff
 
@@ -22,7 +22,9 @@ $(PYTHON): requirements.txt
 # SIZING, NETLISTS AND LAYOUT
 sizing: $(BUILD)/sizing.json
 
-$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/spiral.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py | $(PYTHON)
+# snevo/spiral.py is left out on purpose. The netlist and layout steps compute the spiral models from the
+# record's geometry, so a change to the model, spiral_q_halved's among them, never remakes the sizing.
+$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py | $(PYTHON)
 	$(PYTHON) -m snevo.sizing configs/$(CHIP).yaml $@
 
 netlist: $(BUILD)/sizing.json | $(PYTHON)
@@ -30,6 +32,7 @@ netlist: $(BUILD)/sizing.json | $(PYTHON)
 
 gds: $(BUILD)/sizing.json | $(PYTHON)
 	$(PYTHON) -m snevo.layout.core $(BUILD)/sizing.json $(BUILD)/gds/esilro_core.gds
+	$(PYTHON) -m snevo.layout.spiral $(BUILD)/sizing.json $(BUILD)/gds
 
 # Magic's R and C netlist by `signoff extract`, with each net's resistors reduced to a tree
 extract: netlist gds
@@ -38,8 +41,13 @@ extract: netlist gds
 check-layout: gds
 	$(PYTHON_EXE) -m snevo.layout.check $(BUILD)/gds/esilro_core.gds --cell esilro_core
 
+# Ports joined by one path of the spiral's metal, no turn on the next, shield apart from P and N
+check-spirals: gds
+	$(PYTHON_EXE) -m snevo.layout.spiral_check $(BUILD)/gds/spiral_l1.gds --cell spiral_l1
+	$(PYTHON_EXE) -m snevo.layout.spiral_check $(BUILD)/gds/spiral_l2.gds --cell spiral_l2
+
 # SIGN-OFF
-signoff: build check-layout
+signoff: build check-layout check-spirals
 	signoff run signoff/esilro_$(CHIP).toml
 
 # TESTS

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import record
+from . import record, spiral
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -23,7 +23,6 @@ KICK_DELAY_NS = 1
 KICK_WIDTH_NS = 1
 KICK_EDGE_NS = 0.1
 KICK_FROM_NS = 2
-KICK_TO_NS = 12
 
 
 def render(name, **values):
@@ -42,12 +41,13 @@ def write(path, text):
 def measure_values(sizing):
     """The window, kick and level settings that the startup and vmin benches take."""
     target = sizing["target"]["frequency_mhz"]
+    kick_end = KICK_DELAY_NS + KICK_WIDTH_NS + 2 * KICK_EDGE_NS
+    # Close the kick window one target period after the kick, before a fast ring has grown out of it
     return {"stop": STOP_US, "late_from": LATE_FROM_US, "prior_from": PRIOR_FROM_US, "floor_mv": FLOOR_MV,
             "settle": SETTLE, "periods": PERIODS, "step": f"{sizing['step_ns']:.4g}", "first_to": f"{1 + 1e3 / target:.4g}",
             "noise_uv": f"{min(entry['noise_amplitude_uv'] for entry in sizing['corners'].values()):.4g}",
             "kick_ua": KICK_UA, "kick_delay_ns": KICK_DELAY_NS, "kick_width_ns": KICK_WIDTH_NS,
-            "kick_end_ns": f"{KICK_DELAY_NS + KICK_WIDTH_NS + 2 * KICK_EDGE_NS:.4g}", "kick_from_ns": KICK_FROM_NS,
-            "kick_to_ns": KICK_TO_NS}
+            "kick_end_ns": f"{kick_end:.4g}", "kick_from_ns": KICK_FROM_NS, "kick_to_ns": f"{kick_end + 1e3 / target:.4g}"}
 
 
 def bench_deck(template, sizing, sizing_path, core, spirals):
@@ -57,11 +57,31 @@ def bench_deck(template, sizing, sizing_path, core, spirals):
                   load_pf=load["capacitance_pf"], load_kohm=load["resistance_kohm"], **measure_values(sizing))
 
 
+def spiral_values(sizing, resistance_scale=1.0):
+    """Each spiral's model values, computed here from the record's geometry and never read from the record.
+
+    A change to snevo/spiral.py, a planted fault among them, thus reaches the benches without a new sizing.
+    """
+    frequency_hz = sizing["prediction"]["crowding_mhz"] * 1e6
+    try:
+        return {name: spiral.spice_values(spiral.Geometry(**geometry), frequency_hz, resistance_scale)
+                for name, geometry in sizing["spirals"].items()}
+    except spiral.SpiralError as error:
+        raise record.RecordError(f"a spiral of the record cannot be modelled: {error}") from None
+
+
+def spiral_models(sizing, sizing_path, resistance_scale=1.0):
+    return render("spiral_models.spice.j2", spirals=spiral_values(sizing, resistance_scale), sizing_path=sizing_path,
+                  frequency_hz=sizing["prediction"]["crowding_mhz"] * 1e6)
+
+
 def write_all(sizing_path, folder):
     """Every netlist and deck of one chip into folder (build/CHIP): paths in decks are from the project root."""
     sizing, folder = record.load(sizing_path), Path(folder)
     core = write(folder / "netlist/esilro_core.spice", render("esilro_core.spice.j2", sizing=sizing, sizing_path=sizing_path))
-    spirals = write(folder / "netlist/spiral_models.spice", render("spiral_models.spice.j2", sizing=sizing, sizing_path=sizing_path))
+    spirals = write(folder / "netlist/spiral_models.spice", spiral_models(sizing, sizing_path))
+    for name, values in spiral_values(sizing).items():
+        write(folder / f"netlist/spiral_{name}.spice", render("spiral_cell.spice.j2", spiral_name=name, values=values, sizing_path=sizing_path))
     write(folder / "bench/startup.sp", bench_deck("startup.sp.j2", sizing, sizing_path, core, spirals))
     write(folder / "bench/vmin.sp", bench_deck("vmin.sp.j2", sizing, sizing_path, core, spirals))
     write(folder / "bench/op.sp", render("op.sp.j2", core=core, vdd=sizing["target"]["vdd_v"]))

@@ -12,8 +12,12 @@ REQUIRED = {
     "fingers": int,
     "dummies": int,
     "mim": dict,
+    "spirals": dict,
+    "prediction": dict,
 }
 MIM = {"width_um": float, "length_um": float, "units": int}
+SPIRAL = {"outer_um": float, "turns": int, "width_um": float, "spacing_um": float}
+PREDICTION = {"crowding_mhz": float}
 
 
 class RecordError(ValueError):
@@ -36,6 +40,11 @@ def load(path):
     record = config.read_table(path, json.loads, json.JSONDecodeError, RecordError, "sizing record (run 'make sizing')", "JSON")
     _typed(record, REQUIRED, str(path))
     _typed(record["mim"], MIM, f"{path}: mim")
+    _typed(record["prediction"], PREDICTION, f"{path}: prediction")
+    if sorted(record["spirals"]) != ["l1", "l2"]:
+        raise RecordError(f"{path}: spirals must be l1 and l2, not {sorted(record['spirals'])}")
+    for name, geometry in record["spirals"].items():
+        _typed(geometry, SPIRAL, f"{path}: spiral {name}")
     if record["fingers"] < 2 or record["fingers"] % 2 or record["dummies"] < 1 or record["mim"]["units"] < 0:
         raise RecordError(f"{path}: fingers must be even and 2 or more, dummies 1 or more, and MIM units 0 or more")
     return record

@@ -19,8 +19,8 @@ STARTING = {
         "dummies": 1,
         "mim": {"width_um": 10.0, "length_um": 10.0, "units": 1},
         "spirals": {
-            "l1": {"outer_um": 500.0, "turns": 7, "width_um": 30.0, "spacing_um": 2.0},
-            "l2": {"outer_um": 600.0, "turns": 12, "width_um": 20.0, "spacing_um": 2.0},
+            "l1": {"outer_um": 550.0, "turns": 5, "width_um": 28.0, "spacing_um": 2.0},
+            "l2": {"outer_um": 550.0, "turns": 8, "width_um": 16.0, "spacing_um": 2.0},
         },
     },
 }
@@ -34,27 +34,32 @@ class SizingError(RuntimeError):
 
 # SIZING
 
-def size(chip, folder):
-    start = STARTING.get(chip["chip"])
-    if not start:
-        raise SizingError(f"there is no starting point for the chip {chip['chip']!r}")
-    record = {"chip": chip["chip"], "provisional": True} | json.loads(json.dumps(start))
-    limits = chip["spirals"]
-    spirals = {}
+def spiral_models(record, limits, target_hz, frequency_hz):
+    """Each spiral's model at typical sheet resistance, with the crowding term at frequency_hz.
+
+    The self-resonance rule is the sizing's own: one port grounded, at least twice the target frequency.
+    """
+    models = {}
     for name, geometry in record["spirals"].items():
         shape = spiral.Geometry(**geometry)
         if shape.outer_um > limits["max_outer_um"]:
             raise SizingError(f"spiral {name} is {shape.outer_um:g} um, over the chip's {limits['max_outer_um']:g} um")
-        spirals[name] = spiral.model(shape, limits["min_width_um"], limits["min_spacing_um"])
+        try:
+            models[name] = spiral.model(shape, frequency_hz, spiral.TYPICAL, limits["min_width_um"], limits["min_spacing_um"])
+            spiral.check_resonance(models[name], target_hz)
+        except spiral.SpiralError as error:
+            raise SizingError(f"spiral {name}: {error}") from None
+    return models
+
+
+def predictions(record, chip, fingers, spirals):
+    """The (C7) and network predictions and the frequencies at each corner for one set of spiral models."""
     mim = record["mim"]
     mim_f = mim["units"] * mim["width_um"] * mim["length_um"] * MIM_AREA_F_PER_UM2
     load_f = chip["gate_load"]["capacitance_pf"] * 1e-12
     vdd = chip["supply"]["nominal_v"]
-    low, high = config.band_mhz(chip)
     corners = {}
-    for corner in chip["corners"]:
-        finger = device.characterise(record["device"], record["finger_width_um"], record["length_um"], corner, vdd,
-                                     folder, chip["temperature_c"])
+    for corner, finger in fingers.items():
         gate_f = record["fingers"] * finger["cgg_ff"] * 1e-15
         node_f = gate_f + mim_f + spirals["l2"].capacitance_f / 2 + load_f
         drain_f = (spirals["l1"].capacitance_f + spirals["l2"].capacitance_f) / 2
@@ -68,16 +73,40 @@ def size(chip, folder):
             "frequency_c5_mhz": theory.frequency_c5(spirals["l1"].inductance_h, spirals["l2"].inductance_h, node_f) / 1e6,
             "noise_amplitude_uv": 2e6 * math.sqrt(theory.BOLTZMANN * (theory.KELVIN + chip["temperature_c"]) / node_f),
         } | predict.figures(stage, vdd, chip["temperature_c"])
+    return corners
+
+
+def size(chip, folder):
+    start = STARTING.get(chip["chip"])
+    if not start:
+        raise SizingError(f"there is no starting point for the chip {chip['chip']!r}")
+    record = {"chip": chip["chip"], "provisional": True} | json.loads(json.dumps(start))
+    mim = record["mim"]
+    vdd = chip["supply"]["nominal_v"]
+    low, high = config.band_mhz(chip)
+    target_hz = chip["frequency"]["target_mhz"] * 1e6
+    fingers = {corner: device.characterise(record["device"], record["finger_width_um"], record["length_um"], corner, vdd,
+                                           folder, chip["temperature_c"])
+               for corner in chip["corners"]}
+
+    # CROWDING AT THE PREDICTED FREQUENCY
+    # The first pass takes the term at the target; the second at the highest frequency that the first predicts.
+    first = predictions(record, chip, fingers, spiral_models(record, chip["spirals"], target_hz, target_hz))
+    crowding_hz = max(entry["frequency_c4_mhz"] for entry in first.values()) * 1e6
+    spirals = spiral_models(record, chip["spirals"], target_hz, crowding_hz)
+    corners = predictions(record, chip, fingers, spirals)
+
     predicted = [entry["frequency_c4_mhz"] for entry in corners.values()]
     record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": [low, high], "vdd_v": vdd,
                         "temperature_c": chip["temperature_c"]}
     record["gate_load"] = dict(chip["gate_load"])
-    record["mim"]["capacitance_pf"] = mim_f * 1e12
-    record["spiral_models"] = {name: one.figures(min(predicted) * 1e6) for name, one in spirals.items()}
+    record["mim"]["capacitance_pf"] = mim["units"] * mim["width_um"] * mim["length_um"] * MIM_AREA_F_PER_UM2 * 1e12
+    record["spiral_models"] = {name: spiral.figures(one.geometry, crowding_hz) for name, one in spirals.items()}
     record["corners"] = corners
     supplies = {corner: math.inf if entry["vdd_min_c7_mv"] is None else entry["vdd_min_c7_mv"] for corner, entry in corners.items()}
     worst = theory.worst(supplies)
-    record["prediction"] = {"worst_corner": worst, "vdd_min_c7_mv": corners[worst]["vdd_min_c7_mv"]}
+    record["prediction"] = {"worst_corner": worst, "vdd_min_c7_mv": corners[worst]["vdd_min_c7_mv"],
+                            "crowding_mhz": crowding_hz / 1e6}
     record["step_ns"] = 1e3 / chip["frequency"]["target_mhz"] / 20
     if not all(low <= frequency <= high for frequency in predicted):
         raise SizingError(f"the predicted frequencies {[round(f) for f in predicted]} MHz leave the band {low:g} to {high:g} MHz")
@@ -91,6 +120,7 @@ def report(record):
     lines = [f"sizing of {record['chip']} (provisional: {record['provisional']})",
              f"  {record['fingers']} fingers of {record['finger_width_um']:g} um x {record['length_um']:g} um per stage, "
              f"{record['dummies']} dummy at each end, MIM {record['mim']['units']} x {record['mim']['width_um']:g} x {record['mim']['length_um']:g} um"]
+    lines.append(f"  spirals, series R typical and high with crowding at {record['prediction']['crowding_mhz']:.1f} MHz and at DC:")
     for name, figures in record["spiral_models"].items():
         lines.append(f"  {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
     for corner, entry in record["corners"].items():

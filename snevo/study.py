@@ -1,7 +1,8 @@
-"""Short studies of the design-review cases: variants of the sizing record and its startup bench, at each corner.
+"""Short studies of the design-review cases and of spiral geometries: variants of the sizing record and its startup
+bench, at each corner.
 
-Each case writes its own core schematic, spiral models and deck under build/study/CASE/ and runs the pre-layout
-startup bench there, one ngspice thread per run.
+Each case writes its own core schematic, spiral models and deck under build/study/CASE/ and runs the startup bench
+there, one ngspice thread per run. --core runs every case on an extracted core in place of its schematic.
 """
 
 import argparse
@@ -21,35 +22,35 @@ PLAN = {
 }
 NO_RESISTANCE = 1e-3
 SUBSTRATE_OHM = 60.0  # each half plate, the low end of the review's estimate for the whole 700 um plate
+# met4 to bare substrate by area and edge, as the plan took the plate (Magic's defaultareacap and defaultperimeter)
+PLAN_AREA = 8.42e-18
+PLAN_EDGE = 36.68e-18
 
 
-def figures(geometry, shielded=True, crossing=True, plate_ohm=None):
-    """A spiral's model figures with parts of the model switched off, as older plans had them."""
+def plan_values(geometry, plate_ohm, crossing):
+    """A spiral of the plan as older plans had it: DC loss, plate over bare substrate, crossing optional."""
     shape = spiral.Geometry(**geometry)
-    model = spiral.model(shape)
-    found = model.figures(300e6)
-    found["capacitance_pf"] = spiral.plate_capacitance(shape, shielded) * 1e12
+    values = spiral.spice_values(shape, 0.0)
+    values["half_plate_pf"] = shape.length_um * (shape.width_um * PLAN_AREA + 2 * PLAN_EDGE) / 2 * 1e12
+    values["shield_ohm"] = plate_ohm
     if not crossing:
-        found["resistance_ohm"] = spiral.stack_sheet() * shape.length_um / shape.width_um
-    found["shield_ohm"] = model.shield_ohm if plate_ohm is None else plate_ohm
-    return found
+        values["underpass_squares"] = 0.0
+    return values
 
 
 def plan(base, load_pf=0.0, plate_ohm=NO_RESISTANCE, crossing=False):
     record = copy.deepcopy(base) | copy.deepcopy(PLAN)
-    record["spiral_models"] = {name: figures(geometry, shielded=False, crossing=crossing, plate_ohm=plate_ohm)
-                               for name, geometry in PLAN["spirals"].items()}
     record["gate_load"] = {"capacitance_pf": load_pf, "resistance_kohm": 1e9}
-    return record
+    return record, {name: plan_values(geometry, plate_ohm, crossing) for name, geometry in PLAN["spirals"].items()}
 
 
-def design(base, fingers=None, resistance_scale=1.0):
+def design(base, fingers=None, resistance_scale=1.0, spirals=None):
     record = copy.deepcopy(base)
     if fingers:
         record["fingers"] = fingers
-    for figures_of in record["spiral_models"].values():
-        figures_of["resistance_ohm"] *= resistance_scale
-    return record
+    if spirals:
+        record["spirals"] = copy.deepcopy(spirals)
+    return record, netlist.spiral_values(record, resistance_scale)
 
 
 def cases(base):
@@ -64,34 +65,49 @@ def cases(base):
     }
 
 
-def write(record, folder):
+def pair(text):
+    """L1 and L2 as outer,turns,width,spacing in um each, split by a slash, as a record's spirals."""
+    try:
+        shapes = [shape.split(",") for shape in text.split("/")]
+        return {name: {"outer_um": float(outer), "turns": int(turns), "width_um": float(width), "spacing_um": float(spacing)}
+                for name, (outer, turns, width, spacing) in zip(("l1", "l2"), shapes, strict=True)}
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not outer,turns,width,spacing/outer,turns,width,spacing") from None
+
+
+def pair_name(spirals):
+    return "spirals_" + "_".join(f"{shape['outer_um']:g}-{shape['turns']}-{shape['width_um']:g}" for shape in spirals.values())
+
+
+def write(case, folder):
     """Core schematic, spiral models and startup deck of one case; returns the deck."""
+    record, spirals = case
     folder = Path(folder)
     core = netlist.write(folder / "esilro_core.spice", netlist.render("esilro_core.spice.j2", sizing=record, sizing_path=str(folder)))
-    spirals = netlist.write(folder / "spiral_models.spice", netlist.render("spiral_models.spice.j2", sizing=record, sizing_path=str(folder)))
-    deck = netlist.startup_deck(record, str(folder), core.resolve().relative_to(bench.ROOT), spirals.resolve().relative_to(bench.ROOT))
+    models = netlist.write(folder / "spiral_models.spice", netlist.render(
+        "spiral_models.spice.j2", spirals=spirals, sizing_path=str(folder), frequency_hz=record["prediction"]["crowding_mhz"] * 1e6))
+    deck = netlist.bench_deck("startup.sp.j2", record, str(folder), core.resolve().relative_to(bench.ROOT),
+                              models.resolve().relative_to(bench.ROOT))
     return netlist.write(folder / "startup.sp", deck)
 
 
-def run(names, corners, sizing_path, jobs):
-    base = json.loads(Path(sizing_path).read_text())
-    chosen = {name: record for name, record in cases(base).items() if not names or name in names}
+def run(chosen, corners, jobs, core=None):
     runs = []
-    for name, record in chosen.items():
-        deck = write(record, bench.ROOT / "build/study" / name)
-        runs += [(name, corner, deck) for corner in corners]
+    for name, case in chosen.items():
+        deck = write(case, bench.ROOT / "build/study" / name)
+        runs += [(name, corner, deck, core) for corner in corners]
     with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
         found = list(pool.map(_one, runs))
-    columns = ("osc", "swing_mv", "freq_mhz", "t90_us", "t90_kick_us", "idd_ua")
+    columns = ("osc", "swing_mv", "freq_mhz", "t90_us", "growth_ns", "idd_ua")
     print("| case | corner | " + " | ".join(columns) + " |")
     print("|---" * (len(columns) + 2) + "|")
-    for (name, corner, _), values in zip(runs, found):
+    for (name, corner, _, _), values in zip(runs, found):
         print(f"| {name} | {corner} | " + " | ".join(f"{values[key]:.4g}" if key in values else "none" for key in columns) + " |")
 
 
 def _one(job):
-    name, corner, deck = job
-    return bench.startup(deck, corner, 0.1, deck.parent / corner)
+    name, corner, deck, core = job
+    return bench.startup(deck, corner, 0.1, deck.parent / corner, core=core)
 
 
 def main(argv=None):
@@ -99,9 +115,24 @@ def main(argv=None):
     parser.add_argument("cases", nargs="*", help="case names; all when none is given")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--sizing", default="build/teg/sizing.json")
+    parser.add_argument("--core", help="an extracted esilro_core netlist in place of each case's schematic")
+    parser.add_argument("--spirals", type=pair, action="append", default=[],
+                        help="a case with other spirals, L1/L2 as outer,turns,width,spacing each; repeat for more")
     parser.add_argument("-j", type=int, default=2, help="parallel ngspice runs")
     args = parser.parse_args(argv)
-    run(args.cases, args.corners.split(","), args.sizing, args.j)
+    base = json.loads(Path(args.sizing).read_text())
+    found = cases(base)
+    spirals = {pair_name(shapes): design(base, spirals=shapes) for shapes in args.spirals}
+    chosen = {name: case for name, case in found.items() if name in args.cases} | spirals
+    if not args.cases and not spirals:
+        chosen = found
+    run(chosen, args.corners.split(","), args.j, Path(args.core).resolve() if args.core else None)
+    frequency_hz = base["prediction"]["crowding_mhz"] * 1e6
+    for name, (record, _) in spirals.items():
+        for which, shape in record["spirals"].items():
+            found = spiral.figures(spiral.Geometry(**shape), frequency_hz)
+            print(f"{name} {which}: L {found['inductance_nh']:.2f} nH, R {found['resistance_ohm']:.2f} ohm, "
+                  f"C {found['capacitance_pf']:.2f} pF, Q {found['quality']:.2f}, self-resonance {found['self_resonance_mhz']:.0f} MHz")
 
 
 if __name__ == "__main__":

@@ -43,7 +43,10 @@ def test_record_errors(tmp_path):
     with pytest.raises(record.RecordError):
         record.load(tmp_path / "garbled.json")
     good = json.loads(open("tests/cases/sizing_teg.json").read())
-    for broken in ({k: v for k, v in good.items() if k != "fingers"}, good | {"fingers": 0}, good | {"fingers": "40"}):
+    spirals = good["spirals"]
+    for broken in ({k: v for k, v in good.items() if k != "fingers"}, good | {"fingers": 0}, good | {"fingers": "40"},
+                   {k: v for k, v in good.items() if k != "spirals"}, good | {"spirals": {"l1": spirals["l1"]}},
+                   good | {"spirals": spirals | {"l2": spirals["l2"] | {"turns": "8"}}}, good | {"prediction": {}}):
         (tmp_path / "broken.json").write_text(json.dumps(broken))
         with pytest.raises(record.RecordError):
             record.load(tmp_path / "broken.json")
@@ -51,16 +54,29 @@ def test_record_errors(tmp_path):
 
 @pytest.mark.parametrize("margin, fails", [(1.0, True), (-1.0, False)])
 def test_band_edge_just_past_and_just_inside(tmp_path, margin, fails):
-    """The lowest predicted frequency against a band whose lower edge sits 1 MHz above or below it."""
+    """The lowest predicted frequency against a band whose lower edge sits 1 MHz above or below it, same target."""
     chip = config.load(CHIP)
     lowest = min(entry["frequency_c4_mhz"] for entry in sizing.size(chip, tmp_path / "first")["corners"].values())
-    tolerance = chip["frequency"]["tolerance_pct"] / 100
-    chip["frequency"] = {"target_mhz": (lowest + margin) / (1 - tolerance), "tolerance_pct": chip["frequency"]["tolerance_pct"]}
+    target = chip["frequency"]["target_mhz"]
+    chip["frequency"]["tolerance_pct"] = 100 * (1 - (lowest + margin) / target)
     if fails:
-        with pytest.raises(sizing.SizingError):
+        with pytest.raises(sizing.SizingError, match="leave the band"):
             sizing.size(chip, tmp_path / "second")
     else:
         assert sizing.size(chip, tmp_path / "second")["fingers"] == 40
+
+
+@pytest.mark.parametrize("scale, fails", [(1.001, True), (0.999, False)])
+def test_self_resonance_rule_just_past_and_just_inside(tmp_path, scale, fails):
+    """A target at half of L2's self-resonance, 0.1% above or below it."""
+    chip = config.load(CHIP)
+    resonance = sizing.size(chip, tmp_path / "first")["spiral_models"]["l2"]["self_resonance_mhz"]
+    chip["frequency"]["target_mhz"] = resonance / 2 * scale
+    if fails:
+        with pytest.raises(sizing.SizingError, match="spiral l2: .*self-resonance"):
+            sizing.size(chip, tmp_path / "second")
+    else:
+        assert sizing.size(chip, tmp_path / "second")["spiral_models"]["l2"]["self_resonance_mhz"] == pytest.approx(resonance)
 
 
 def test_record_holds_the_prediction(sizing):

@@ -271,10 +271,14 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", default=TOP)
     args = parser.parse_args(argv)
+    return verdict("layout check", check, args.gds, args.cell)
 
+
+def verdict(title, judge, gds, cell):
+    """Print the findings of judge(gds, cell) and the verdict; the exit code."""
     # Anything that stops the check is a finding, never a pass
     try:
-        findings = check(args.gds, args.cell)
+        findings = judge(gds, cell)
     except CheckError as error:
         findings = [f"error: {error}"]
     except Exception as error:
@@ -283,9 +287,9 @@ def main(argv=None):
     for finding in findings:
         print(finding)
     if findings:
-        print(f"layout check: FAIL ({len(findings)} findings)")
+        print(f"{title}: FAIL ({len(findings)} findings)")
         return 1
-    print("layout check: PASS")
+    print(f"{title}: PASS")
     return 0
 
 

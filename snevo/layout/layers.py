@@ -18,6 +18,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 CAPM = (89, 44)
 
 # Port text sits on the metal's layer with this datatype
@@ -108,6 +110,14 @@ MET4_WIDTH = 0.30  # m4.1
 MET4_SPACE = 0.30  # m4.2
 MET4_WIDE_SPACE = 0.40  # m4.5ab spacing to metal over 3 um wide
 MET4_PAST_VIA3 = 0.065  # m4.3
+
+# VIA4 AND MET5
+VIA4_SIZE = 0.80  # via4.1 exact size
+VIA4_SPACE = 0.80  # via4.2
+MET4_PAST_VIA4 = 0.19  # via4.4
+MET5_WIDTH = 1.6  # m5.1
+MET5_SPACE = 1.6  # m5.2
+MET5_PAST_VIA4 = 0.31  # m5.3
 
 # MIM CAPACITOR
 CAPM_WIDTH = 1.0  # capm.1

@@ -1,12 +1,17 @@
-* Spiral models, written by snevo.netlist from {{ sizing_path }}; do not edit
+* Spiral models, written by snevo.netlist from the geometry in {{ sizing_path }} through snevo.spiral; do not edit
 * Pi model: L and series R between the ports, each half plate to the shield through the shield's resistance.
-{% for name, figures in sizing.spiral_models.items() %}
+* The series R takes the kit's met3, met4 and met5 sheet parameters, with the crowding term at {{ '%.6g' % (frequency_hz / 1e6) }} MHz.
+{% for name, one in spirals.items() %}
 .subckt spiral_model_{{ name }} P N SHIELD
-L1 P inner {{ '%.6g' % figures.inductance_nh }}n
-R1 inner N {{ '%.6g' % figures.resistance_ohm }}
-CP P plate_p {{ '%.6g' % (figures.capacitance_pf / 2) }}p
-RP plate_p SHIELD {{ '%.6g' % figures.shield_ohm }}
-CN N plate_n {{ '%.6g' % (figures.capacitance_pf / 2) }}p
-RN plate_n SHIELD {{ '%.6g' % figures.shield_ohm }}
+.param stack = {1/(1/sw_sky130_fd_pr__res_generic_m4_rs + 1/sw_sky130_fd_pr__res_generic_m5_rs)}
+.param crowding = {{ '{' }}{{ '%.6g' % one.frequency_hz }}/({{ '%.6g' % one.crowding_per_sheet }}*stack){{ '}' }}
+.param winding = {{ '{' }}stack*{{ '%.6g' % one.winding_squares }}*(1 + 0.1*crowding*crowding){{ '}' }}
+.param underpass = {{ '{' }}sw_sky130_fd_pr__res_generic_m3_rs*{{ '%.6g' % one.underpass_squares }}{{ '}' }}
+L1 P inner {{ '%.6g' % one.inductance_nh }}n
+R1 inner N {{ '{' }}{{ '%.6g' % one.resistance_scale }}*(winding + underpass){{ '}' }}
+CP P plate_p {{ '%.6g' % one.half_plate_pf }}p
+RP plate_p SHIELD {{ '%.6g' % one.shield_ohm }}
+CN N plate_n {{ '%.6g' % one.half_plate_pf }}p
+RN plate_n SHIELD {{ '%.6g' % one.shield_ohm }}
 .ends spiral_model_{{ name }}
 {% endfor %}

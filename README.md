@@ -2,7 +2,7 @@
 
 Snevo is a cold-start oscillator for thermoelectric and indoor-PV harvester chips on SKY130, and the Python tool that sizes it. The circuit is the two-stage enhanced-swing inductive-load ring oscillator (ESILRO) of "On the Minimum Supply Voltage for MOSFET Oscillators" (section III), built from native NMOS devices and on-chip spirals. It starts from a 100 mV supply and drives the gates of a charge-pump multiplier.
 
-The tool turns a frozen chip file (configs/CHIP.yaml) into a sizing record, netlists, layout and benches. This release covers the thermoelectric chip's core cell, esilro_core.
+The tool turns a frozen chip file (configs/CHIP.yaml) into a sizing record, netlists, layout and benches. This release covers the thermoelectric chip's core cell, esilro_core, and its two spiral cells, spiral_l1 and spiral_l2.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 | `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout check and `signoff run signoff/esilro_teg.toml` |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make gds` (writes build/teg/gds/esilro_core.gds), `make extract` and `make check-layout`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds and spiral_l2.gds to build/teg/gds/), `make extract`, `make check-layout` and `make check-spirals`. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py alone, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -25,15 +25,14 @@ The project needs `signoff`, the sign-off command on the machine. Its last line 
 | G1, G2 | gates, the enhanced-swing outputs that drive the multiplier |
 | VSS | ground, substrate and guard ring |
 
-esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are not in this cell. The benches simulate the extracted core with the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1. The extracted core is Magic's R and C netlist from `signoff extract`, with each net's resistors reduced to a tree by snevo/reduce.py (`make extract`), since Magic's own network takes about 18 minutes of CPU a run.
+esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are cells of their own (doc/spiral.md), with ports P, N and VSS. The benches simulate the extracted core with the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1. The extracted core is Magic's R and C netlist from `signoff extract`, with each net's resistors reduced to a tree by snevo/reduce.py (`make extract`), since Magic's own network takes about 18 minutes of CPU a run.
 
 ## Provisional numbers
 
 The sizing is a first version. These numbers are starting points from pre-layout start-up runs and will be replaced by the full search:
 
 - the device length (0.65 um), finger width (40 um), finger count (40 a stage) and MIM bank (one 10 um square a gate) in snevo/sizing.py
-- the spiral geometries (L1 500 um outer with 7 turns of 30 um, L2 600 um outer with 12 turns of 20 um, both at 2 um spacing)
-- the patterned li shield under the spirals, whose capacitance and resistance the spiral model takes, since no spiral is drawn yet
+- the spiral geometries (L1 550 um outer with 5 turns of 28 um, L2 550 um outer with 8 turns of 16 um, both at 2 um spacing)
 - the frequency by (C4), which reads 8 to 12% above the settled one, since (C4) leaves out the gate-drain and drain capacitance (doc/device.md, section Frequency)
 
 The most that the multiplier may load each gate with (configs/teg.yaml, gate_load) is the chip team's figure, and the benches hold the core to it.
@@ -45,6 +44,8 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/theory.py | the paper's closed forms: (1), (7), (9), (13), (C1), (C4), (C5) and (C7) to (C9), the ESCO's (16), (17), (23), (24), (29) and (D1) to (D4), and the ring's small-signal pole |
 | snevo/device.py | n, IS and VT0 of a native finger at one corner by the gm/ID method of the ACM model, and gms and gmd at any bias |
 | snevo/predict.py | the predicted Vdd(min) of a sizing at one corner, by (C7) and by the ring's small-signal network |
+| snevo/spiral.py | a spiral's drawn path, L, R with current crowding and the kit's sheet values, plate C, shield R and self-resonance |
+| snevo/plate.py | the plate capacitance coefficients fitted to Magic's extraction, and the drawn spirals against the model |
 
 `make sizing` prints the predicted Vdd(min) per corner beside the lossless (13) and (C9), and writes it into the sizing record. `python -m snevo.device DEVICE --width W --length L` prints the device table of doc/device.md.
 
@@ -68,6 +69,8 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/layout/mim_bank.py | a cap_mim_m3_1 bank |
 | snevo/layout/core.py | esilro_core |
 | snevo/layout/check.py | the own check: a closed p+ ring on VSS around every native device, and a dummy at both ends of each array |
+| snevo/layout/spiral.py | spiral_l1 and spiral_l2, each on met5 over met4 with a met3 underpass and a patterned shield |
+| snevo/layout/spiral_check.py | the own check that stands in for the spirals' LVS: P and N joined by one path of the spiral's metal, no turn on the next, and the shield apart from both |
 
 ## Documents
 
@@ -75,6 +78,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | --- | --- |
 | doc/esilro_teg.md | the thermoelectric core's sizing, its start-up figures and Vdd(min), pre-layout and extracted, and the growth-rate fit |
 | doc/device.md | the native devices' ACM parameters per corner, and the predicted Vdd(min) of the current sizing |
+| doc/spiral.md | the spiral cells, their model and figures, the capacitance against Magic, and the geometries tried |
 | doc/design_review.rst | the project's table of the faults found in the plan, with the fix and the test or run for each |
 | doc/ci_budget.md | the measured CPU time of the benches and of CI |
 
