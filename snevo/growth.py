@@ -124,7 +124,8 @@ def analyse(time, values, kick_end, late_from, prior_from, kick_window=None):
     floor makes them non-monotonic. A run with fewer than four such peaks is decaying. A run whose envelope never
     doubles is fitted over all its peaks. A run that doubles is fitted from twice its first peak to 10% of its
     late-window peak-to-peak amplitude, so the window stays below saturation. Where that holds fewer than four peaks
-    (a ring growing 1.7 times a half period or faster), the window starts at the first peak instead. Near Vdd(min)
+    (a ring growing 1.7 times a half period or faster), the window starts at the first peak instead, and where even
+    that holds fewer than four (2.3 times a half period), it reaches half the plateau. Near Vdd(min)
     the plateau is so small that the window is empty, and there the fit runs from the first peak to half the
     plateau, where a limit cycle of the van der Pol kind still grows at three quarters of its small-signal rate.
     """
@@ -153,6 +154,8 @@ def analyse(time, values, kick_end, late_from, prior_from, kick_window=None):
         chosen = _span(peaks, GROWN_RATIO * first, late_top)
         if len(chosen) < LEAST_PEAKS:
             chosen = _span(peaks, first, late_top)
+        if len(chosen) < LEAST_PEAKS:
+            chosen = _span(peaks, first, PLATEAU_RATIO * late)
     if len(chosen) < LEAST_PEAKS:
         if kick and late > SATURATED_KICKS * kick and abs(late - prior) < SETTLE * late:
             found.verdict = "saturated"

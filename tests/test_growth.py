@@ -70,6 +70,17 @@ def test_plateau_under_four_first_peaks_oscillates():
     assert 0.5 * sigma < found.sigma < sigma
 
 
+def test_ring_that_saturates_within_six_peaks_is_fitted_to_half_its_plateau():
+    """The ff schematic at -40 C grew about 2.3 times a half period from 8.7 mV to a 0.41 V plateau."""
+    time, values, sigma = ring(5.3, 0.41, 12e-3)
+    times, peaks = growth.half_period_peaks(time, values, KICK_END)
+    assert len(growth._span(peaks, peaks[0], 0.2 * growth.window_amplitude(time, values, LATE_FROM))) == 3
+    found = analyse(time, values)
+    assert found.verdict == "grows"
+    assert found.peaks >= growth.LEAST_PEAKS
+    assert 0.75 * sigma < found.sigma < sigma
+
+
 def test_large_saturated_oscillation_grows_at_its_small_signal_rate():
     time, values, sigma = ring(2.2, 0.312, 2.5e-3)
     found = analyse(time, values)
