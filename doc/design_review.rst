@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, and rows 18, 22 and 23 come with the spiral cells and the sizing search.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, and row 23 comes with the sizing search.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -27,18 +27,18 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 3
      - native_w_third cannot fail B1 on a core with start-up margin.
      - high
-     - It holds for this core too. With 14 of its 40 fingers the extracted core still starts at tt, ss and ff, with swings of 119, 90 and 139 mV (fault native_w_third in the CI run of commit ac9365b). The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. The sizing library has landed and predicts Vdd(min) per corner (50.8, 56.2 and 50.6 mV by (C7) at tt, ss and ff), and the least-current search that uses it comes with the sizing search.
+     - It holds for this core too. With 14 of its 40 fingers the extracted core still starts at tt, ss and ff, with swings of 119, 90 and 139 mV (fault native_w_third in the CI run of commit ac9365b). The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. With the spiral cells' models the swings are 135, 114 and 162 mV (CI run of commit 1eb8994). The sizing library has landed and predicts Vdd(min) per corner (50.8, 56.2 and 50.6 mV by (C7) at tt, ss and ff), and the least-current search that uses it comes with the sizing search.
      - signoff faults check, entries native_w_third and native_w_third_swing.
    * - 4
      - spiral_q_halved is caught only by chance.
      - high
-     - Open, comes with the spiral issue. With every spiral R doubled the current core does not start at any corner (study case design_spiral_r_doubled), so B1 is the row to name.
-     - signoff/pending row for the fault.
+     - spiral_q_halved patches snevo/spiral.py to count every square of the winding and the underpass twice, which doubles the series R in the Python model and in the SPICE text. Its build remakes only the spiral models (row 22). The extracted core then does not start at tt, ss or ff (B1 reads 0 at each, `signoff sim signoff/esilro_teg.toml startup --corner C` on a patched copy of commit eb03c00), and the (C7) prediction moves from 43.4, 46.4 and 45.2 mV to 75.9, 80.4 and 78.1 mV (the sizing run on the patched copy at commit eb03c00, written to a scratch file). A second entry runs the spiral model's hand-calculation test.
+     - signoff faults check, entries spiral_q_halved (spec:B1) and spiral_q_halved_model (tests/test_spiral.py).
    * - 5
      - Spiral plate capacitance three to five times the plan's figure.
      - medium
-     - The model takes the met4 plate's area and perimeter capacitance, half on each port, and the MIM bank is one 10 um square. Its comparison with Magic's extraction of a drawn spiral comes with the spiral issue.
-     - tests/test_spiral.py (hand calculation). The comparison with extraction is open.
+     - The model takes the plate's capacitance by area, open edge, facing edge and frame edge, with coefficients fitted to Magic's extraction of drawn lines over the shield's strips, half on each port. The MIM bank is one 10 um square. On the drawn spirals the model reads 2.7% (L1) and 1.4% (L2) under Magic (doc/spiral.md, section Capacitance).
+     - tests/test_spiral.py (hand calculation); ``python -m snevo.plate compare`` on the built cells.
    * - 6
      - An .ic kick ten times the stated size.
      - medium
@@ -92,13 +92,18 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 16
      - L2's self-resonance with one port grounded (463 MHz) is under twice the 300 MHz target, which the plan's sizing rule would reject.
      - medium
-     - Open, comes with the spiral issue, which adds that rule.
-     - signoff/pending row.
+     - The sizing refuses a spiral whose self-resonance lies below twice the target. The new L2 (550 um, 8 turns of 16 um) resonates at 641 MHz by the model and 631 MHz with Magic's capacitance (doc/spiral.md).
+     - tests/test_sizing.py and tests/test_spiral.py, a target just past and just inside the rule.
    * - 17
      - The frequency by (C4) is about 20% above the simulated one (273 to 285 against 232 to 235 MHz). The drain node's capacitance, which the paper's stage model leaves out, was taken for the cause.
      - low
      - Most of the gap was the gate capacitance. BSIM's cgg at the operating point leaves out the overlap capacitance, 0.92 pF a gate at tt. The sizing library takes the gate and gate-drain capacitance from the finger's admittances instead, and (C4) now reads 251 to 263 MHz. The ring's small-signal network adds the gate-drain capacitance (about 5%) and the drain capacitance (about 3%), and its pole at the start-up threshold (231 to 243 MHz) lies near the settled frequency. The sizing's band check still uses (C4), and the band is met with room.
      - tests/test_device.py, the admittance's gate capacitance against the operating point's cgg plus cgso and cgdo; tests/test_predict.py, the sizing's pole against ngspice's pole-zero analysis of the schematic; doc/device.md, section Frequency.
+   * - 18
+     - Spiral R modelled at DC only. The first-order current-crowding term (fcrit 250 MHz for the first core's L1, 387 MHz for its L2) raises L1's R 8% and L2's 3% at 224 MHz. With only those two resistances changed, the review found the extracted core's swing at ss falling from 156.2 to 145.7 mV, under B2.
+     - high
+     - snevo/spiral.py multiplies the winding's R by 1 + 0.1 (f/fcrit)^2 at the highest frequency that the sizing predicts, and the SPICE text takes the kit's met3, met4 and met5 sheet parameters, so res corners follow. It landed with new spirals that meet the self-resonance rule (row 16). After extraction the core swings 177.6, 161.3 and 201.5 mV at tt, ss and ff with the term in, 11.3 mV over B2 at ss (CI run of commit 1eb8994).
+     - tests/test_spiral.py (R with the crowding term at 300 MHz by hand; the SPICE model's DC resistance at the kit's tt and hh sections); B2 in every sign-off run.
    * - 19
      - The growth constant was read from two levels a factor of 2 apart, and a ring that grows 1.72 times a half period crosses both on neighbouring edges. On the schematic at commit 639418c the bench read 6.72 ns at tt against a fitted 4.42 ns, and t90 moved with the kick (0.0515, 0.0572 and 0.0625 us for 0.2, 2 and 20 uA).
      - medium
@@ -112,8 +117,13 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 21
      - A growth window of 3 to 30 times kick_mv reaches the plateau. kick_mv already holds about two periods of growth (10.4 mV at ss on the extracted core against a first peak after the kick of 3.9 mV), so the window's top lies at the 312 mV plateau.
      - high
-     - The window runs from twice the first peak after the kick to 10% of the late-window peak-to-peak amplitude, with at least four peaks. We read the amplitude as peak to peak, since the schematic at tt holds only two peaks under 10% of the peak. Where fewer than four remain, the window starts at the first peak. Near Vdd(min), where the window is empty, the fit runs from the first peak to half the plateau.
+     - The window runs from twice the first peak after the kick to 10% of the late-window peak-to-peak amplitude, with at least four peaks. We read the amplitude as peak to peak, since the schematic at tt holds only two peaks under 10% of the peak. Where fewer than four remain, the window starts at the first peak, and then reaches half the plateau if it must. Near Vdd(min), where the window is empty, the fit runs from the first peak to half the plateau.
      - tests/test_growth.py (large saturated oscillation at its small-signal rate, the plateau under four first peaks); B4 in every sign-off run.
+   * - 22
+     - The search absorbs spiral_q_halved. sizing.json depended on snevo/spiral.py, so the fault's build re-ran the sizing, which a search would size around the doubled R.
+     - high
+     - The Makefile leaves snevo/spiral.py out of the sizing record's prerequisites. The netlist step computes each spiral's model from the record's geometry (snevo/netlist.py, spiral_values), and the layout step draws it from the same geometry. spiral_q_halved's build is ``make netlist`` and remakes only the spiral models.
+     - tests/test_faults.py, the fault's build on a copy leaves sizing.json byte for byte equal and changes the spiral models; signoff faults check, entry spiral_q_halved.
    * - 24
      - The startup bench's 50 mV osc floor is no Vdd(min) criterion. The extracted core keeps oscillating at 60 mV on tt with a swing under that floor, so osc reads 0, and S1 is missed, although its Vdd(min) is 57.9 mV.
      - medium

@@ -20,6 +20,8 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole sign-off of the thermoelectric core, with B6 | `signoff run signoff/esilro_teg.toml` | fcc1127 | 1848 s | 287 s |
 | the whole CI job, with the vmin bench | `bash .ci/run` | 39b77c5 | 1891 s | 398 s |
 | the same on two cores | `taskset -c 0,1 bash .ci/run` | 39b77c5 | 1925 s | 1035 s on 2 cores |
+| the whole sign-off, with the spiral cells (DRC of three cells 11 s, LVS 3 s, pex 2 s wall) | `signoff run signoff/esilro_teg.toml` | 1eb8994 | 1861 s | 296 s |
+| the whole CI job, with the spiral cells | `bash .ci/run` | 1eb8994 | 2008 s | 441 s |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -32,9 +34,9 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 | S1 | 3 | 60 mV at each corner |
 | S2 | 6 | -40 C and 85 C at each corner |
 | B6 | 30 | ten transients in one ngspice session per corner, about 7.8 s each on the extracted core, since the session saves only the two gate voltages |
-| faults | 6 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. poly_space_cut runs DRC, l2_tap_short LVS, and the two layout faults run the own check. l2_tap_short_swing stops at its build |
+| faults | 9 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. spiral_q_halved runs B1 at three corners after `make netlist`, and spiral_q_halved_model runs the spiral model's hand-calculation tests. poly_space_cut runs DRC, l2_tap_short LVS, and the two layout faults run the own check. l2_tap_short_swing stops at its build |
 
-That is 138 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time.
+That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time. The spiral cells add two drawn cells to DRC, LVS and pex, the unit tests of the spiral model, layout and check, and `make check-spirals`, together under 2 minutes of CPU.
 
 ## Projection
 

@@ -66,7 +66,7 @@ Beside it the record carries:
 
 A second unit test runs ngspice's pole-zero analysis on the schematic startup bench (kick removed) at tt and 100 mV and holds the sizing's pole to it. ngspice finds 207.5 MHz growing at 229 per us, and the network, with the ACM device, 210.8 MHz at 242 per us.
 
-For the current sizing, from `make sizing` at commit 6175963:
+For the first sizing, with the first core's spirals, from `make sizing` at commit 6175963:
 
 | corner | (C7) | network | (13) and (C9) | schematic, decays at | schematic, holds at |
 | --- | --- | --- | --- | --- | --- |
@@ -77,6 +77,8 @@ For the current sizing, from `make sizing` at commit 6175963:
 The schematic columns bracket the start-up supply with startup runs on the pre-layout netlist from 50 to 58 mV in 1 mV steps, `python -m snevo.bench build/teg/bench/startup.sp --corner C --vdd V --folder build/work/vdd_C_V`, at the same commit. A run decays when its late-window swing ends below the kick (0.2 to 0.3 mV against 3.2 mV), and holds when a steady oscillation remains (18 to 22 mV at the lower supply). The vmin bench of B6, which bisects on the growth rate, lands inside each bracket (doc/esilro_teg.md, section Vdd(min)). On this bracket (C7) reads 1 to 6% low and the network 3 to 7% low. Before the gate capacitance took in the overlap capacitance (commit 39430a4), (C7) read 45.8, 50.6 and 46.0 mV, 10 to 15% low.
 
 The lossless limit is 5.7 mV because L2 steps the gate up 4.6 times and n is 1.14. The losses, not the device, set the supply.
+
+With the spiral cells' geometries and model (commit 1eb8994) the record reads 43.4, 46.4 and 45.2 mV by (C7) at tt, ss and ff, 45.4, 46.9 and 48.7 mV by the network, and 7.0 mV by (13). The vmin bench's figures for this sizing are in doc/esilro_teg.md, section Vdd(min).
 
 ## Frequency
 
