@@ -22,6 +22,7 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the same on two cores | `taskset -c 0,1 bash .ci/run` | 39b77c5 | 1925 s | 1035 s on 2 cores |
 | the whole sign-off, with the spiral cells (DRC of three cells 11 s, LVS 3 s, pex 2 s wall) | `signoff run signoff/esilro_teg.toml` | 1eb8994 | 1861 s | 296 s |
 | the whole CI job, with the spiral cells | `bash .ci/run` | 1eb8994 | 2008 s | 441 s |
+| the same on two cores | `taskset -c 0,1 bash .ci/run` | 72e1b63 | 2067 s | 1123 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -40,4 +41,4 @@ That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most
 
 ## Projection
 
-On two cores the whole CI job with the thermoelectric chip took 17 minutes, and the cores were busy 93% of the time. The vmin bench adds about 240 s of CPU a chip. For two chips we expect about 2 x 1850 s of sign-off and about 250 s of set-up, tests and builds, some 3950 s of CPU, or about 36 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. That leaves about 24 minutes of the 60 for the spiral cells, the tile and the sizing search.
+On two cores the whole CI job with the thermoelectric chip and its spiral cells took 19 minutes, and the cores were busy 92% of the time. For two chips we expect about 2 x 1870 s of sign-off and about 300 s of set-up, tests and builds, some 4050 s of CPU, or about 37 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. That leaves about 23 minutes of the 60 for the tile and the sizing search.
