@@ -70,9 +70,10 @@ def spiral_values(sizing, resistance_scale=1.0):
         raise record.RecordError(f"a spiral of the record cannot be modelled: {error}") from None
 
 
-def spiral_models(sizing, sizing_path, resistance_scale=1.0):
-    return render("spiral_models.spice.j2", spirals=spiral_values(sizing, resistance_scale), sizing_path=sizing_path,
-                  frequency_hz=sizing["prediction"]["crowding_mhz"] * 1e6)
+def spiral_models(sizing, sizing_path, spirals=None):
+    """The spiral models' SPICE text, from spiral_values or from the values given."""
+    return render("spiral_models.spice.j2", spirals=spirals or spiral_values(sizing), sizing_path=sizing_path,
+                  frequency_hz=sizing["prediction"]["crowding_mhz"] * 1e6, kit=spiral.KIT_PARAMETER)
 
 
 def write_all(sizing_path, folder):

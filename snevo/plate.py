@@ -8,6 +8,7 @@ spiral cell and prints its total capacitance beside the model's.
 """
 
 import argparse
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -34,8 +35,6 @@ class PlateError(RuntimeError):
 
 def extract(gds, cell, folder):
     """Magic's capacitance-only netlist of one cell, as text."""
-    import os
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "extract.tcl"

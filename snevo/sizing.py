@@ -34,6 +34,11 @@ class SizingError(RuntimeError):
 
 # SIZING
 
+def mim_farads(record):
+    mim = record["mim"]
+    return mim["units"] * mim["width_um"] * mim["length_um"] * MIM_AREA_F_PER_UM2
+
+
 def spiral_models(record, limits, target_hz, frequency_hz):
     """Each spiral's model at typical sheet resistance, with the crowding term at frequency_hz.
 
@@ -54,8 +59,7 @@ def spiral_models(record, limits, target_hz, frequency_hz):
 
 def predictions(record, chip, fingers, spirals):
     """The (C7) and network predictions and the frequencies at each corner for one set of spiral models."""
-    mim = record["mim"]
-    mim_f = mim["units"] * mim["width_um"] * mim["length_um"] * MIM_AREA_F_PER_UM2
+    mim_f = mim_farads(record)
     load_f = chip["gate_load"]["capacitance_pf"] * 1e-12
     vdd = chip["supply"]["nominal_v"]
     corners = {}
@@ -81,7 +85,6 @@ def size(chip, folder):
     if not start:
         raise SizingError(f"there is no starting point for the chip {chip['chip']!r}")
     record = {"chip": chip["chip"], "provisional": True} | json.loads(json.dumps(start))
-    mim = record["mim"]
     vdd = chip["supply"]["nominal_v"]
     low, high = config.band_mhz(chip)
     target_hz = chip["frequency"]["target_mhz"] * 1e6
@@ -100,7 +103,7 @@ def size(chip, folder):
     record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": [low, high], "vdd_v": vdd,
                         "temperature_c": chip["temperature_c"]}
     record["gate_load"] = dict(chip["gate_load"])
-    record["mim"]["capacitance_pf"] = mim["units"] * mim["width_um"] * mim["length_um"] * MIM_AREA_F_PER_UM2 * 1e12
+    record["mim"]["capacitance_pf"] = mim_farads(record) * 1e12
     record["spiral_models"] = {name: spiral.figures(one.geometry, crowding_hz) for name, one in spirals.items()}
     record["corners"] = corners
     supplies = {corner: math.inf if entry["vdd_min_c7_mv"] is None else entry["vdd_min_c7_mv"] for corner, entry in corners.items()}

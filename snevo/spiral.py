@@ -270,15 +270,16 @@ def check_resonance(one, target_hz, ratio=2.0):
 def figures(geometry, frequency_hz):
     """What the sizing report prints: L, R typical and high with and without crowding, C, Q and self-resonance."""
     typical = model(geometry, frequency_hz, TYPICAL)
+    high = series_resistance(geometry, frequency_hz, HIGH)
     return {"inductance_nh": typical.inductance_h * 1e9,
             "resistance_dc_ohm": series_resistance(geometry, 0.0, TYPICAL),
             "resistance_ohm": typical.resistance_ohm,
             "resistance_high_dc_ohm": series_resistance(geometry, 0.0, HIGH),
-            "resistance_high_ohm": series_resistance(geometry, frequency_hz, HIGH),
+            "resistance_high_ohm": high,
             "critical_mhz": critical_frequency(geometry) / 1e6,
             "capacitance_pf": typical.capacitance_f * 1e12, "shield_ohm": typical.shield_ohm,
             "quality": typical.quality(frequency_hz),
-            "quality_high": 2 * math.pi * frequency_hz * typical.inductance_h / series_resistance(geometry, frequency_hz, HIGH),
+            "quality_high": 2 * math.pi * frequency_hz * typical.inductance_h / high,
             "self_resonance_mhz": typical.self_resonance_hz() / 1e6,
             "length_um": geometry.length_um, "underpass_um": geometry.underpass_um, "inner_um": geometry.inner_um}
 

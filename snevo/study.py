@@ -84,8 +84,7 @@ def write(case, folder):
     record, spirals = case
     folder = Path(folder)
     core = netlist.write(folder / "esilro_core.spice", netlist.render("esilro_core.spice.j2", sizing=record, sizing_path=str(folder)))
-    models = netlist.write(folder / "spiral_models.spice", netlist.render(
-        "spiral_models.spice.j2", spirals=spirals, sizing_path=str(folder), frequency_hz=record["prediction"]["crowding_mhz"] * 1e6))
+    models = netlist.write(folder / "spiral_models.spice", netlist.spiral_models(record, str(folder), spirals))
     deck = netlist.bench_deck("startup.sp.j2", record, str(folder), core.resolve().relative_to(bench.ROOT),
                               models.resolve().relative_to(bench.ROOT))
     return netlist.write(folder / "startup.sp", deck)

@@ -3,10 +3,10 @@
 * The series R takes the kit's met3, met4 and met5 sheet parameters, with the crowding term at {{ '%.6g' % (frequency_hz / 1e6) }} MHz.
 {% for name, one in spirals.items() %}
 .subckt spiral_model_{{ name }} P N SHIELD
-.param stack = {1/(1/sw_sky130_fd_pr__res_generic_m4_rs + 1/sw_sky130_fd_pr__res_generic_m5_rs)}
+.param stack = {{ '{' }}1/(1/{{ kit.met4 }} + 1/{{ kit.met5 }}){{ '}' }}
 .param crowding = {{ '{' }}{{ '%.6g' % one.frequency_hz }}/({{ '%.6g' % one.crowding_per_sheet }}*stack){{ '}' }}
 .param winding = {{ '{' }}stack*{{ '%.6g' % one.winding_squares }}*(1 + 0.1*crowding*crowding){{ '}' }}
-.param underpass = {{ '{' }}sw_sky130_fd_pr__res_generic_m3_rs*{{ '%.6g' % one.underpass_squares }}{{ '}' }}
+.param underpass = {{ '{' }}{{ kit.met3 }}*{{ '%.6g' % one.underpass_squares }}{{ '}' }}
 L1 P inner {{ '%.6g' % one.inductance_nh }}n
 R1 inner N {{ '{' }}{{ '%.6g' % one.resistance_scale }}*(winding + underpass){{ '}' }}
 CP P plate_p {{ '%.6g' % one.half_plate_pf }}p
