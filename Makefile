@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all build sizing netlist gds extract check-layout check-spirals signoff test venv clean
+.PHONY: all build sizing netlist gds extract check-layout check-spirals check-tile signoff test venv clean
 
 all: signoff
 
@@ -33,21 +33,28 @@ netlist: $(BUILD)/sizing.json | $(PYTHON)
 gds: $(BUILD)/sizing.json | $(PYTHON)
 	$(PYTHON) -m snevo.layout.core $(BUILD)/sizing.json $(BUILD)/gds/esilro_core.gds
 	$(PYTHON) -m snevo.layout.spiral $(BUILD)/sizing.json $(BUILD)/gds
+	$(PYTHON) -m snevo.layout.tile $(BUILD)/sizing.json $(BUILD)/gds/esilro.gds
 
 # Magic's R and C netlist by `signoff extract`, with each net's resistors reduced to a tree
 extract: netlist gds
 	$(PYTHON) -m snevo.reduce $(BUILD)/sizing.json
 
+# The core alone and as the tile places it
 check-layout: gds
 	$(PYTHON_EXE) -m snevo.layout.check $(BUILD)/gds/esilro_core.gds --cell esilro_core
+	$(PYTHON_EXE) -m snevo.layout.check $(BUILD)/gds/esilro.gds --cell esilro_core
 
 # Ports joined by one path of the spiral's metal, no turn on the next, shield apart from P and N
 check-spirals: gds
 	$(PYTHON_EXE) -m snevo.layout.spiral_check $(BUILD)/gds/spiral_l1.gds --cell spiral_l1
 	$(PYTHON_EXE) -m snevo.layout.spiral_check $(BUILD)/gds/spiral_l2.gds --cell spiral_l2
 
+# Each spiral and the core as a black box, their cell types and the nets at their pins against the tile's schematic
+check-tile: gds netlist
+	$(PYTHON_EXE) -m snevo.layout.tile_check $(BUILD)/gds/esilro.gds --cell esilro --netlist $(BUILD)/netlist --core $(BUILD)/gds/esilro_core.gds
+
 # SIGN-OFF
-signoff: build check-layout check-spirals
+signoff: build check-layout check-spirals check-tile
 	signoff run signoff/esilro_$(CHIP).toml
 
 # TESTS

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import record, spiral
+from . import record, spiral, tile
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -50,11 +50,39 @@ def measure_values(sizing):
             "kick_end_ns": f"{kick_end:.4g}", "kick_from_ns": KICK_FROM_NS, "kick_to_ns": f"{kick_end + 1e3 / target:.4g}"}
 
 
-def bench_deck(template, sizing, sizing_path, core, spirals):
-    """The startup or vmin bench on the given core and spiral netlists, named from the project root."""
+def bench_deck(template, sizing, sizing_path, core, spirals, leads, coupling=None):
+    """The startup or vmin bench on the given core, spiral and lead netlists, named from the project root, with the
+    spirals' magnetic coupling in the tile as {(instance, instance): k}.
+
+    Studies pass leads=None for the ring without the tile, its spirals on the core's ports and uncoupled.
+    """
     load = sizing["gate_load"]
-    return render(template, sizing_path=sizing_path, core=core, spirals=spirals, vdd=sizing["target"]["vdd_v"],
-                  load_pf=load["capacitance_pf"], load_kohm=load["resistance_kohm"], **measure_values(sizing))
+    return render(template, sizing_path=sizing_path, core=core, spirals=spirals, leads=leads, vdd=sizing["target"]["vdd_v"],
+                  coupling=coupling or {}, load_pf=load["capacitance_pf"], load_kohm=load["resistance_kohm"],
+                  **measure_values(sizing))
+
+
+def tile_plan(sizing):
+    try:
+        return tile.plan_for(sizing)
+    except tile.TileError as error:
+        raise record.RecordError(f"the tile of the record cannot be planned: {error}") from None
+
+
+def tile_leads(sizing, sizing_path, plan=None):
+    """The lead model's SPICE text, from the tile's plan for this record."""
+    values = tile.spice_values(plan or tile_plan(sizing))
+    tree = {}
+    for name, counts in values["tree"].items():
+        terms = [f"{count:.6g}*tree" if metals == ("met2", "met3") else f"{count:.6g}*{tile.MET2_PARAMETER}"
+                 for metals, count in counts.items()]
+        tree[name] = " + ".join(terms)
+    sheets = {tile.STACK: "stack", tile.MET4: spiral.KIT_PARAMETER["met4"], tile.MET5: spiral.KIT_PARAMETER["met5"]}
+    resistance = {one.name: " + ".join(f"{count:.6g}*{sheets[layers]}" for layers, count in one.squares.items() if count)
+                  for one in values["leads"]}
+    bars = [("l2a", "trunk_upper"), ("l2b", "trunk_upper"), ("l1a", "trunk_lower"), ("l1b", "trunk_lower")]
+    return render("tile_leads.spice.j2", sizing_path=sizing_path, leads=values["leads"], couplings=values["couplings"], resistance=resistance,
+                  tree=tree, bars=bars, kit=spiral.KIT_PARAMETER, met2=tile.MET2_PARAMETER)
 
 
 def spiral_values(sizing, resistance_scale=1.0):
@@ -83,8 +111,12 @@ def write_all(sizing_path, folder):
     spirals = write(folder / "netlist/spiral_models.spice", spiral_models(sizing, sizing_path))
     for name, values in spiral_values(sizing).items():
         write(folder / f"netlist/spiral_{name}.spice", render("spiral_cell.spice.j2", spiral_name=name, values=values, sizing_path=sizing_path))
-    write(folder / "bench/startup.sp", bench_deck("startup.sp.j2", sizing, sizing_path, core, spirals))
-    write(folder / "bench/vmin.sp", bench_deck("vmin.sp.j2", sizing, sizing_path, core, spirals))
+    plan = tile_plan(sizing)
+    leads = write(folder / "netlist/tile_leads.spice", tile_leads(sizing, sizing_path, plan))
+    coupling = tile.coupling(plan, sizing)
+    write(folder / "netlist/esilro.spice", render("esilro.spice.j2", sizing_path=sizing_path))
+    write(folder / "bench/startup.sp", bench_deck("startup.sp.j2", sizing, sizing_path, core, spirals, leads, coupling))
+    write(folder / "bench/vmin.sp", bench_deck("vmin.sp.j2", sizing, sizing_path, core, spirals, leads, coupling))
     write(folder / "bench/op.sp", render("op.sp.j2", core=core, vdd=sizing["target"]["vdd_v"]))
 
 

@@ -111,6 +111,24 @@ class Geometry:
         (_, y0), (_, y1) = self.underpass()
         return y0 - y1
 
+    def pads(self):
+        """The P and N pads as (x0, y0, x1, y1), each one width square at the outer end of its lead."""
+        half = self.width_um / 2
+        found = {}
+        for name, x in (("P", self.centreline()[0][0]), ("N", self.underpass()[0][0])):
+            found[name] = (x - half, self.port_y_um, x + half, self.port_y_um + self.width_um)
+        return found
+
+    def tab(self):
+        """The shield's VSS tab on met2, one frame width square above the middle of the frame's top side."""
+        top = self.outer_um / 2 + SHIELD_FRAME_UM
+        return (-SHIELD_FRAME_UM / 2, top, SHIELD_FRAME_UM / 2, top + SHIELD_FRAME_UM)
+
+    def outline(self):
+        """The cell's extent: the frame at the sides, the pads below and the tab above."""
+        side = self.outer_um / 2 + SHIELD_FRAME_UM
+        return (-side, self.port_y_um, side, self.tab()[3])
+
     def shield_strips(self):
         """(centre, length) of the strips of one triangle of the shield, in um.
 

@@ -1,8 +1,8 @@
 """Short studies of the design-review cases and of spiral geometries: variants of the sizing record and its startup
 bench, at each corner.
 
-Each case writes its own core schematic, spiral models and deck under build/study/CASE/ and runs the startup bench
-there, one ngspice thread per run. --core runs every case on an extracted core in place of its schematic.
+Each case writes its own core schematic, spiral and lead models and deck under build/study/CASE/ and runs the startup
+bench there, one ngspice thread per run. --core runs every case on an extracted core in place of its schematic.
 """
 
 import argparse
@@ -11,7 +11,7 @@ import copy
 import json
 from pathlib import Path
 
-from . import bench, netlist, spiral
+from . import bench, netlist, spiral, tile
 
 # PLAN'S STARTING POINT, as the architecture gives it
 PLAN = {
@@ -60,6 +60,9 @@ def cases(base):
         "plan_substrate_60ohm": plan(base, plate_ohm=SUBSTRATE_OHM),
         "plan_crossings": plan(base, crossing=True),
         "design": design(base),
+        "design_without_leads": design(base),
+        "design_uncoupled": design(base),
+        "design_wired_alike": design(base),
         "design_third_width": design(base, fingers=2 * round(base["fingers"] / 6)),
         "design_spiral_r_doubled": design(base, resistance_scale=2.0),
     }
@@ -79,14 +82,31 @@ def pair_name(spirals):
     return "spirals_" + "_".join(f"{shape['outer_um']:g}-{shape['turns']}-{shape['width_um']:g}" for shape in spirals.values())
 
 
+# Tile variants by case name: no tile, the tile's leads with no magnetic coupling, and l2b and l1b wired P to N like
+# their mirrored neighbours, which flips the sign of each coupling between one of them and another spiral
+WITHOUT_LEADS = "design_without_leads"
+UNCOUPLED = "design_uncoupled"
+WIRED_ALIKE = "design_wired_alike"
+REVERSED = {"l2b", "l1b"}
+
+
 def write(case, folder):
-    """Core schematic, spiral models and startup deck of one case; returns the deck."""
+    """Core schematic, spiral and lead models and startup deck of one case; returns the deck."""
     record, spirals = case
     folder = Path(folder)
     core = netlist.write(folder / "esilro_core.spice", netlist.render("esilro_core.spice.j2", sizing=record, sizing_path=str(folder)))
     models = netlist.write(folder / "spiral_models.spice", netlist.spiral_models(record, str(folder), spirals))
+    leads, coupling = None, None
+    if folder.name != WITHOUT_LEADS:
+        plan = netlist.tile_plan(record)
+        leads = netlist.write(folder / "tile_leads.spice", netlist.tile_leads(record, str(folder), plan)).resolve().relative_to(bench.ROOT)
+        coupling = tile.coupling(plan, record)
+        if folder.name == UNCOUPLED:
+            coupling = {pair: 0.0 for pair in coupling}
+        if folder.name == WIRED_ALIKE:
+            coupling = {pair: -k if len(REVERSED & set(pair)) == 1 else k for pair, k in coupling.items()}
     deck = netlist.bench_deck("startup.sp.j2", record, str(folder), core.resolve().relative_to(bench.ROOT),
-                              models.resolve().relative_to(bench.ROOT))
+                              models.resolve().relative_to(bench.ROOT), leads, coupling)
     return netlist.write(folder / "startup.sp", deck)
 
 

@@ -1,10 +1,14 @@
 import shutil
 import subprocess
 
+import gdstk
+
 from conftest import ROOT
 
-# Faults whose build must leave the sizing record as the clean build wrote it
-NO_RESIZING = ["spiral_q_halved"]
+# Faults whose build must leave the sizing record as the clean build wrote it, with that build and what it changes
+NO_RESIZING = {"spiral_q_halved": ("netlist", "build/teg/netlist/spiral_models.spice"),
+               "tile_l2_uncrossed": ("gds", "build/teg/gds/esilro.gds"),
+               "tile_l1_l2_swapped": ("gds", "build/teg/gds/esilro.gds")}
 
 
 def copy_project(target):
@@ -18,15 +22,23 @@ def copy_project(target):
     (target / ".venv").symlink_to(ROOT / ".venv")
 
 
-def test_spiral_fault_build_keeps_the_sizing(tmp_path, built):
-    for name in NO_RESIZING:
+def test_fault_builds_keep_the_sizing(tmp_path, built):
+    for name, (target_name, changed) in NO_RESIZING.items():
         target = tmp_path / name
         copy_project(target)
         patch = (ROOT / f"tests/faults/{name}.patch").read_text()
         subprocess.run(["patch", "-p1", "--quiet"], cwd=target, input=patch, text=True, check=True)
-        subprocess.run(["make", "netlist"], cwd=target, check=True, capture_output=True, text=True)
+        subprocess.run(["make", target_name], cwd=target, check=True, capture_output=True, text=True)
         assert (target / "build/teg/sizing.json").read_bytes() == (built / "sizing.json").read_bytes(), name
-        # The patch reached the spiral models
-        clean = (built / "netlist/spiral_models.spice").read_text()
-        faulty = (target / "build/teg/netlist/spiral_models.spice").read_text()
-        assert faulty != clean, name
+        # The patch reached what it changes
+        assert content(target / changed) != content(ROOT / changed), name
+
+
+def content(path):
+    """A netlist's text, or a GDS file's shapes and references, without its time stamps."""
+    if path.suffix != ".gds":
+        return path.read_text()
+    library = gdstk.read_gds(path)
+    return sorted((cell.name, sorted((polygon.layer, polygon.datatype, polygon.points.round(3).tobytes()) for polygon in cell.polygons),
+                   sorted((reference.cell.name, tuple(reference.origin), reference.rotation, reference.x_reflection)
+                          for reference in cell.references)) for cell in library.cells)

@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import need
-from snevo import bench, device, models, predict, spiral, theory
+from snevo import bench, device, models, netlist, predict, spiral, theory
 
 FINGER = device.Parameters(n=1.2, specific_a=5e-6, vt0_v=0.01)
 SHAPE = spiral.Geometry(outer_um=400, turns=4, width_um=20, spacing_um=2)
@@ -95,9 +95,15 @@ def test_no_start_on_the_grid_is_infinite():
 # THE SIZING'S POLE AGAINST THE SCHEMATIC
 
 def test_pole_against_the_schematic_linearised_by_ngspice(built, sizing, tmp_path):
-    """A second simulation: ngspice's pole-zero analysis of the startup bench, kick removed, at tt and 100 mV."""
+    """A second simulation: ngspice's pole-zero analysis of the startup bench, kick removed, at tt and 100 mV.
+
+    The sizing's network has the spirals on the core's ports, so the bench is rendered without the tile's leads.
+    """
     need("ngspice")
-    deck = bench.body(built / "bench/startup.sp").split("* KICK")[0]
+    folder = built.relative_to(bench.ROOT)
+    deck = netlist.bench_deck("startup.sp.j2", sizing, "test", folder / "netlist/esilro_core.spice",
+                              folder / "netlist/spiral_models.spice", None)
+    deck = bench.body(netlist.write(tmp_path / "startup.sp", deck)).split("* KICK")[0]
     text = models.run(deck + "\nIprobe 0 g1 dc 0\n.control\npz g1 0 g1 0 cur pol\nprint all\n.endc", "tt", 0.1, tmp_path)
     poles = [complex(float(real), float(imaginary))
              for real, imaginary in re.findall(r"(?m)^pole\(\d+\) = (\S+),(\S+)$", text)]

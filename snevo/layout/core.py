@@ -12,7 +12,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import LayoutError, box, cuts, label, nm, rule, snap_up
+from . import NM, LayoutError, box, cuts, label, nm, rule, snap_up
 from . import fet_array, guard_ring, mim_bank
 from . import layers as L
 from .. import record
@@ -178,6 +178,31 @@ def build(sizing):
     label(cell, L.MET4, "G2", -gx, gy)
     label(cell, L.MET4, "VSS", 0, top // 2)
     return library
+
+
+def pins(sizing):
+    """The cell's outline and each port's met4 pad as rectangles in nm, for the tile that places the core."""
+    library = build(sizing)
+    cell = next(cell for cell in library.cells if cell.name == TOP)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    found = {"outline": tuple(round(value * NM) for value in (x0, y0, x1, y1))}
+    met4 = [tuple(round(value * NM) for corner in polygon.bounding_box() for value in corner)
+            for polygon in cell.polygons if (polygon.layer, polygon.datatype) == L.MET4]
+
+    # Pads touching the labelled one, transitively
+    for text in cell.labels:
+        x, y = (round(value * NM) for value in text.origin)
+        group = [area for area in met4 if area[0] <= x <= area[2] and area[1] <= y <= area[3]]
+        grown = True
+        while group and grown:
+            touching = [area for area in met4 if area not in group and any(
+                area[0] <= other[2] and other[0] <= area[2] and area[1] <= other[3] and other[1] <= area[3] for other in group)]
+            group += touching
+            grown = bool(touching)
+        if not group:
+            raise LayoutError(f"port {text.text} of {TOP} has no met4 under its label")
+        found[text.text] = sorted(group)
+    return found
 
 
 def write(sizing_path, out):

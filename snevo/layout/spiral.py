@@ -156,7 +156,6 @@ def shield(cell, geometry):
     tab at the top middle."""
     edge = nm(geometry.outer_um / 2, "half the outer_um")
     frame = nm(spiral.SHIELD_FRAME_UM, "SHIELD_FRAME_UM")
-    half_frame = nm(spiral.SHIELD_FRAME_UM / 2, "half the SHIELD_FRAME_UM")
     half_slot = nm(spiral.SHIELD_SLOT_UM / 2, "half the SHIELD_SLOT_UM")
     strip = nm(spiral.SHIELD_STRIP_UM / 2, "half the SHIELD_STRIP_UM")
     outside = edge + frame
@@ -180,8 +179,8 @@ def shield(cell, geometry):
                 box(cell, L.LI, x0, y0, x1, y1)
 
     # VSS tab, one frame width square on met2
-    box(cell, L.MET2, -half_frame, outside, half_frame, outside + frame)
-    label(cell, L.MET2, "VSS", 0, outside + half_frame)
+    tab = box(cell, L.MET2, *(nm(value, "tab corner") for value in geometry.tab()))
+    label(cell, L.MET2, "VSS", (tab[0] + tab[2]) // 2, (tab[1] + tab[3]) // 2)
 
 
 # CELL
@@ -191,13 +190,13 @@ def draw(library, name, geometry):
     points, half = sizes(geometry)
     cell = library.new_cell(name)
     found = winding(cell, points, half)
-    pad = underpass(cell, geometry, half, found[-1][0])
+    underpass(cell, geometry, half, found[-1][0])
     shield(cell, geometry)
 
-    # Ports
-    bottom = pad[1]
-    label(cell, L.MET5, "P", points[0][0], bottom + half)
-    label(cell, L.MET5, "N", (pad[0] + pad[2]) // 2, bottom + half)
+    # Ports, at the middle of each pad
+    for name, area in geometry.pads().items():
+        x0, y0, x1, y1 = (nm(value, f"{name} pad corner") for value in area)
+        label(cell, L.MET5, name, (x0 + x1) // 2, (y0 + y1) // 2)
     return cell
 
 

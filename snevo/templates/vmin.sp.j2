@@ -3,6 +3,9 @@
 * windows: kick_end_ns={{ kick_end_ns }} kick_from_ns={{ kick_from_ns }} kick_to_ns={{ kick_to_ns }} prior_from_us={{ prior_from }} late_from_us={{ late_from }}
 .include $ROOT/{{ core }}
 .include $ROOT/{{ spirals }}
+{% if leads -%}
+.include $ROOT/{{ leads }}
+{% endif -%}
 .param vdd={{ vdd }}
 
 {% include "ring.j2" %}

@@ -1,0 +1,205 @@
+import math
+import re
+
+import gdstk
+import numpy as np
+import pytest
+
+from snevo import spiral, tile
+from snevo.layout import layers as L
+from snevo.layout import tile as tile_layout
+
+STACK_TYPICAL = 1 / (1 / 0.046 + 1 / 0.0275)
+
+
+@pytest.fixture(scope="module")
+def plan(sizing):
+    return tile.plan_for(sizing)
+
+
+@pytest.fixture(scope="module")
+def top(sizing):
+    library = tile_layout.build(sizing)
+    return next(cell for cell in library.cells if cell.name == tile_layout.TOP)
+
+
+def lead(plan, name):
+    return next(one for one in plan.leads if one.name == name)
+
+
+def model(plan, name):
+    return next(one for one in tile.model(plan)[0] if one.name == name)
+
+
+# LEAD MODEL BY HAND
+
+def test_drain_lead_by_hand(plan, sizing):
+    """d1_l1a is an L of 28 um stacked met4 and met5 over the field, from L1a's N pad up and over onto D1's left side."""
+    width = sizing["spirals"]["l1"]["width_um"]
+    assert width == 28
+    upright, across = (piece.area for piece in lead(plan, "d1_l1a").pieces)
+    place = next(one for one in plan.places if one.instance == "l1a")
+    cell_top = place.rectangle(plan.cells["l1"]["outline"])[3] / 1000
+    pad_side = plan.pins["D1"][0][0] / 1000
+
+    # Centre line outside the spiral and the pad: up to the top of the bend, then across to the pad's side
+    arm_up = upright[3] / 1000 - cell_top
+    arm_across = pad_side - upright[2] / 1000
+    length = arm_up + arm_across
+    assert length == pytest.approx(229.03, abs=0.01)
+
+    # R on the stack; C by area and by edge, both sides of an L being its centre line long
+    resistance = length / width * STACK_TYPICAL
+    capacitance = length * width * 8.42e-18 + 2 * length * (36.68e-18 + 38.85e-18)
+    assert resistance == pytest.approx(0.1408, abs=1e-4)
+    assert capacitance == pytest.approx(88.59e-15, abs=0.01e-15)
+
+    found = model(plan, "d1_l1a")
+    assert found.length_um == pytest.approx(length, rel=1e-6)
+    assert sum(count * tile.sheet_of(layers) for layers, count in found.squares.items()) == pytest.approx(resistance, rel=1e-3), \
+        "lead R off the hand calculation"
+    assert found.ground_f == pytest.approx(capacitance, rel=0.01), "lead C off the hand calculation"
+
+
+def test_bar_inductance_by_hand():
+    # 1 mm of 10 um: 0.2 nH/mm x (ln 200 + 0.5 + 1/300) = 1.160 nH
+    assert tile.bar_inductance(1000, 10) == pytest.approx(1.1603e-9, rel=1e-3)
+    assert tile.bar_inductance(10, 10) == 0.0
+
+
+def test_drain_coupling_by_hand(plan, sizing):
+    """D1 to D2: the crossing of the two L2 drain leads and their tracks' facing edges, 3 um apart."""
+    assert sizing["spirals"]["l2"]["width_um"] == 16 and tile.SPACE == 3000
+    # One crossing, 16 um over 16 um, met5 over met4: area, the met5 lead's edges over the met4 one, the met4 one's under it
+    crossing = 16 ** 2 * 68.33e-18 + 2 * 16 * 82.82e-18 + 2 * 16 * 46.98e-18
+    # The tracks overlap from one drop's far side to the other's, 2 x (21.785 + 8) um. Met5 faces met5 over that less
+    # the 19 um of the lower track's met4-only section inside it, and across the 3 um between that section's ends and
+    # the drop, 16 um on each side.
+    met4 = 59.57 * 94e-18 / (3 + 0.57)
+    met5 = (59.57 - 19 + 2 * 16) * 155e-18 / (3 + 0.5)
+    hand = crossing + met4 + met5
+    assert hand == pytest.approx(26.43e-15, abs=0.01e-15)
+    _, couplings = tile.model(plan)
+    assert couplings[("d1", "d2")] == pytest.approx(hand, rel=0.01), "drain coupling off the hand calculation"
+
+
+def test_pieces_tile_each_lead(plan):
+    for one in plan.leads:
+        polygons = [gdstk.rectangle(piece.area[:2], piece.area[2:]) for piece in one.pieces]
+        merged = gdstk.boolean(polygons, [], "or")
+        assert sum(polygon.area() for polygon in merged) == pytest.approx(sum(p.area() for p in polygons)), one.name
+
+
+# DRAWN AGAINST THE MODEL
+
+def drawn(top, layer):
+    return gdstk.boolean(top.get_polygons(depth=0, layer=layer[0], datatype=layer[1]), [], "or")
+
+
+def um(area):
+    return gdstk.rectangle((area[0] / 1000, area[1] / 1000), (area[2] / 1000, area[3] / 1000))
+
+
+def test_drawn_leads_equal_the_model(plan, top):
+    """The drawn met4 and met5 outside the spirals and the core's pads is the plan's pieces and nothing else, piece for
+    piece, and each lead's model length is its pieces' area there over their width."""
+    blockers = [um(place.rectangle(plan.cells[place.key]["outline"])) for place in plan.places]
+    blockers += [um(area) for name, areas in plan.pins.items() if name != "outline" for area in areas]
+    metal = gdstk.boolean(gdstk.boolean(drawn(top, L.MET4), drawn(top, L.MET5), "or"), blockers, "not")
+    pieces = gdstk.boolean([um(piece.area) for one in plan.leads for piece in one.pieces], blockers, "not")
+    assert not gdstk.boolean(metal, pieces, "xor")
+
+    own_blockers = {one.name: [um(place.rectangle(plan.cells[place.key]["outline"])) for place in plan.places]
+                    + [um(area) for area in plan.pins.get(one.net.upper(), [])] for one in plan.leads}
+    for one in tile.model(plan)[0]:
+        pieces = next(lead.pieces for lead in plan.leads if lead.name == one.name)
+        length = sum(sum(polygon.area() for polygon in gdstk.boolean([um(piece.area)], own_blockers[one.name], "not"))
+                     / (piece.width / 1000) for piece in pieces)
+        assert one.length_um == pytest.approx(length, rel=1e-9), one.name
+        assert length > 50, one.name
+
+
+def test_each_lead_joins_its_spiral_pad_and_core_pin(plan):
+    for one in plan.leads:
+        instance, port = one.far.split("_")
+        place = next(p for p in plan.places if p.instance == instance)
+        pad = place.rectangle(plan.cells[place.key][port.upper()])
+        # The strap runs from the VDD port to its pad, the other leads from their pad to the core
+        end = one.pieces[-1 if one.net == "vdd" else 0].area
+        assert end[0] < pad[2] and pad[0] < end[2] and end[1] < pad[3] and pad[1] < end[3], one.name
+        if one.net != "vdd":
+            last = one.pieces[-1].area
+            assert any(last[0] < a[2] and a[0] < last[2] and last[1] < a[3] and a[1] < last[3]
+                       for a in plan.pins[one.net.upper()]), one.name
+
+
+def test_ports_labelled_on_metal(top):
+    texts = {label.text: (label.layer, label.texttype) for label in top.labels}
+    assert texts == {"VDD": (L.MET5[0], L.TEXT_DATATYPE), "G1": (L.MET5[0], L.TEXT_DATATYPE),
+                     "G2": (L.MET5[0], L.TEXT_DATATYPE), "VSS": (L.MET2[0], L.TEXT_DATATYPE)}
+    for label in top.labels:
+        layer = {L.MET5[0]: L.MET5, L.MET2[0]: L.MET2}[label.layer]
+        assert any(gdstk.inside([label.origin], polygon)[0] for polygon in drawn(top, layer)), label.text
+
+
+# SPICE TEXT
+
+def test_bench_decks_carry_the_leads(built):
+    for deck in ("startup.sp", "vmin.sp"):
+        text = (built / "bench" / deck).read_text()
+        assert re.search(r"(?m)^\.include \S*/tile_leads\.spice$", text), deck
+        assert re.search(r"(?m)^xleads vdd d1 d2 g1 g2 .* tile_leads$", text), deck
+        assert re.search(r"(?m)^xl2a l2a_p l2a_n shield_l2a spiral_model_l2$", text), deck
+
+
+# MAGNETIC COUPLING
+
+def neumann(one, other, step=2.0):
+    """Neumann's double sum over short pieces of two paths, in henry, as a second method."""
+    def pieces(points):
+        points = np.array(points, dtype=float)
+        middles, steps = [], []
+        for start, stop in zip(points, points[1:]):
+            count = max(1, int(np.linalg.norm(stop - start) / step))
+            delta = (stop - start) / count
+            middles += [start + (index + 0.5) * delta for index in range(count)]
+            steps += [delta] * count
+        return np.array(middles), np.array(steps)
+
+    (a, da), (b, db) = pieces(one), pieces(other)
+    total = 0.0
+    for first in range(0, len(a), 500):
+        distance = np.linalg.norm(a[first:first + 500, None, :] - b[None, :, :], axis=2)
+        total += np.sum((da[first:first + 500] @ db.T) / distance)
+    return 1e-7 * total * 1e-6
+
+
+def test_parallel_filaments_by_hand():
+    # Two filaments of 1 mm, 100 um apart: (mu0 l / 2 pi) (asinh(l/d) - sqrt(1 + d^2/l^2) + d/l) = 0.4186 nH
+    hand = 2e-7 * 1e-3 * (math.asinh(10) - math.sqrt(1.01) + 0.1)
+    assert hand == pytest.approx(0.4186e-9, rel=1e-3)
+    assert tile.filament_mutual([(0, 0), (1000, 0)], [(0, 100), (1000, 100)]) == pytest.approx(hand, rel=1e-9)
+    # Opposite currents, and a filament at right angles
+    assert tile.filament_mutual([(0, 0), (1000, 0)], [(1000, 100), (0, 100)]) == pytest.approx(-hand, rel=1e-9)
+    assert tile.filament_mutual([(0, 0), (1000, 0)], [(500, 100), (500, 600)]) == 0.0
+
+
+def test_tile_coupling_against_a_second_method(plan, sizing):
+    geometries = {key: spiral.Geometry(**sizing["spirals"][key]) for key in ("l1", "l2")}
+    paths = {place.instance: tile.winding(place, geometries[place.key]) for place in plan.places}
+    for one, other in (("l1a", "l1b"), ("l2a", "l2b"), ("l2a", "l1b")):
+        closed = tile.filament_mutual(paths[one], paths[other])
+        assert closed == pytest.approx(neumann(paths[one], paths[other]), rel=0.002), (one, other)
+
+
+def test_mirrored_pairs_couple_positively(plan, sizing):
+    """Mirror images wind in opposite senses, so with the dots at P each pair's k is positive, and the tile wires one of
+    each pair N to P so that k adds in the differential mode."""
+    found = tile.coupling(plan, sizing)
+    assert 0.02 < found[("l2a", "l2b")] < 0.05
+    assert 0.02 < found[("l1a", "l1b")] < 0.05
+    far = {lead.far for lead in plan.leads}
+    nets = {lead.far: lead.net for lead in plan.leads}
+    assert {"l2a_p", "l2a_n", "l2b_p", "l2b_n", "l1a_p", "l1a_n", "l1b_p", "l1b_n"} <= far
+    assert (nets["l2a_p"], nets["l2a_n"], nets["l2b_p"], nets["l2b_n"]) == ("d1", "g2", "g1", "d2")
+    assert (nets["l1a_p"], nets["l1a_n"], nets["l1b_p"], nets["l1b_n"]) == ("vdd", "d1", "d2", "vdd")

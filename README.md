@@ -2,7 +2,7 @@
 
 Snevo is a cold-start oscillator for thermoelectric and indoor-PV harvester chips on SKY130, and the Python tool that sizes it. The circuit is the two-stage enhanced-swing inductive-load ring oscillator (ESILRO) of "On the Minimum Supply Voltage for MOSFET Oscillators" (section III), built from native NMOS devices and on-chip spirals. It starts from a 100 mV supply and drives the gates of a charge-pump multiplier.
 
-The tool turns a frozen chip file (configs/CHIP.yaml) into a sizing record, netlists, layout and benches. This release covers the thermoelectric chip's core cell, esilro_core, and its two spiral cells, spiral_l1 and spiral_l2.
+The tool turns a frozen chip file (configs/CHIP.yaml) into a sizing record, netlists, layout and benches. This release covers the thermoelectric chip's tile, esilro, which a chip places: the core cell esilro_core, two spiral_l1 and two spiral_l2 cells, the leads between them, the VDD strap and the VSS tree to the spirals' shields.
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout check and `signoff run signoff/esilro_teg.toml` |
+| `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml` |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds and spiral_l2.gds to build/teg/gds/), `make extract`, `make check-layout` and `make check-spirals`. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py alone, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py alone, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -21,11 +21,13 @@ The project needs `signoff`, the sign-off command on the machine. Its last line 
 
 | port | meaning |
 | --- | --- |
-| D1, D2 | drains, one L1 each to VDD and one L2 each to the other stage's gate |
+| VDD | supply, through the strap to both L1 |
 | G1, G2 | gates, the enhanced-swing outputs that drive the multiplier |
-| VSS | ground, substrate and guard ring |
+| VSS | ground, substrate, guard ring and the spirals' shields |
 
-esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are cells of their own (doc/spiral.md), with ports P, N and VSS. The benches simulate the extracted core with the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1. The extracted core is Magic's R and C netlist from `signoff extract`, with each net's resistors reduced to a tree by snevo/reduce.py (`make extract`), since Magic's own network takes about 18 minutes of CPU a run.
+The core's own ports are these and the drains D1 and D2, each with one L1 to VDD and one L2 to the other stage's gate.
+
+esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are cells of their own (doc/spiral.md), with ports P, N and VSS. The benches simulate the extracted core with the tile's lead model and the spirals' mutual inductance (snevo/tile.py), the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1. The extracted core is Magic's R and C netlist from `signoff extract`, with each net's resistors reduced to a tree by snevo/reduce.py (`make extract`), since Magic's own network takes about 18 minutes of CPU a run.
 
 ## Provisional numbers
 
@@ -46,6 +48,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/predict.py | the predicted Vdd(min) of a sizing at one corner, by (C7) and by the ring's small-signal network |
 | snevo/spiral.py | a spiral's drawn path, L, R with current crowding and the kit's sheet values, plate C, shield R and self-resonance |
 | snevo/plate.py | the plate capacitance coefficients fitted to Magic's extraction, and the drawn spirals against the model |
+| snevo/tile.py | the tile's floorplan, and the model of its leads, VDD strap and VSS tree and of the spirals' mutual inductance from that drawn geometry |
 
 `make sizing` prints the predicted Vdd(min) per corner beside the lossless (13) and (C9), and writes it into the sizing record. `python -m snevo.device DEVICE --width W --length L` prints the device table of doc/device.md.
 
@@ -71,12 +74,14 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/layout/check.py | the own check: a closed p+ ring on VSS around every native device, and a dummy at both ends of each array |
 | snevo/layout/spiral.py | spiral_l1 and spiral_l2, each on met5 over met4 with a met3 underpass and a patterned shield |
 | snevo/layout/spiral_check.py | the own check that stands in for the spirals' LVS: P and N joined by one path of the spiral's metal, no turn on the next, and the shield apart from both |
+| snevo/layout/tile.py | esilro, the tile: the core and four spirals placed by snevo/tile.py, the leads and strap on met4 and met5, the VSS tree on met2 and met3 |
+| snevo/layout/tile_check.py | the own check that stands in for the tile's LVS: the core and each spiral cut out as black boxes, and their cell types and the nets at their pins against the tile's schematic |
 
 ## Documents
 
 | document | holds |
 | --- | --- |
-| doc/esilro_teg.md | the thermoelectric core's sizing, its start-up figures and Vdd(min), pre-layout and extracted, and the growth-rate fit |
+| doc/esilro_teg.md | the thermoelectric core's sizing, its tile, its start-up figures and Vdd(min), pre-layout and extracted, and the growth-rate fit |
 | doc/device.md | the native devices' ACM parameters per corner, and the predicted Vdd(min) of the current sizing |
 | doc/spiral.md | the spiral cells, their model and figures, the capacitance against Magic, and the geometries tried |
 | doc/design_review.rst | the project's table of the faults found in the plan, with the fix and the test or run for each |
