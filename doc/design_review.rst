@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, and row 23 comes with the sizing search.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, and row 23 comes with the sizing search.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -77,13 +77,13 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 13
      - Spiral inner-end crossings and tile wiring are in no simulation. With the underpass and a lead added, the plan's core still starts, but its start-up from noise at ff takes 2.4 us, over B4 (study case plan_crossings).
      - high
-     - The spiral model's series R takes a met3 underpass across the turns and an outer lead of the same length on met4 and met5. Extracting the tile's leads and VDD strap waits for the tile.
-     - tests/test_spiral.py. The tile's extraction is on signoff/pending.
+     - The spiral model's series R takes a met3 underpass across the turns and an outer lead of the same length on met4 and met5. Magic cannot extract the tile (its spirals short its ports), so snevo/tile.py models the tile's leads, VDD strap and VSS tree from their drawn geometry, with the kit's sheet parameters and Magic's area, edge and overlap capacitances, and the four spirals' mutual inductance from their drawn centre lines. The model sits between the core's ports and the spiral models in the startup and vmin benches, so every start-up row runs with it. The mutual inductance of the mirrored neighbours (k of 0.031 and 0.032) took 8.6 mV from the swing at ss on the extracted core when both spirals of a pair were wired P to N alike (146.4 mV, under B2). The tile wires l2b and l1b N to P instead, and then the mutual adds to each spiral's inductance (160.9 mV).
+     - tests/test_tile.py (one lead's R and C and the drain-to-drain coupling against hand calculations, parallel filaments against the closed form and the tile's mutual inductance against a second summation, drawn leads equal to the model's pieces); ``signoff run``, every start-up row with the tile's model; study cases design_uncoupled and design_wired_alike. The tile's pex stays a 'tool:' row on signoff/pending.
    * - 14
      - The stand-in for tile LVS can pass spirals wired to the wrong nets.
      - high
-     - Not built yet. When the tile is built, its stand-in cuts each spiral out as a two-terminal black box and compares its type and the nets at P and N with the schematic for all four spirals, with a test on crossed L2 connections.
-     - signoff/pending row for the tile.
+     - ``make check-tile`` (snevo/layout/tile_check.py) cuts each spiral out as a black box with its P and N pads and its shield tab as pins, and the core as a black box whose pins are its labelled nets, the core being the signed-off cell shape for shape. It compares the cell type and the nets at every pin with the tile's schematic, and a top-level shape that touches a box's body is a finding.
+     - tests/test_tile_check.py (the built tile passes; the L2 leads uncrossed, an L1 swapped with an L2, a spiral removed, a bridge onto a winding, a core shape removed, a missing or garbled GDS and a wrong cell fail); signoff faults check, entries tile_l2_uncrossed and tile_l1_l2_swapped.
    * - 15
      - The kick skips most of the growth time that B4 limits. On the plan's core the kicked t90 is about half the time from thermal noise (0.078 against 0.157 us at tt, 0.21 against 0.47 us at ff).
      - medium

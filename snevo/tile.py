@@ -185,8 +185,11 @@ def plan(sizing, pins):
         raise TileError("the core's drain and VSS pads must each be one rectangle")
     if w1 > d1[3] - d1[1] - 2 * ENTRY_MARGIN:
         raise TileError(f"an L1 lead of {w1} nm does not fit the drain pad's side of {d1[3] - d1[1]} nm")
-    if w2 > d1[2] - d1[0] - 2 * ENTRY_MARGIN or 2 * w2 + SPACE > d1[3] - d1[1]:
-        raise TileError(f"an L2 lead of {w2} nm cannot land on the drain pad")
+    # The drops over the core narrow to the drain pad where it is narrower than the L2 leads
+    drop = min(w2, d1[2] - d1[0] - 2 * ENTRY_MARGIN, d2[2] - d2[0] - 2 * ENTRY_MARGIN)
+    drop -= drop % 10
+    if drop < 2 * to_nm(spiral.MET5_SPACE, "met5 spacing") or w2 + SPACE > d1[3] - d1[1]:
+        raise TileError(f"an L2 lead cannot land on the drain pad of {d1[2] - d1[0]} nm by {d1[3] - d1[1]} nm")
 
     # CHANNEL, above and below the core and clear of the gate leads' wide part. The tracks and the strap keep a space
     # from the pads, since a lead that crosses them is met4 alone there.
@@ -265,10 +268,12 @@ def plan(sizing, pins):
         drain = pins[drains[instance]][0]
         x, land = drops[instance], drain[3] - ENTRY - w2
         px, py = port[start]
+        down = [((x, land), w2, MET5, (), None)]
+        if drop < w2:
+            down = [((x, core[3]), w2, MET5, (), None), ((x, land), drop, MET5, (), None)]
         lead(f"{drains[instance].lower()}_{instance}", drains[instance].lower(), f"{instance}_{start[1].lower()}",
-             [(px, py), ((px, track), w2, STACK, (), None), ((x, track), w2, STACK, (crossing,), MET4),
-              ((x, land), w2, MET5, (), None)])
-        landings.append((x - h2, land, x + h2, land + w2))
+             [(px, py), ((px, track), w2, STACK, (), None), ((x, track), w2, STACK, (crossing,), MET4)] + down)
+        landings.append((x - drop // 2, land, x + drop // 2, land + w2))
 
     # VDD strap from the port at the middle to l1a's P and l1b's N, met4 alone where l1b's P lead crosses it
     x, y = port[("l1a", "P")]
