@@ -1,6 +1,6 @@
-# ESILRO core, thermoelectric chip
+# ESILRO tile and core, thermoelectric chip
 
-esilro_core is the active part of the two-stage enhanced-swing inductive-load ring oscillator. Each stage is an array of native nfet_03v3_nvt fingers whose drain feeds L1 from VDD and L2 to the other stage's gate. The gates carry one MIM unit each, and a p+ tap grid on VSS rings both arrays. The spirals are cells of their own (doc/spiral.md), and the benches model them with snevo/spiral.py.
+esilro_core is the active part of the two-stage enhanced-swing inductive-load ring oscillator. Each stage is an array of native nfet_03v3_nvt fingers whose drain feeds L1 from VDD and L2 to the other stage's gate. The gates carry one MIM unit each, and a p+ tap grid on VSS rings both arrays. The spirals are cells of their own (doc/spiral.md), and the benches model them with snevo/spiral.py. The tile esilro places the core, two spiral_l1 and two spiral_l2 and joins them, and it is what a chip places.
 
 ## Ports
 
@@ -26,23 +26,91 @@ The numbers are the first sizing's (build/teg/sizing.json, written by `make sizi
 
 We moved from the plan's 0.5 um length to 0.65 um. At 0.5 um the native device is near strong inversion at 100 mV, and the plan's core stopped starting when the review's gate load, substrate loss or crossing resistance was added (doc/design_review.rst, rows 11 to 13). The longer device has a higher gms/gmd, and 0.65 um lies inside one model bin, away from the bin edge at 0.6 um. The smaller L1 and L2 keep the frequency in its band with the larger gate capacitance. The spiral cells brought the present spirals, since the first L2 (600 um, 12 turns of 20 um) resonated under twice the target (doc/spiral.md, section Geometries tried).
 
+## Tile
+
+snevo/layout/tile.py draws esilro from the plan in snevo/tile.py, and the same plan gives the benches' lead model. The core sits in a channel between the L2 pair above and the L1 pair below. Each pair is mirrored left to right about an 80 um gap, with the P pads toward the middle and the shields' VSS tabs outward.
+
+| port | meaning | layer |
+| --- | --- | --- |
+| VDD | supply, the middle of the strap | met5 over met4 |
+| G1, G2 | gates, the outputs to the multiplier | met5 over met4, on each gate's lead |
+| VSS | ground, the core's VSS column and the spirals' shields | met2 under met3, the bar above the L2 pair |
+
+| spiral | P | N |
+| --- | --- | --- |
+| l1a, lower left | VDD | D1 |
+| l1b, lower right | D2 | VDD |
+| l2a, upper right | D1 | G2 |
+| l2b, upper left | G1 | D2 |
+
+- Leads and strap are met4 and met5 stacked and stitched by via4 rows at most 10 um apart, as wide as their spiral's trace (28 um for L1, 16 um for L2). A gate lead narrows to 10.9 um where it enters its gate pad from the side.
+- The two L2 drain leads cross the ring. Each runs along its own track above the core and drops on met5 over the other stage's gate pad onto its drain pad, where via4 lands on the core's met4. Where a lead crosses another, one is met4 alone and the other met5 alone, 3 um clear on each side.
+- The VSS tree is a met2 and met3 bar over each pair's tabs and a trunk down the gap to the core's VSS column. It is met2 alone in the channel, under the leads. It is a tree, so it closes no loop around a spiral.
+- Mirrored neighbours wind in opposite senses. l2b and l1b are wired N to P against their neighbours, so that in the differential mode each pair's currents circulate oppositely and the pair's mutual inductance adds to each spiral's own (next section).
+
+The tile is 1220.0 um x 1359.2 um, 1.658 mm2. Without its spirals, the core, the leads and the strap fit in 456.0 um x 133.2 um of the channel, 0.061 mm2. The four spiral cells take 1.354 mm2, 82% of the tile. DRC is clean on both decks through `signoff run`. LVS and pex are 'tool:' rows on signoff/pending, since Magic extracts each spiral as a wire, and `make check-tile` stands in for LVS.
+
+### Lead figures
+
+From `python -m snevo.tile build/teg/sizing.json` at commit 6b7053b. Length is the centre line outside the spiral cells and the lead's own pad, R is at the kit's typical sheets, and C is to ground. The model takes the kit's met3 to met5 sheet parameters by name, so a res corner follows the kit, and Magic's typical area, edge and overlap capacitances.
+
+| lead | from, to | length | R | L | C to ground |
+| --- | --- | --- | --- | --- | --- |
+| d1_l1a | D1, l1a N | 229.0 um | 0.141 ohm | 0.126 nH | 88.6 fF |
+| d2_l1b | D2, l1b P | 79.0 um | 0.061 ohm | 0.032 nH | 28.1 fF |
+| g1_l2b | G1, l2b P | 66.6 um | 0.089 ohm | 0.029 nH | 18.0 fF |
+| g2_l2a | G2, l2a N | 210.6 um | 0.230 ohm | 0.136 nH | 60.3 fF |
+| d1_l2a | D1, l2a P | 135.2 um | 0.196 ohm | 0.068 nH | 36.2 fF |
+| d2_l2b | D2, l2b N | 279.2 um | 0.363 ohm | 0.195 nH | 75.3 fF |
+| vdd_l1a | VDD, l1a P | 81.0 um | 0.050 ohm | 0.036 nH | 35.6 fF |
+| vdd_l1b | VDD, l1b N | 231.0 um | 0.177 ohm | 0.152 nH | 91.0 fF |
+
+- Couplings between nets, from the crossings, the drops over the gate pads and the facing edges of the two tracks: D1 to D2 26.4 fF, D2 to G1 23.9 fF, D1 to G1 16.2 fF, D2 to G2 16.7 fF, D1 to G2 1.7 fF, and D2 to VDD 64.8 fF where l1b's P lead crosses the strap.
+- The VSS tree adds 0.55 ohm from each tab to its trunk and 1.4 ohm down each trunk to the core, in series with the shields.
+- Mutual inductance from the windings' centre lines (Neumann's formula, parallel segments in closed form), as k with the dot at each P: 0.031 between the L2, 0.032 between the L1, 0.012 between each L2 and the L1 below the other, and -0.005 between each L2 and the L1 below it.
+- The model leaves out the leads' fringe onto the core's guard ring and gate column where they enter a pad from the side (under 1 um of overlap on each lead), and the mutual inductance of the leads themselves.
+- The stage 2 leads are longer than stage 1's (d2_l2b against d1_l2a, g2 against g1). The ring is not symmetric in the tile, and the model carries each lead as drawn.
+
+### With and without the tile
+
+The startup bench at 100 mV on the extracted core, from `python -m snevo.study design design_without_leads design_uncoupled design_wired_alike --core build/teg/extracted/esilro_core.spice -j 8` at commit 6b7053b. design is the tile as drawn and signed off. design_without_leads has the spirals on the core's ports. design_uncoupled has the leads without the mutual inductance, and design_wired_alike wires l2b and l1b P to N like their neighbours, which flips the sign of each coupling between one of them and another spiral.
+
+| corner | case | swing_mv | freq_mhz | t90_us | idd_ua |
+| --- | --- | --- | --- | --- | --- |
+| tt | tile | 174.9 | 243.3 | 0.0408 | 3565 |
+| ss | tile | 160.9 | 243.8 | 0.0417 | 2849 |
+| ff | tile | 197.1 | 246.6 | 0.0499 | 4326 |
+| tt | without leads | 177.6 | 251.8 | 0.0401 | 3608 |
+| ss | without leads | 161.3 | 251.9 | 0.0411 | 2880 |
+| ff | without leads | 201.5 | 255.2 | 0.0486 | 4369 |
+| tt | leads, uncoupled | 171.4 | 248.2 | 0.0421 | 3621 |
+| ss | leads, uncoupled | 155.0 | 248.2 | 0.0432 | 2883 |
+| ff | leads, uncoupled | 195.8 | 251.6 | 0.0518 | 4387 |
+| tt | wired alike | 166.4 | 254.6 | 0.0448 | 3694 |
+| ss | wired alike | 146.4 | 254.0 | 0.0451 | 2926 |
+| ff | wired alike | 193.3 | 257.5 | 0.0549 | 4461 |
+
+- The leads alone take about 6 mV of swing and lower the frequency by about 1.4%.
+- The mutual inductance is worth 14.5 mV at ss between the two wirings. Wired alike, the mirrored pairs lose inductance in the differential mode and B2 fails at ss (146.4 mV). Wired as drawn they gain it, which makes up for the leads (160.9 against 161.3 mV without the tile), and the tile as a whole runs 3.4% slower than the core without it.
+- On the schematic (the same command without --core), the tile gives 202.8, 185.7 and 231.1 mV and 256.4, 256.3 and 260.6 MHz at tt, ss and ff, against 205.8, 187.8 and 232.5 mV and 265.3, 265.1 and 269.2 MHz without the leads.
+
 ## Start-up figures
 
-Extracted figures come from `signoff run signoff/esilro_teg.toml` in the CI run of commit 1eb8994, with the spiral cells' models. Pre-layout figures come from `signoff sim signoff/esilro_teg.toml startup --schematic` at commit eb03c00. The supply current is the late-window mean.
+Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit 035d561, with the tile's model. Pre-layout figures come from the schematic study above at 6b7053b, whose runs are the startup bench. The supply current is the late-window mean.
 
 | corner | netlist | osc | swing_mv | freq_mhz | t90_us | idd_ua |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | extracted | 1 | 177.6 | 251.8 | 0.0401 | 3608 |
-| ss | extracted | 1 | 161.3 | 251.9 | 0.0411 | 2880 |
-| ff | extracted | 1 | 201.5 | 255.2 | 0.0485 | 4369 |
-| tt | schematic | 1 | 205.8 | 265.3 | 0.0330 | 3502 |
-| ss | schematic | 1 | 187.8 | 265.1 | 0.0338 | 2821 |
-| ff | schematic | 1 | 232.5 | 269.2 | 0.0385 | 4217 |
+| tt | extracted | 1 | 174.9 | 243.3 | 0.0408 | 3565 |
+| ss | extracted | 1 | 160.9 | 243.8 | 0.0417 | 2849 |
+| ff | extracted | 1 | 197.1 | 246.6 | 0.0499 | 4326 |
+| tt | schematic | 1 | 202.8 | 256.4 | 0.0335 | 3464 |
+| ss | schematic | 1 | 185.7 | 256.3 | 0.0345 | 2795 |
+| ff | schematic | 1 | 231.1 | 260.6 | 0.0398 | 4194 |
 
 - B5 starts in all 40 mismatch samples at each of tt, ss and ff.
-- The tightest row is B2 at ss, 161.3 mV against 150 mV, 11.3 mV to spare. Wiring capacitance (1.38 pF in all) and gate resistance take about 26 mV of the schematic's swing there.
-- The first core's spirals gave 169.0, 156.2 and 183.6 mV and 223 to 226 MHz on the extracted core (CI run of fcc1127, before the crowding term). The new L2 is smaller, with less plate capacitance, so the ring runs about 13% faster and draws 11 to 12% less current.
-- Stretch rows. S1 (60 mV) is met at tt only. At 60 mV the extracted core still oscillates at ss and ff, but its steady swing (32.8 and 38.0 mV) is under the 50 mV floor of osc, which judges sustained oscillation and not start-up (Vdd(min) below). S2 (-40 C and 85 C) is met at every corner. S4 is met.
+- The tightest row is B2 at ss, 160.9 mV against 150 mV, 10.9 mV to spare. Wiring capacitance (1.38 pF in all) and gate resistance take about 25 mV of the schematic's swing there.
+- Before the tile the extracted core gave 177.6, 161.3 and 201.5 mV at 251.8 to 255.2 MHz (CI run of 1eb8994), and the first core's spirals 169.0, 156.2 and 183.6 mV at 223 to 226 MHz (CI run of fcc1127, before the crowding term).
+- Stretch rows. S1 (60 mV) is missed at every corner. At 60 mV the extracted core still oscillates, but its steady swing (48.9, 33.0 and 31.0 mV at tt, ss and ff) is under the 50 mV floor of osc, which judges sustained oscillation and not start-up (Vdd(min) below). Before the tile S1 was met at tt. S2 (-40 C and 85 C) is met at every corner. S4 is met.
 
 ## Growth rate and t90
 
@@ -70,15 +138,16 @@ The fitted growth constant at 20 uA reads about 1.5% long, since its window reac
 
 The vmin bench (snevo/vmin.py, the sign-off's command bench vmin) bisects VDD between 10 and 200 mV in one ngspice session a corner. It checks both ends first, then halves the bracket eight times, so it runs 10 transients and reads Vdd(min) to within 0.37 mV. A step oscillates when its fitted sigma is positive, or when its envelope has settled above three times the kick before four peaks could be fitted. The startup bench's 50 mV floor plays no part. Near Vdd(min) the plateau is so small that the growth window is empty, and there the fit runs from the first peak to half the plateau.
 
-The prediction is the sizing library's (C7) for the corner, from the sizing record. error_pct is 100 (predicted - vmin) / vmin, and B6 holds it within 40%. Extracted figures come from the CI run of commit 1eb8994, pre-layout ones from `signoff sim signoff/esilro_teg.toml vmin --schematic` at the same commit.
+The prediction is the sizing library's (C7) for the corner, from the sizing record. error_pct is 100 (predicted - vmin) / vmin, and B6 holds it within 40%. Both benches carry the tile's model. Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit 035d561, pre-layout ones from `signoff sim signoff/esilro_teg.toml vmin --schematic` at 6b7053b.
 
 | corner | predicted (C7) | vmin, schematic | error, schematic | vmin, extracted | error, extracted |
 | --- | --- | --- | --- | --- | --- |
 | tt | 43.39 mV | 48.97 mV | -11.4% | 54.90 mV | -21.0% |
-| ss | 46.40 mV | 51.19 mV | -9.4% | 57.13 mV | -18.8% |
-| ff | 45.19 mV | 51.93 mV | -13.0% | 58.61 mV | -22.9% |
+| ss | 46.40 mV | 51.93 mV | -10.7% | 57.13 mV | -18.8% |
+| ff | 45.19 mV | 52.68 mV | -14.2% | 59.36 mV | -23.9% |
 
-- The prediction reads low at every corner, and more so on the extracted core, whose wiring capacitance and gate resistance the sizing does not see. B6 is met with 17% to spare at ff.
+- The prediction reads low at every corner, and more so on the extracted core, whose wiring capacitance and gate resistance the sizing does not see. B6 is met with 16% to spare at ff.
+- Without the tile the extracted core bisected to 54.90, 57.13 and 58.61 mV (CI run of 1eb8994), and the schematic to 48.97, 51.19 and 51.93 mV. With the tile each figure is the same or one bisection step (0.74 mV) higher.
 - With the first core's spirals the errors were -12.2, -10.9 and -15.8% on the extracted core (CI run of fcc1127).
 - A second method agreed on the first core's spirals. With sigma measured at the bisected supply and 1.5 mV either side, a line through the three rates crossed zero at 52.37 mV on the tt schematic (bisection 52.68 mV) and 62.82 mV on the ss extracted core (63.07 mV), inside one step of 0.74 mV. The unit tests repeat the schematic case.
 
