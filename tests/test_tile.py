@@ -5,7 +5,8 @@ import gdstk
 import numpy as np
 import pytest
 
-from snevo import spiral, tile
+from conftest import need
+from snevo import plate, spiral, tile
 from snevo.layout import layers as L
 from snevo.layout import tile as tile_layout
 
@@ -59,6 +60,14 @@ def test_drain_lead_by_hand(plan, sizing):
     assert sum(count * tile.sheet_of(layers) for layers, count in found.squares.items()) == pytest.approx(resistance, rel=1e-3), \
         "lead R off the hand calculation"
     assert found.ground_f == pytest.approx(capacitance, rel=0.01), "lead C off the hand calculation"
+
+
+def test_vss_tree_by_hand(plan):
+    """From l2b's tab, at the middle of a spiral cell 40 um plus 285 um from the tile's middle, along the 20 um bar."""
+    assert tile.GAP == 80000 and tile.TREE == 20000
+    hand = 325 / 20 / (1 / 0.124 + 1 / 0.046)
+    assert hand == pytest.approx(0.5452, abs=1e-4)
+    assert tile.tree_resistance(plan.tree_runs)["l2b"] == pytest.approx(hand, rel=1e-6), "VSS tree R off the hand calculation"
 
 
 def test_bar_inductance_by_hand():
@@ -203,3 +212,44 @@ def test_mirrored_pairs_couple_positively(plan, sizing):
     assert {"l2a_p", "l2a_n", "l2b_p", "l2b_n", "l1a_p", "l1a_n", "l1b_p", "l1b_n"} <= far
     assert (nets["l2a_p"], nets["l2a_n"], nets["l2b_p"], nets["l2b_n"]) == ("d1", "g2", "g1", "d2")
     assert (nets["l1a_p"], nets["l1a_n"], nets["l1b_p"], nets["l1b_n"]) == ("vdd", "d1", "d2", "vdd")
+
+
+# AGAINST MAGIC
+
+def draw_leads(plan, names, path):
+    """The named leads alone as Magic sees them, each labelled at its first piece."""
+    library = gdstk.Library()
+    cell = library.new_cell("leads")
+    for name, text in names.items():
+        one = lead(plan, name)
+        for piece in one.pieces:
+            x0, y0, x1, y1 = (value / 1000 for value in piece.area)
+            for metal in tile.METALS[piece.layers]:
+                layer = {"met4": L.MET4, "met5": L.MET5}[metal]
+                cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+            if piece.layers == tile.STACK:
+                x, y = (x0 + x1) / 2, (y0 + y1) / 2
+                cell.add(gdstk.rectangle((x - 0.4, y - 0.4), (x + 0.4, y + 0.4), layer=L.VIA4[0], datatype=L.VIA4[1]))
+        x0, y0, x1, y1 = (value / 1000 for value in one.pieces[0].area)
+        cell.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2), layer=L.MET5[0], texttype=L.TEXT_DATATYPE))
+    library.write_gds(str(path))
+    return path
+
+
+def test_lead_capacitance_against_magic(plan, tmp_path):
+    """A second method: Magic's capacitance-only extraction of one lead alone, and of the two crossed drain leads."""
+    need("magic")
+    gds = draw_leads(plan, {"d1_l1a": "A"}, tmp_path / "lead.gds")
+    found = plate.net_capacitance(plate.extract(gds, "leads", tmp_path / "lead"), ["A"])
+    one = lead(plan, "d1_l1a")
+    metal = tile.layer_shapes(one, "met4")
+    modelled = tile._area(metal) * tile.FIELD_AREA["met4"] + \
+        tile._edge_length_outside(metal, []) * (tile.FIELD_EDGE["met4"] + tile.FIELD_EDGE["met5"])
+    assert modelled == pytest.approx(found, rel=0.02), "lead C off Magic's"
+
+    gds = draw_leads(plan, {"d1_l2a": "A", "d2_l2b": "B"}, tmp_path / "pair.gds")
+    text = plate.extract(gds, "leads", tmp_path / "pair")
+    between = [plate.farads(words[3]) for words in (line.split() for line in text.splitlines())
+               if words and words[0][0] in "Cc" and set(words[1:3]) == {"A", "B"}]
+    assert len(between) == 1, text
+    assert tile.model(plan)[1][("d1", "d2")] == pytest.approx(between[0], rel=0.05), "drain coupling off Magic's"

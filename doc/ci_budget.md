@@ -23,6 +23,8 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole sign-off, with the spiral cells (DRC of three cells 11 s, LVS 3 s, pex 2 s wall) | `signoff run signoff/esilro_teg.toml` | 1eb8994 | 1861 s | 296 s |
 | the whole CI job, with the spiral cells | `bash .ci/run` | 1eb8994 | 2008 s | 441 s |
 | the same on two cores | `taskset -c 0,1 bash .ci/run` | 72e1b63 | 2067 s | 1123 s on 2 cores |
+| the whole sign-off, with the tile (DRC of four cells 47 s, LVS 4 s, pex 10 s wall) | `signoff run signoff/esilro_teg.toml` | 035d561 | 2232 s | 426 s |
+| the whole CI job, with the tile (unit tests 181 s wall) | `bash .ci/run` | e0a51b7 | 2606 s | 657 s |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -35,9 +37,9 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 | S1 | 3 | 60 mV at each corner |
 | S2 | 6 | -40 C and 85 C at each corner |
 | B6 | 30 | ten transients in one ngspice session per corner, about 7.8 s each on the extracted core, since the session saves only the two gate voltages |
-| faults | 9 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. spiral_q_halved runs B1 at three corners after `make netlist`, and spiral_q_halved_model runs the spiral model's hand-calculation tests. poly_space_cut runs DRC, l2_tap_short LVS, and the two layout faults run the own check. l2_tap_short_swing stops at its build |
+| faults | 9 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. spiral_q_halved runs B1 at three corners after `make netlist`, and spiral_q_halved_model runs the spiral model's hand-calculation tests. poly_space_cut runs DRC and l2_tap_short LVS, both on all four cells, the two layout faults run the own check, and the two tile faults run `make check-tile` after `make gds`. l2_tap_short_swing stops at its build |
 
-That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time. The spiral cells add two drawn cells to DRC, LVS and pex, the unit tests of the spiral model, layout and check, and `make check-spirals`, together under 2 minutes of CPU.
+That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time. The spiral cells add two drawn cells to DRC, LVS and pex, the unit tests of the spiral model, layout and check, and `make check-spirals`, together under 2 minutes of CPU. The tile adds a fourth cell to DRC, whose two decks take about 36 s more wall time, the same again in poly_space_cut's build, a failing LVS and pex of the tile (about 10 s), the tile's tests (the stand-in check and its fault builds about 10 s, the lead model's Magic comparison 2 s), and 13 own checks and builds in the fault entries, together about 5 minutes of CPU. The lead model adds nothing to a bench's run time that we could measure.
 
 ## Projection
 

@@ -68,6 +68,7 @@ From `python -m snevo.tile build/teg/sizing.json` at commit 6b7053b. Length is t
 - Couplings between nets, from the crossings, the drops over the gate pads and the facing edges of the two tracks: D1 to D2 26.4 fF, D2 to G1 23.9 fF, D1 to G1 16.2 fF, D2 to G2 16.7 fF, D1 to G2 1.7 fF, and D2 to VDD 64.8 fF where l1b's P lead crosses the strap.
 - The VSS tree adds 0.55 ohm from each tab to its trunk and 1.4 ohm down each trunk to the core, in series with the shields.
 - Mutual inductance from the windings' centre lines (Neumann's formula, parallel segments in closed form), as k with the dot at each P: 0.031 between the L2, 0.032 between the L1, 0.012 between each L2 and the L1 below the other, and -0.005 between each L2 and the L1 below it.
+- Magic's capacitance-only extraction of d1_l1a drawn alone, pad overlaps included, reads 98.63 fF, as the model's terms give for the same shape. Of the two crossed drain leads drawn alone it reads 25.89 fF between them, and the model 26.43 fF. tests/test_tile.py repeats both with `magic`.
 - The model leaves out the leads' fringe onto the core's guard ring and gate column where they enter a pad from the side (under 1 um of overlap on each lead), and the mutual inductance of the leads themselves.
 - The stage 2 leads are longer than stage 1's (d2_l2b against d1_l2a, g2 against g1). The ring is not symmetric in the tile, and the model carries each lead as drawn.
 
