@@ -42,7 +42,6 @@ FACING_REACH_UM = 10.0
 MET2_SHEET = 0.124
 MET2_PARAMETER = "sw_sky130_fd_pr__res_generic_m2_rs"
 
-# Partial self-inductance of a straight bar, "Inductance Calculations" (Grover), chapter 'Straight conductors'
 MU0 = 4e-7 * math.pi
 
 
@@ -400,11 +399,12 @@ def squares(lead, blockers):
 
 
 def bar_inductance(length_um, width_um):
-    """Partial self-inductance of a thin straight bar in henry; none for a bar no longer than it is wide."""
+    """Partial self-inductance of a straight bar in henry, by the rectangular-bar expression of "Inductance
+    Calculations" (Grover) with the thickness left out; none for a bar no longer than it is wide."""
     if length_um <= width_um:
         return 0.0
     ratio = length_um / width_um
-    return MU0 * length_um * 1e-6 / (2 * math.pi) * (math.log(2 * ratio) + 0.5 + 1 / (3 * ratio))
+    return MU0 * length_um * 1e-6 / (2 * math.pi) * (math.log(2 * ratio) + 0.5 + 0.2235 / ratio)
 
 
 def inductance(lead, blockers):

@@ -71,8 +71,8 @@ def test_vss_tree_by_hand(plan):
 
 
 def test_bar_inductance_by_hand():
-    # 1 mm of 10 um: 0.2 nH/mm x (ln 200 + 0.5 + 1/300) = 1.160 nH
-    assert tile.bar_inductance(1000, 10) == pytest.approx(1.1603e-9, rel=1e-3)
+    # 1 mm of 10 um: 0.2 nH/mm x (ln 200 + 0.5 + 0.2235 x 10/1000) = 1.1601 nH
+    assert tile.bar_inductance(1000, 10) == pytest.approx(1.1601e-9, rel=1e-4)
     assert tile.bar_inductance(10, 10) == 0.0
 
 
