@@ -52,18 +52,18 @@ The tile is 1220.0 um x 1359.2 um, 1.658 mm2. Without its spirals, the core, the
 
 ### Lead figures
 
-From `python -m snevo.tile build/teg/sizing.json` at commit 6b7053b. Length is the centre line outside the spiral cells and the lead's own pad, R is at the kit's typical sheets, and C is to ground. The model takes the kit's met3 to met5 sheet parameters by name, so a res corner follows the kit, and Magic's typical area, edge and overlap capacitances.
+From `python -m snevo.tile build/teg/sizing.json` at commit ab6f742. Length is the centre line outside the spiral cells and the lead's own pad, R is at the kit's typical sheets, and C is to ground. The model takes the kit's met3 to met5 sheet parameters by name, so a res corner follows the kit, and Magic's typical area, edge and overlap capacitances.
 
 | lead | from, to | length | R | L | C to ground |
 | --- | --- | --- | --- | --- | --- |
-| d1_l1a | D1, l1a N | 229.0 um | 0.141 ohm | 0.126 nH | 88.6 fF |
-| d2_l1b | D2, l1b P | 79.0 um | 0.061 ohm | 0.032 nH | 28.1 fF |
+| d1_l1a | D1, l1a N | 229.0 um | 0.141 ohm | 0.125 nH | 88.6 fF |
+| d2_l1b | D2, l1b P | 79.0 um | 0.061 ohm | 0.031 nH | 28.1 fF |
 | g1_l2b | G1, l2b P | 66.6 um | 0.089 ohm | 0.029 nH | 18.0 fF |
 | g2_l2a | G2, l2a N | 210.6 um | 0.230 ohm | 0.136 nH | 60.3 fF |
-| d1_l2a | D1, l2a P | 135.2 um | 0.196 ohm | 0.068 nH | 36.2 fF |
-| d2_l2b | D2, l2b N | 279.2 um | 0.363 ohm | 0.195 nH | 75.3 fF |
+| d1_l2a | D1, l2a P | 135.2 um | 0.196 ohm | 0.067 nH | 36.2 fF |
+| d2_l2b | D2, l2b N | 279.2 um | 0.363 ohm | 0.193 nH | 75.3 fF |
 | vdd_l1a | VDD, l1a P | 81.0 um | 0.050 ohm | 0.036 nH | 35.6 fF |
-| vdd_l1b | VDD, l1b N | 231.0 um | 0.177 ohm | 0.152 nH | 91.0 fF |
+| vdd_l1b | VDD, l1b N | 231.0 um | 0.177 ohm | 0.151 nH | 91.0 fF |
 
 - Couplings between nets, from the crossings, the drops over the gate pads and the facing edges of the two tracks: D1 to D2 26.4 fF, D2 to G1 23.9 fF, D1 to G1 16.2 fF, D2 to G2 16.7 fF, D1 to G2 1.7 fF, and D2 to VDD 64.8 fF where l1b's P lead crosses the strap.
 - The VSS tree adds 0.55 ohm from each tab to its trunk and 1.4 ohm down each trunk to the core, in series with the shields.
@@ -74,7 +74,7 @@ From `python -m snevo.tile build/teg/sizing.json` at commit 6b7053b. Length is t
 
 ### With and without the tile
 
-The startup bench at 100 mV on the extracted core, from `python -m snevo.study design design_without_leads design_uncoupled design_wired_alike --core build/teg/extracted/esilro_core.spice -j 8` at commit 6b7053b. design is the tile as drawn and signed off. design_without_leads has the spirals on the core's ports. design_uncoupled has the leads without the mutual inductance, and design_wired_alike wires l2b and l1b P to N like their neighbours, which flips the sign of each coupling between one of them and another spiral.
+The startup bench at 100 mV on the extracted core, with the lead inductance of an earlier expression (within 1% of the table's), from `python -m snevo.study design design_without_leads design_uncoupled design_wired_alike --core build/teg/extracted/esilro_core.spice -j 8` at commit 6b7053b. design is the tile as drawn and signed off. design_without_leads has the spirals on the core's ports. design_uncoupled has the leads without the mutual inductance, and design_wired_alike wires l2b and l1b P to N like their neighbours, which flips the sign of each coupling between one of them and another spiral.
 
 | corner | case | swing_mv | freq_mhz | t90_us | idd_ua |
 | --- | --- | --- | --- | --- | --- |
