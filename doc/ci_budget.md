@@ -25,6 +25,7 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the same on two cores | `taskset -c 0,1 bash .ci/run` | 72e1b63 | 2067 s | 1123 s on 2 cores |
 | the whole sign-off, with the tile (DRC of four cells 47 s, LVS 4 s, pex 10 s wall) | `signoff run signoff/esilro_teg.toml` | 035d561 | 2232 s | 426 s |
 | the whole CI job, with the tile (unit tests 181 s wall) | `bash .ci/run` | e0a51b7 | 2606 s | 657 s |
+| the same on two cores | `taskset -c 0,1 bash .ci/run` | 5f84574 | 2602 s | 1381 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -43,4 +44,4 @@ That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most
 
 ## Projection
 
-On two cores the whole CI job with the thermoelectric chip and its spiral cells took 19 minutes, and the cores were busy 92% of the time. For two chips we expect about 2 x 1870 s of sign-off and about 300 s of set-up, tests and builds, some 4050 s of CPU, or about 37 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. That leaves about 23 minutes of the 60 for the tile and the sizing search.
+On two cores the whole CI job with the thermoelectric chip and its tile took 23 minutes, and the cores were busy 94% of the time. For two chips we expect about 2 x 2230 s of sign-off and about 400 s of set-up, tests and builds, some 4860 s of CPU, or about 43 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. That leaves about 17 minutes of the 60 for the sizing search.
