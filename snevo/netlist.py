@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import record, spiral, tile
+from .layout import LayoutError
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -65,7 +66,7 @@ def bench_deck(template, sizing, sizing_path, core, spirals, leads, coupling=Non
 def tile_plan(sizing):
     try:
         return tile.plan_for(sizing)
-    except tile.TileError as error:
+    except (tile.TileError, LayoutError) as error:
         raise record.RecordError(f"the tile of the record cannot be planned: {error}") from None
 
 

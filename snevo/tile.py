@@ -13,7 +13,7 @@ import math
 import gdstk
 
 from . import record, spiral
-from .layout import core as core_layout
+from .layout import core as core_layout, nm
 
 # FLOORPLAN, in nm
 GAP = 80000  # between the left and right spirals, for the VSS trunk and the P leads beside the core
@@ -111,13 +111,6 @@ class Plan:
 
 # SHAPES IN NM
 
-def to_nm(um, what):
-    value = round(um * 1000)
-    if abs(value - um * 1000) > 1e-6 or value % 5:
-        raise TileError(f"{what} = {um} um is not on the 0.005 um grid")
-    return value
-
-
 def half(width, what):
     if width % 10:
         raise TileError(f"{what} of {width} nm has no half on the 5 nm grid")
@@ -158,10 +151,10 @@ def path(points, widths, layers):
 
 def cell_shapes(geometry):
     """The spiral cell's outline, pads and tab in nm, in its own coordinates."""
-    shapes = {"outline": tuple(to_nm(value, "spiral outline") for value in geometry.outline()),
-              "tab": tuple(to_nm(value, "spiral tab") for value in geometry.tab())}
+    shapes = {"outline": tuple(nm(value, "spiral outline") for value in geometry.outline()),
+              "tab": tuple(nm(value, "spiral tab") for value in geometry.tab())}
     for name, area in geometry.pads().items():
-        shapes[name] = tuple(to_nm(value, f"spiral {name} pad") for value in area)
+        shapes[name] = tuple(nm(value, f"spiral {name} pad") for value in area)
     return shapes
 
 
@@ -173,8 +166,8 @@ def plan(sizing, pins):
     """The tile's plan from the sizing record and the core's pins (snevo.layout.core.pins)."""
     geometries = {key: spiral.Geometry(**sizing["spirals"][key]) for key in ("l1", "l2")}
     cells = {key: cell_shapes(geometry) for key, geometry in geometries.items()}
-    w1 = to_nm(geometries["l1"].width_um, "L1 width")
-    w2 = to_nm(geometries["l2"].width_um, "L2 width")
+    w1 = nm(geometries["l1"].width_um, "L1 width")
+    w2 = nm(geometries["l2"].width_um, "L2 width")
     h1, h2 = half(w1, "L1 width"), half(w2, "L2 width")
     core = pins["outline"]
     d1, d2 = pins["D1"][0], pins["D2"][0]
@@ -187,7 +180,7 @@ def plan(sizing, pins):
     # The drops over the core narrow to the drain pad where it is narrower than the L2 leads
     drop = min(w2, d1[2] - d1[0] - 2 * ENTRY_MARGIN, d2[2] - d2[0] - 2 * ENTRY_MARGIN)
     drop -= drop % 10
-    if drop < 2 * to_nm(spiral.MET5_SPACE, "met5 spacing") or w2 + SPACE > d1[3] - d1[1]:
+    if drop < 2 * nm(spiral.MET5_SPACE, "met5 spacing") or w2 + SPACE > d1[3] - d1[1]:
         raise TileError(f"an L2 lead cannot land on the drain pad of {d1[2] - d1[0]} nm by {d1[3] - d1[1]} nm")
 
     # CHANNEL, above and below the core and clear of the gate leads' wide part. The tracks and the strap keep a space
@@ -388,13 +381,16 @@ def layer_shapes(lead, metal):
     return _boolean(_polygons([piece.area for piece in lead.pieces if metal in METALS[piece.layers]]), [], "or")
 
 
-def squares(lead, blockers):
-    """{layers: squares} of the lead's pieces outside blockers, each piece's area over its width squared."""
+def clipped(lead, blockers):
+    """Each piece with its centre-line length outside blockers, in um: its area there over its width."""
+    return [(piece, _area(_boolean(_polygons([piece.area]), blockers, "not")) / (piece.width / 1000)) for piece in lead.pieces]
+
+
+def squares(pieces):
+    """{layers: squares} of clipped pieces."""
     found = {}
-    for piece in lead.pieces:
-        inside = _area(_boolean(_polygons([piece.area]), blockers, "not"))
-        width = piece.width / 1000
-        found[piece.layers] = found.get(piece.layers, 0.0) + inside / width ** 2
+    for piece, run in pieces:
+        found[piece.layers] = found.get(piece.layers, 0.0) + run / (piece.width / 1000)
     return found
 
 
@@ -407,11 +403,10 @@ def bar_inductance(length_um, width_um):
     return MU0 * length_um * 1e-6 / (2 * math.pi) * (math.log(2 * ratio) + 0.5 + 0.2235 / ratio)
 
 
-def inductance(lead, blockers):
-    """Straight runs of the lead outside blockers, each one bar at its first piece's width."""
+def inductance(pieces):
+    """Straight runs of clipped pieces, each one bar at its first piece's width."""
     total, run, width, direction = 0.0, 0.0, None, None
-    for piece in lead.pieces:
-        inside = _area(_boolean(_polygons([piece.area]), blockers, "not")) / (piece.width / 1000)
+    for piece, inside in pieces:
         if piece.horizontal != direction:
             total += bar_inductance(run, width) if width else 0.0
             run, width, direction = 0.0, piece.width / 1000, piece.horizontal
@@ -435,7 +430,8 @@ def model(plan_):
     spirals = _polygons([place.rectangle(plan_.cells[place.key]["outline"]) for place in plan_.places])
     pins = {name.lower(): _polygons(areas) for name, areas in plan_.pins.items() if name != "outline"}
     tree = _polygons([area for area, layers in plan_.tree if "met2" in layers])
-    everything = spirals + [polygon for polygons in pins.values() for polygon in polygons]
+    # Field, outside the spirals, the core's pads and the VSS tree
+    field = spirals + [polygon for polygons in pins.values() for polygon in polygons] + tree
     shapes = {}
     for lead in plan_.leads:
         met4, met5 = layer_shapes(lead, "met4"), layer_shapes(lead, "met5")
@@ -454,9 +450,7 @@ def model(plan_):
         blockers = spirals + pins.get(lead.net, [])
         ground = 0.0
 
-        # Field, outside the spirals, the core's pads and the VSS tree; an edge that abuts a lead of the same net
-        # (the strap's halves at the VDD port) is no edge
-        field = everything + tree
+        # Field; an edge that abuts a lead of the same net (the strap's halves at the VDD port) is no edge
         siblings = [other for other in plan_.leads if other.net == lead.net and other.name != lead.name]
         joined = {metal: [polygon for other in siblings for polygon in shapes[other.name][metal]] for metal in ("met4", "met5")}
         ground += _area(_boolean(met4, field, "not")) * FIELD_AREA["met4"]
@@ -489,8 +483,9 @@ def model(plan_):
                    + _edge_length(alone, theirs["met4"]) * OVER_EDGE[("met5", "met4")]
                    + _edge_length(met4, theirs["alone"]) * UNDER_EDGE[("met4", "met5")])
 
-        models.append(LeadModel(lead.name, lead.net, lead.far, squares(lead, blockers), length(lead, blockers),
-                                inductance(lead, blockers), ground))
+        pieces = clipped(lead, blockers)
+        models.append(LeadModel(lead.name, lead.net, lead.far, squares(pieces), sum(run for _, run in pieces),
+                                inductance(pieces), ground))
 
     # Sidewalls, each pair of leads once
     for index, lead in enumerate(plan_.leads):
@@ -499,11 +494,6 @@ def model(plan_):
                 for metal in ("met4", "met5"):
                     couple(lead.net, other.net, facing(shapes[lead.name][metal], shapes[other.name][metal], *SIDEWALL[metal]))
     return models, couplings
-
-
-def length(lead, blockers):
-    """Centre-line length outside blockers, in um: each piece's area there over its width."""
-    return sum(_area(_boolean(_polygons([piece.area]), blockers, "not")) / (piece.width / 1000) for piece in lead.pieces)
 
 
 def facing(one, other, coefficient, offset):
@@ -547,7 +537,7 @@ def tree_resistance(runs, sheet=spiral.TYPICAL):
 def winding(place, geometry):
     """The winding's centre line in the tile, in um, from the P pad round to the inner end and down the underpass."""
     points = geometry.centreline() + [geometry.underpass()[1]]
-    return [tuple(value / 1000 for value in place.point(to_nm(x, "centre line x"), to_nm(y, "centre line y")))
+    return [tuple(value / 1000 for value in place.point(nm(x, "centre line x"), nm(y, "centre line y")))
             for x, y in points]
 
 
