@@ -8,7 +8,10 @@ from conftest import ROOT
 # Faults whose build must leave the sizing record as the clean build wrote it, with that build and what it changes
 NO_RESIZING = {"spiral_q_halved": ("netlist", "build/teg/netlist/spiral_models.spice"),
                "tile_l2_uncrossed": ("gds", "build/teg/gds/esilro.gds"),
-               "tile_l1_l2_swapped": ("gds", "build/teg/gds/esilro.gds")}
+               "tile_l1_l2_swapped": ("gds", "build/teg/gds/esilro.gds"),
+               "shield_loop_closed": ("gds", "build/teg/gds/spiral_l1.gds"),
+               "via4_side_removed": ("gds", "build/teg/gds/spiral_l2.gds"),
+               "spiral_ports_swapped": ("gds", "build/teg/gds/spiral_l1.gds")}
 
 
 def copy_project(target):
@@ -35,10 +38,11 @@ def test_fault_builds_keep_the_sizing(tmp_path, built):
 
 
 def content(path):
-    """A netlist's text, or a GDS file's shapes and references, without its time stamps."""
+    """A netlist's text, or a GDS file's shapes, labels and references, without its time stamps."""
     if path.suffix != ".gds":
         return path.read_text()
     library = gdstk.read_gds(path)
     return sorted((cell.name, sorted((polygon.layer, polygon.datatype, polygon.points.round(3).tobytes()) for polygon in cell.polygons),
+                   sorted((label.text, label.layer, label.texttype, tuple(label.origin)) for label in cell.labels),
                    sorted((reference.cell.name, tuple(reference.origin), reference.rotation, reference.x_reflection)
                           for reference in cell.references)) for cell in library.cells)

@@ -104,7 +104,8 @@ def test_turn_cut_fails(built, tmp_path):
 
     code, lines, output = run(path, "spiral_l1")
     assert failed(code, lines), output
-    assert lines[:-1] == ["path: P and N are not joined; the spiral is open between them"], output
+    assert lines[:-1] == ["path: P and N are not joined; the spiral is open between them",
+                          "via4 and port checks not run: the spiral is open"], output
 
 
 def test_turns_joined_fail(built, tmp_path):
@@ -174,6 +175,221 @@ def test_shield_label_on_li_fails(built, tmp_path):
     code, lines, output = run(path, "spiral_l1")
     assert failed(code, lines), output
     assert "has no VSS label on met2 (69/5)" in output
+
+
+
+# SHIELD LOOPS
+# The frame's cut lies at the bottom middle, 1 um wide, and the middle strip of the bottom triangle is cut with it.
+
+def slot(geometry, shift):
+    """The frame's cut as (x0, y0, x1, y1) in um."""
+    shift_x, shift_y = shift
+    edge, half = geometry.outer_um / 2, spiral.SHIELD_SLOT_UM / 2
+    return (shift_x - half, shift_y - edge - spiral.SHIELD_FRAME_UM, shift_x + half, shift_y - edge)
+
+
+@pytest.mark.parametrize("metals", [["li"], ["met1"], ["met2"], ["li", "met1", "met2"]])
+def test_frame_cut_closed_fails(built, tmp_path, metals):
+    library, top, geometry, shift = copy(built)
+
+    # A 1 um bridge across the cut at the frame's outer edge
+    x0, y0, x1, _ = slot(geometry, shift)
+    for metal in metals:
+        rect(top, getattr(L, metal.upper()), x0, y0, x1, y0 + 1)
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    loops = findings(lines, "shield")
+    assert len(loops) == len(metals), output
+    for metal, loop in zip(metals, loops):
+        assert f"the shield closes a loop round the winding on {metal} alone" in loop, output
+        assert f"from ({shift[0]:.3f}, {y0:.3f}) to ({shift[0]:.3f}, {y0 + 1:.3f}) um" in loop, output
+
+
+def test_loop_through_contacts_fails(built, tmp_path):
+    library, top, geometry, shift = copy(built)
+
+    # li from the left into the cut and met1 from the right, joined by one mcon, neither layer closed alone
+    x0, y0, x1, _ = slot(geometry, shift)
+    middle = (x0 + x1) / 2
+    rect(top, L.LI, x0, y0, middle + 0.3, y0 + 1)
+    rect(top, L.MET1, middle - 0.3, y0, x1, y0 + 1)
+    rect(top, L.MCON, middle - 0.085, y0 + 0.415, middle + 0.085, y0 + 0.585)
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    loops = findings(lines, "shield")
+    assert loops and all("on li and met1, joined by mcon;" in loop for loop in loops), output
+
+
+def test_strip_across_the_cut_fails(built, tmp_path):
+    library, top, geometry, shift = copy(built)
+
+    # The frame's cut left open, the two halves of the middle strip joined 5 um above the frame
+    x0, _, x1, y1 = slot(geometry, shift)
+    half = spiral.SHIELD_STRIP_UM / 2
+    rect(top, L.LI, shift[0] - half, y1 + 5, shift[0] + half, y1 + 6)
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    (loop,) = findings(lines, "shield")
+    assert "on li alone" in loop and f"({shift[0]:.3f}, {y1 + 5:.3f}) to ({shift[0]:.3f}, {y1 + 6:.3f}) um" in loop
+
+
+def test_tab_removed_fails(built, tmp_path):
+    library, top, geometry, (shift_x, shift_y) = copy(built)
+    x0, y0, x1, y1 = geometry.tab()
+    tab = gdstk.rectangle((x0 + shift_x, y0 + shift_y), (x1 + shift_x, y1 + shift_y))
+    cut(top, tab, {L.MET2})
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    assert "shield: no tab under the VSS label" in output
+
+
+# VIA4 ROWS
+# Rows of the first turn's top side, each a column of via4 across the trace, found by their x span.
+
+def top_rows(top, geometry, shift):
+    """{(x0, x1): [via4 polygons]} of the first turn's top side, left to right, corners left out."""
+    half = geometry.width_um / 2
+    y = geometry.outer_um / 2 - half + shift[1]
+    corner = geometry.outer_um / 2 - geometry.width_um
+    rows = {}
+    for polygon in top.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) == L.VIA4 and y - half < y0 < y + half and abs(x0 - shift[0]) < corner:
+            rows.setdefault((round(x0, 3), round(x1, 3)), []).append(polygon)
+    return dict(sorted(rows.items()))
+
+
+def move(top, polygons, dx):
+    for polygon in polygons:
+        top.add(gdstk.Polygon(polygon.points + (dx, 0), layer=polygon.layer, datatype=polygon.datatype))
+
+
+def via4_findings(path, passes):
+    """The via4 findings on the l1 copy at path, none where it must pass."""
+    code, lines, output = run(path, "spiral_l1")
+    if passes:
+        assert code == 0 and lines == ["spiral check: PASS"], output
+        return []
+    assert failed(code, lines), output
+    found = findings(lines, "via4")
+    assert found, output
+    return found
+
+
+def test_row_removed_fails(built, tmp_path):
+    library, top, geometry, shift = copy(built)
+    rows = top_rows(top, geometry, shift)
+    spans = list(rows)
+    middle = len(spans) // 2
+    top.remove(*rows[spans[middle]])
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    gap = spans[middle + 1][0] - spans[middle - 1][1]
+    assert findings(lines, "via4") == [f"via4: no row for {gap:.3f} um along the winding from "
+                                       f"({spans[middle - 1][1]:.3f}, {geometry.outer_um / 2 - geometry.width_um / 2 + shift[1]:.3f}) to "
+                                       f"({spans[middle + 1][0]:.3f}, {geometry.outer_um / 2 - geometry.width_um / 2 + shift[1]:.3f}) um"], output
+    assert len(lines) == 2, output
+
+
+@pytest.mark.parametrize("gap", [9.9, 10.1])
+def test_row_gap_limit(built, tmp_path, gap):
+    library, top, geometry, shift = copy(built)
+    rows = top_rows(top, geometry, shift)
+    spans = list(rows)
+    middle = len(spans) // 2
+
+    # The middle row moved to lie gap past the row before it, leaving under 10 um to the row after
+    top.remove(*rows[spans[middle]])
+    move(top, rows[spans[middle]], spans[middle - 1][1] + gap - spans[middle][0])
+    assert spans[middle + 1][0] - (spans[middle - 1][1] + gap + 0.8) < 10
+    path = write(library, tmp_path)
+
+    found = via4_findings(path, passes=gap < 10)
+    if found:
+        (stretch,) = found
+        assert f"no row for {gap:.3f} um along the winding" in stretch
+
+
+def last_rows(top, geometry, shift):
+    """{x0: [via4 polygons]} of the last side, from the inner end, and the inner end's x in um."""
+    x_end, y_end = geometry.centreline()[-1]
+    x_end, y_end = x_end + shift[0], y_end + shift[1]
+    half = geometry.width_um / 2
+    rows = {}
+    for polygon in top.polygons:
+        (x0, y0), _ = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) == L.VIA4 and y_end - half < y0 < y_end + half and x0 > x_end:
+            rows.setdefault(round(x0, 3), []).append(polygon)
+    return dict(sorted(rows.items())), x_end
+
+
+def test_last_row_removed_fails(built, tmp_path):
+    library, top, geometry, shift = copy(built)
+    rows, x_end = last_rows(top, geometry, shift)
+    first, second = list(rows)[:2]
+    top.remove(*rows[first])
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    (end,) = findings(lines, "via4")
+    assert end.startswith("via4: no row within 2 um of the winding's inner end") and \
+        end.endswith(f"the nearest lies {second - x_end:.3f} um along"), output
+
+
+@pytest.mark.parametrize("reach", [1.9, 2.1])
+def test_end_row_limit(built, tmp_path, reach):
+    library, top, geometry, shift = copy(built)
+    rows, x_end = last_rows(top, geometry, shift)
+    first = next(iter(rows))
+    top.remove(*rows[first])
+    move(top, rows[first], x_end + reach - first)
+    path = write(library, tmp_path)
+
+    found = via4_findings(path, passes=reach < 2)
+    if found:
+        (end,) = found
+        assert "inner end" in end and end.endswith(f"the nearest lies {reach:.3f} um along")
+
+
+# PORT SENSE
+
+def test_ports_swapped_fail(built, tmp_path):
+    library, top = copy(built)[:2]
+    for label in top.labels:
+        if label.text in ("P", "N"):
+            label.text = {"P": "N", "N": "P"}[label.text]
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    ports = findings(lines, "ports")
+    assert len(ports) == 2 and "P at" in ports[0] and "is not on the winding's outer end" in ports[0], output
+    assert "N at" in ports[1] and "sits on the winding's outer end, where P belongs" in ports[1], output
+
+
+def test_p_on_a_turn_fails(built, tmp_path):
+    library, top, geometry, (shift_x, shift_y) = copy(built)
+
+    # P moved from its pad to the middle of the first turn's top side
+    (p,) = [label for label in top.labels if label.text == "P"]
+    p.origin = (shift_x, shift_y + geometry.outer_um / 2 - geometry.width_um / 2)
+    path = write(library, tmp_path)
+
+    code, lines, output = run(path, "spiral_l1")
+    assert failed(code, lines), output
+    (port,) = findings(lines, "ports")
+    assert "P at" in port and "is not on the winding's outer end" in port, output
 
 
 # INPUTS THAT CANNOT BE JUDGED
