@@ -579,6 +579,33 @@ def coupling(plan_, sizing):
     return found
 
 
+# A CLOSED SHIELD FRAME
+# The frame's cut keeps it from being a shorted turn. Closed, it is a square ring of li, met1 and met2 just outside
+# the winding, and it reflects (w M)^2 / (R + j w L) into the spiral in series.
+
+def frame_ring(geometry):
+    """Centre line, R and L of the frame closed all round, at typical sheets."""
+    side = geometry.outer_um / 2 + spiral.SHIELD_FRAME_UM / 2
+    ring = [(-side, -side), (-side, side), (side, side), (side, -side), (-side, -side)]
+    resistance = 8 * side / spiral.SHIELD_FRAME_UM * spiral.FRAME_SHEET
+
+    # Square loop of round wire, with the strip's geometric mean radius at about 1 um of stack
+    radius = 0.2235 * (spiral.SHIELD_FRAME_UM + 1.0)
+    inductance = 2 * spiral.MU0 * 2 * side * 1e-6 / math.pi * (math.log(2 * side / radius) - 0.774)
+    return ring, resistance, inductance
+
+
+def closed_frame(geometry, frequency_hz):
+    """What a closed frame adds to the spiral's series R and takes from its L at frequency_hz, with the ring's R, L
+    and its mutual inductance to the winding."""
+    ring, resistance, inductance = frame_ring(geometry)
+    mutual = abs(filament_mutual(geometry.centreline() + [geometry.underpass()[1]], ring))
+    omega = 2 * math.pi * frequency_hz
+    scale = (omega * mutual) ** 2 / (resistance ** 2 + (omega * inductance) ** 2)
+    return {"ring_ohm": resistance, "ring_h": inductance, "mutual_h": mutual, "added_ohm": scale * resistance,
+            "lost_h": scale * inductance}
+
+
 # SPICE VALUES
 
 def spice_values(plan_):
@@ -605,6 +632,8 @@ def sheet_of(layers, sheet=spiral.TYPICAL):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the tile's lead figures from a sizing record.")
     parser.add_argument("sizing")
+    parser.add_argument("--frame-at", type=float, metavar="MHZ",
+                        help="also print what a closed shield frame would add to each spiral at this frequency")
     args = parser.parse_args(argv)
     sizing = record.load(args.sizing)
     the_plan = plan_for(sizing)
@@ -619,6 +648,18 @@ def main(argv=None):
         print(f"k {one} {other} {value:+.4f}")
     for name, value in tree_resistance(the_plan.tree_runs).items():
         print(f"VSS tree {name} {value:.3f} ohm")
+
+    # Closed frame estimate
+    if args.frame_at is not None:
+        frequency = args.frame_at * 1e6
+        for key in ("l1", "l2"):
+            geometry = spiral.Geometry(**sizing["spirals"][key])
+            found = closed_frame(geometry, frequency)
+            series = spiral.series_resistance(geometry, frequency)
+            print(f"closed frame {key}: ring {found['ring_ohm']:.2f} ohm {found['ring_h'] * 1e9:.2f} nH, M "
+                  f"{found['mutual_h'] * 1e9:.2f} nH, adds {found['added_ohm']:.2f} ohm to {series:.2f} ohm "
+                  f"(+{100 * found['added_ohm'] / series:.0f}%) and takes {found['lost_h'] * 1e9:.2f} nH from "
+                  f"{spiral.inductance(geometry) * 1e9:.2f} nH at {args.frame_at:g} MHz")
 
 
 def plan_area(plan_):

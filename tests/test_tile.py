@@ -179,6 +179,8 @@ def neumann(one, other, step=2.0):
     total = 0.0
     for first in range(0, len(a), 500):
         distance = np.linalg.norm(a[first:first + 500, None, :] - b[None, :, :], axis=2)
+        # Pieces that meet at one middle point cross at right angles and couple nothing
+        distance[distance == 0] = np.inf
         total += np.sum((da[first:first + 500] @ db.T) / distance)
     return 1e-7 * total * 1e-6
 
@@ -199,6 +201,25 @@ def test_tile_coupling_against_a_second_method(plan, sizing):
     for one, other in (("l1a", "l1b"), ("l2a", "l2b"), ("l2a", "l1b")):
         closed = tile.filament_mutual(paths[one], paths[other])
         assert closed == pytest.approx(neumann(paths[one], paths[other]), rel=0.002), (one, other)
+
+
+def test_closed_frame_by_hand(sizing):
+    geometry = spiral.Geometry(**sizing["spirals"]["l2"])
+
+    # Ring of 4 x 560 um at 10 um wide, li, met1 and met2 in parallel: 224 squares of 62.25 mohm
+    found = tile.closed_frame(geometry, 252e6)
+    assert found["ring_ohm"] == pytest.approx(224 * 0.06225, rel=1e-3)
+    # Square loop of 560 um, radius 0.2235 x 11 um: 8e-7 x 560e-6 x (ln(560 / 2.4585) - 0.774) = 2.085 nH
+    assert found["ring_h"] == pytest.approx(2.085e-9, rel=1e-3)
+
+    # Mutual by a second summation, and the reflected impedance as a complex number
+    ring = tile.frame_ring(geometry)[0]
+    winding = geometry.centreline() + [geometry.underpass()[1]]
+    assert found["mutual_h"] == pytest.approx(abs(neumann(winding, ring)), rel=0.005)
+    omega = 2 * math.pi * 252e6
+    reflected = (omega * found["mutual_h"]) ** 2 / complex(found["ring_ohm"], omega * found["ring_h"])
+    assert found["added_ohm"] == pytest.approx(reflected.real, rel=1e-9)
+    assert found["lost_h"] == pytest.approx(-reflected.imag / omega, rel=1e-9)
 
 
 def test_mirrored_pairs_couple_positively(plan, sizing):
