@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, and row 23 comes with the sizing search.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, and row 23 comes with the sizing search.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -92,7 +92,7 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 16
      - L2's self-resonance with one port grounded (463 MHz) is under twice the 300 MHz target, which the plan's sizing rule would reject.
      - medium
-     - The sizing refuses a spiral whose self-resonance lies below twice the target. The new L2 (550 um, 8 turns of 16 um) resonates at 641 MHz by the model and 631 MHz with Magic's capacitance (doc/spiral.md).
+     - The sizing refuses a spiral whose self-resonance lies below twice the target. The new L2 (550 um, 8 turns of 16 um) resonates at 641 MHz by the model and about 637 MHz with Magic's capacitance (doc/spiral.md).
      - tests/test_sizing.py and tests/test_spiral.py, a target just past and just inside the rule.
    * - 17
      - The frequency by (C4) is about 20% above the simulated one (273 to 285 against 232 to 235 MHz). The drain node's capacitance, which the paper's stage model leaves out, was taken for the cause.
@@ -129,3 +129,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - medium
      - The vmin bench decides on the sign of sigma or a settled envelope above three times the kick, never on the floor.
      - tests/test_growth.py, small saturated oscillation (31 mV) and a plateau of 2.7 first peaks; tests/test_vmin.py, the bisection against sigma interpolated to zero at three supplies.
+   * - 27
+     - The spiral check sees neither the shield's shape nor the port sense. The frame's cut closed on li, met1 and met2 passed DRC and the check, every via4 row of one side removed passed too, and so did P and N swapped, since the path check is symmetric in them.
+     - high
+     - snevo/layout/spiral_check.py now finds any conductor but the winding that closes a loop round the winding's centre, on one layer or on several joined by their cuts, and says where it crosses a ray from the centre through the frame's cut. It finds each stretch of a side over 10 um without a via4 row and each end of a side or of the winding with no row within 2 um. It holds P on the winding's outer end and N beyond the underpass from the inner end. A closed frame would add about 22% to L2's series R at 243 MHz by the estimate in doc/spiral.md, section Closed frame.
+     - tests/test_spiral_check.py (loops on li, met1, met2, all three and through an mcon, a strip joined across the cut, one row removed, a row gap and an end row just inside and just past their limits, the last row before the underpass removed, P and N swapped, P on a turn, the tab removed); signoff faults check, entries shield_loop_closed, via4_side_removed and spiral_ports_swapped; tests/test_tile.py, the closed-frame estimate by hand.

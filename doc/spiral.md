@@ -14,7 +14,7 @@ spiral_l1 and spiral_l2 are the ESILRO's inductors, each a square spiral on met5
 
 - The winding is one trace of width W on met5 and the same trace on met4, stitched by rows of via4 across the width at most 10 um apart along every side. It starts at P, runs up the left side and turns clockwise inward with a pitch of W + S. Corners are square, so the drawn area is W times the centre-line length.
 - The inner end drops straight down to the N pad on a met3 underpass of width W, joined to met4 by via3 arrays at both ends. Both pads lie W + S below the outer edge.
-- Under the winding lies a patterned shield. Its li strips, 2 um wide at a 4 um pitch, run from the frame toward the centre, across the trace above them, and stop 1 um short of the diagonals. The frame lies just outside the winding. It is 10 um of li, met1 and met2 joined by rows of mcon and via1 every 4 um, cut 1 um wide at the middle of the bottom side so that it forms no loop, and tied to the VSS tab at the middle of the top side. The cut runs on through the middle strip of the bottom triangle, which the model counts as one whole strip.
+- Under the winding lies a patterned shield. Its li strips, 2 um wide at a 4 um pitch, run from the frame toward the centre, across the trace above them, and stop 1 um short of the diagonals. The frame lies just outside the winding. It is 10 um of li, met1 and met2 joined by rows of mcon and via1 every 4 um, cut 1 um wide at the middle of the bottom side so that it forms no loop (section Closed frame), and tied to the VSS tab at the middle of the top side. The cut runs on through the middle strip of the bottom triangle, which the model counts as one whole strip.
 - Nothing else is drawn, in particular no device or marker layer. Magic's SKY130 technology has no inductor device, so a spiral extracts as a wire from P to N.
 
 ## Model
@@ -64,7 +64,40 @@ The figures come from the sizing report of `make sizing`, with the crowding term
 
 The framed line is the single 400 um line again with 10 um of li, met1 and met2 along one long edge. Its 22.5 fF more over 400 um give the frame edge's coefficient.
 
-`python -m snevo.plate compare` extracts each built spiral cell the same way. It sums the capacitance from the P and N net, which Magic merges, to every other net. The model reads 2.7% (L1) and 1.4% (L2) under Magic, most of it the leads' crossings over the frame. With Magic's C, L2 resonates at 631 MHz, still above the rule's 600 MHz.
+`python -m snevo.plate compare` extracts each built spiral cell the same way. It sums the capacitance from the P and N net, which Magic merges, to every other net. The model reads 2.7% (L1) and 1.4% (L2) under Magic, most of it the leads' crossings over the frame. With Magic's C, L2 resonates at about 637 MHz, still above the rule's 600 MHz.
+
+## Check
+
+Magic's SKY130 technology has no inductor device, so `signoff` can neither match a spiral cell to its schematic nor extract it, and both stay 'tool:' rows in signoff/pending. `make check-spirals` runs snevo/layout/spiral_check.py on each cell in their place. It flattens the cell, joins li to met5 through their cuts, and fails on any of these findings.
+
+| duty | finding starts with |
+| --- | --- |
+| P and N joined by one path of the winding's metal, with the met3 underpass on it and no branch | path: |
+| no turn touching the next | turns: |
+| VSS on the tab, apart from P and N | shield: |
+| no conductor but the winding closing a loop round the winding's centre, on one layer or on several joined by their cuts | shield: |
+| no stretch of a side longer than 10 um without a via4 row, and a row within 2 um of each end of a side and of the winding | via4: |
+| P on the winding's outer end, N off the winding, and the underpass leaving from the inner end by via3 | ports: |
+
+- A loop is found with a thin ray from the winding's centre straight down through the frame's cut. Each piece that the ray crosses is split in two, and a cycle of pieces and cuts that crosses the ray a net number of times runs round the centre. The finding names the layers of the loop, the cuts that join them and where it crosses the ray. A frame cut elsewhere is judged alike, and only the place named changes.
+- The sides come from the winding's met5 by an opening along x and along y with a line twice the trace's width. Each side runs through the corner squares at its ends, so a row in a corner counts for both sides that meet there. The drawing puts the rows at most 10 um apart and 0.4 um inside each end.
+- The outer and inner ends are the two side ends that no other side shares, the farther from the centre being the outer one.
+- On the built cells the check takes about 0.75 s a cell on one core (`/usr/bin/time` on `python -m snevo.layout.spiral_check` under the KLayout Python, three times a cell at a412709), against about 0.5 s before these duties.
+
+Each duty has a fault in CI that `make check-spirals` must catch in a patched copy: shield_loop_closed (a 1 um bridge of li, met1 and met2 across the cut), via4_side_removed (no via4 rows on the bottom side of any turn) and spiral_ports_swapped (the labels P and N exchanged).
+
+## Closed frame
+
+The frame runs just outside the winding, so closed it would be a shorted turn round the whole spiral. `python -m snevo.tile build/teg/sizing.json --frame-at 243.3` (at 3801ecf) estimates what it would do at the extracted core's frequency at tt. The ring is 224 squares of li, met1 and met2 in parallel, and its L is that of a square loop of round wire. The mutual inductance to the winding comes from Neumann's formula on both centre lines, and the ring reflects (w M)^2 / (R + j w L) into the spiral.
+
+| item | spiral_l1 | spiral_l2 |
+| --- | --- | --- |
+| ring R and L | 13.93 ohm, 2.09 nH | 13.93 ohm, 2.09 nH |
+| mutual to the winding | 2.67 nH | 4.48 nH |
+| added series R | 1.14 ohm on 5.66 ohm (+20%) | 3.20 ohm on 14.86 ohm (+22%) |
+| L lost | 0.17 nH of 14.52 nH | 0.48 nH of 38.78 nH |
+
+Q falls by about a fifth. That is why the frame is cut, and why the check looks for a loop, since no extraction here sees one.
 
 ## Geometries tried
 
