@@ -241,6 +241,7 @@ def path_findings(found, ends, dbu):
         findings.append("underpass: the path from P to N has no met3")
     return findings
 
+
 # SHIELD LOOPS
 # A conductor that runs all round the winding's centre is a shorted turn. A thin ray from the centre straight
 # down, through the frame's cut, splits every piece that crosses it. Joins by cuts count 0 and each crossing of the
@@ -348,17 +349,18 @@ def _words(names):
 # rectangle, through the squares of the corners at both ends.
 
 def sides(winding):
-    """Each side as (box, horizontal), and the trace width in dbu, from the winding's met5."""
+    """Each side as (box, horizontal), from the winding's met5."""
     largest = max(winding.each(), key=lambda polygon: polygon.area(), default=None)
     if largest is None:
-        return [], 0
+        return []
+    # Trace width from twice the area over the perimeter
     width = 2 * largest.area() // max(largest.perimeter(), 1)
     found = []
     for horizontal in (True, False):
         dx, dy = (width, 0) if horizontal else (0, width)
         opened = winding.sized(-dx, -dy, 2).sized(dx, dy, 2).merged()
         found += [(polygon.bbox(), horizontal) for polygon in opened.each()]
-    return found, width
+    return found
 
 
 def ends(side):
@@ -509,7 +511,7 @@ def check(path, cell_name):
 
     # Via4 stitching and port sense
     winding = kdb.Region(max(found["met5"].each(), key=lambda polygon: polygon.area()))
-    winding_sides, _ = sides(winding)
+    winding_sides = sides(winding)
     winding_ends = open_ends(winding_sides)
     findings += stitch_findings(winding_sides, found["via4"], winding_ends, centre, dbu)
     return findings + sense_findings(winding, winding_ends, found["via3"], points, centre, dbu)
