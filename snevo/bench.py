@@ -4,7 +4,7 @@ import argparse
 import re
 from pathlib import Path
 
-from . import models, startup_post
+from . import corners, models, startup_post
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,8 +27,11 @@ def values(text):
     return found
 
 
-def startup(deck_path, corner, vdd, folder, temp=27, seed=None, core=None, kick_ua=None):
-    """Figures of one startup run, the post script's included; kick_ua replaces the bench's kick for studies."""
+def startup(deck_path, corner, vdd, folder, temp=None, seed=None, core=None, kick_ua=None):
+    """Figures of one startup run, the post script's included; kick_ua replaces the bench's kick for studies.
+
+    corner is a process name at temp (27 C if none) or a Corner, which brings its own temperature, res and cap.
+    """
     folder = Path(folder)
     # A deck holds its own vdd for the sign-off, which appends the corner's after it; so does this.
     extra = f"\n.param vdd={vdd}" + (f"\n.param kick_ua={kick_ua}" if kick_ua is not None else "")
@@ -42,13 +45,14 @@ def startup(deck_path, corner, vdd, folder, temp=27, seed=None, core=None, kick_
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help=f"one of {', '.join(corners.BY_NAME)}")
     parser.add_argument("--vdd", type=float, default=0.1)
     parser.add_argument("--folder", required=True)
     parser.add_argument("--core", help="an extracted esilro_core netlist in place of the schematic")
     parser.add_argument("--kick-ua", type=float, help="another kick than the bench's, for studies")
     args = parser.parse_args(argv)
-    found = startup(args.deck, args.corner, args.vdd, args.folder, core=args.core, kick_ua=args.kick_ua)
+    corner = corners.chosen([args.corner])[0]
+    found = startup(args.deck, corner, args.vdd, args.folder, core=args.core, kick_ua=args.kick_ua)
     for name in ("osc", "swing_mv", "freq_mhz", "t90_us", "idd_ua", "growth_ns", "kick_mv", "first_swing_mv"):
         print(f"{name} = {found[name]:.5g}" if name in found else f"{name} = none")
 

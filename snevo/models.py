@@ -7,7 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ("tt", "ss", "ff")
+from .corners import PROCESSES as CORNERS, Corner
+
+# Typical resistor and capacitor files of a process section, and those that the sign-off puts in their place
+RESCAP = (
+    (re.compile(r"/parameters_res_nom\.spice$"), "/parameters_res_{res}.spice"),
+    (re.compile(r"/parameters_cap_nom\.spice$"), "/parameters_cap_{cap}.spice"),
+    (re.compile(r"/res_typical__cap_typical\.spice$"), "/res_{res}__cap_{cap}.spice"),
+    (re.compile(r"/res_typical__cap_typical__lin\.spice$"), "/res_{res}__cap_{cap}__lin.spice"),
+)
 SETTINGS = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -40,21 +48,59 @@ def _cards(path, section):
             yield line
 
 
-def lines(corner, mismatch=False):
-    """Model lines for tt, ss or ff; mismatch takes the _mm section."""
+def _parts(corner):
+    """Process, res and cap of a Corner or of a plain process name."""
+    if isinstance(corner, Corner):
+        return corner.process, corner.res, corner.cap
     if corner not in CORNERS:
         raise ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
-    return list(_cards(library(), corner + "_mm" * mismatch))
+    return corner, "typical", "typical"
 
 
-def header(corner, vdd, temp=27, seed=None):
-    """Models, seed, temperature and the supply parameter, as the first lines of a deck."""
-    return lines(corner, seed is not None) + [f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+def _temperature(corner, temp):
+    """A Corner's own temperature, or temp for a plain process name, 27 C if none is given."""
+    if not isinstance(corner, Corner):
+        return 27 if temp is None else temp
+    if temp is not None and temp != corner.temp:
+        raise ModelError(f"corner {corner.name} is at {corner.temp:g} C, not {temp:g} C")
+    return corner.temp
 
 
-def run(body, corner, vdd, folder, name="run", temp=27, seed=None, minutes=20):
+def _rescap(cards, section, res, cap):
+    """A process section's cards with the high or low resistor and capacitor files in place of the typical ones."""
+    for pattern, replacement in RESCAP:
+        places = [index for index, card in enumerate(cards) if card.startswith(".include ") and pattern.search(card)]
+        if len(places) != 1:
+            raise ModelError(f"section {section} includes {pattern.pattern} {len(places)} times, not once")
+        path = Path(pattern.sub(replacement.format(res=res, cap=cap), cards[places[0]].split(None, 1)[1]))
+        if not path.is_file():
+            raise ModelError(f"no {path.name} in the kit for res {res} and cap {cap}")
+        cards[places[0]] = f".include {path}"
+    return cards
+
+
+def lines(corner, mismatch=False):
+    """Model lines for a Corner or the plain process tt, ss or ff; mismatch takes the _mm section.
+
+    The kit's hh, ll, hl and lh sections hold tt devices only. For res and cap high or low we take the process
+    section and swap its res and cap parameter files and its rescap files, as the sign-off does.
+    """
+    process, res, cap = _parts(corner)
+    section = process + "_mm" * mismatch
+    cards = list(_cards(library(), section))
+    return cards if res == cap == "typical" else _rescap(cards, section, res, cap)
+
+
+def header(corner, vdd, temp=None, seed=None):
+    """Models, seed, temperature and the supply parameter, as the first lines of a deck; a Corner brings its temp."""
+    return lines(corner, seed is not None) + [f".option seed={seed or 1}", f".temp {_temperature(corner, temp)}",
+                                              f".param vdd={vdd}"]
+
+
+def run(body, corner, vdd, folder, name="run", temp=None, seed=None, minutes=20):
     """Run a deck body at one corner in its own folder with one thread; returns the log text."""
-    return run_deck("\n".join(header(corner, vdd, temp, seed)) + f"\n{body}", folder, name, f"{name} at {corner}", minutes)
+    title = f"{name} at {getattr(corner, 'name', corner)}"
+    return run_deck("\n".join(header(corner, vdd, temp, seed)) + f"\n{body}", folder, name, title, minutes)
 
 
 def run_deck(body, folder, name="run", title="deck", minutes=20):
