@@ -75,15 +75,16 @@ def tile_leads(sizing, sizing_path, plan=None):
     values = tile.spice_values(plan or tile_plan(sizing))
     tree = {}
     for name, counts in values["tree"].items():
-        terms = [f"{count:.6g}*tree" if metals == ("met2", "met3") else f"{count:.6g}*{tile.MET2_PARAMETER}"
+        terms = [f"{count:.6g}*tree" if metals == ("met2", "met3") else f"{count:.6g}*met2"
                  for metals, count in counts.items()]
         tree[name] = " + ".join(terms)
-    sheets = {tile.STACK: "stack", tile.MET4: spiral.KIT_PARAMETER["met4"], tile.MET5: spiral.KIT_PARAMETER["met5"]}
+    sheets = {tile.STACK: "stack", tile.MET4: "met4", tile.MET5: "met5"}
     resistance = {one.name: " + ".join(f"{count:.6g}*{sheets[layers]}" for layers, count in one.squares.items() if count)
                   for one in values["leads"]}
     bars = [("l2a", "trunk_upper"), ("l2b", "trunk_upper"), ("l1a", "trunk_lower"), ("l1b", "trunk_lower")]
     return render("tile_leads.spice.j2", sizing_path=sizing_path, leads=values["leads"], couplings=values["couplings"], resistance=resistance,
-                  tree=tree, bars=bars, kit=spiral.KIT_PARAMETER, met2=tile.MET2_PARAMETER)
+                  tree=tree, bars=bars, kit={"met2": tile.MET2_PARAMETER, **spiral.KIT_PARAMETER},
+                  tc={"met2": tile.MET2_KIT_COEFFICIENT, **spiral.KIT_COEFFICIENT}, tref=spiral.REFERENCE_C)
 
 
 def spiral_values(sizing, resistance_scale=1.0):
@@ -102,7 +103,8 @@ def spiral_values(sizing, resistance_scale=1.0):
 def spiral_models(sizing, sizing_path, spirals=None):
     """The spiral models' SPICE text, from spiral_values or from the values given."""
     return render("spiral_models.spice.j2", spirals=spirals or spiral_values(sizing), sizing_path=sizing_path,
-                  frequency_hz=sizing["prediction"]["crowding_mhz"] * 1e6, kit=spiral.KIT_PARAMETER)
+                  frequency_hz=sizing["prediction"]["crowding_mhz"] * 1e6, kit=spiral.KIT_PARAMETER,
+                  tc=spiral.KIT_COEFFICIENT, tref=spiral.REFERENCE_C)
 
 
 def write_all(sizing_path, folder):

@@ -12,9 +12,21 @@ KIT_PARAMETER = {"met3": "sw_sky130_fd_pr__res_generic_m3_rs", "met4": "sw_sky13
                  "met5": "sw_sky130_fd_pr__res_generic_m5_rs"}
 TYPICAL = {"met3": 0.046, "met4": 0.046, "met5": 0.0275}
 HIGH = {"met3": 0.053, "met4": 0.053, "met5": 0.032}
+LOW = {"met3": 0.039, "met4": 0.039, "met5": 0.022}
 # li of the shield from Magic's technology file (resist section), met1 and met2 of its frame from the kit
 SHIELD_SHEET = 12.8
 FRAME_SHEET = 1 / (1 / 12.8 + 1 / 0.125 + 1 / 0.125)
+
+# KIT TEMPERATURE COEFFICIENTS, tc1 per C and tc2 per C2 about the kit's tref
+# The kit's sheets hold at its tref of 30 C, so even the benches' 27 C takes a factor slightly under 1. The
+# SPICE text names these parameters and the Python model takes their values. The shield's li and frame keep their
+# sheets at every temperature.
+REFERENCE_C = 30.0
+ROOM_C = 27.0  # of the benches, unless a corner names another
+KIT_COEFFICIENT = {"met3": ("tc1sky130_fd_pr__res_generic_m3", "tc2sky130_fd_pr__res_generic_m3"),
+                   "met4": ("tc1sky130_fd_pr__res_generic_m4", "tc2sky130_fd_pr__res_generic_m4"),
+                   "met5": ("tc1sky130_fd_pr__res_generic_m5", "tc2sky130_fd_pr__res_generic_m5")}
+COEFFICIENTS = {"met3": (3.424e-3, -7.739e-7), "met4": (3.424e-3, -7.739e-7), "met5": (3.500e-3, -7.500e-7)}
 
 # CAPACITANCE TO THE SHIELD AND SUBSTRATE, as Magic extracts it
 # From Magic's extraction of straight met4 + met5 lines over the drawn strip pattern (doc/spiral.md, section
@@ -176,6 +188,18 @@ def inductance_wheeler(geometry):
 
 # RESISTANCE
 
+def warmed(value, coefficients, celsius):
+    """A kit sheet resistance at celsius, from its tc1 and tc2 about the kit's tref."""
+    tc1, tc2 = coefficients
+    rise = celsius - REFERENCE_C
+    return value * (1 + tc1 * rise + tc2 * rise ** 2)
+
+
+def sheets_at(sheet, celsius):
+    """Each metal's sheet at celsius by its own coefficients."""
+    return {metal: warmed(value, COEFFICIENTS[metal], celsius) for metal, value in sheet.items()}
+
+
 def stack_sheet(sheet):
     """met4 and met5 in parallel, joined by via4 along the whole trace."""
     return 1 / (1 / sheet["met4"] + 1 / sheet["met5"])
@@ -187,8 +211,13 @@ def crowding_per_sheet(geometry):
     return CROWDING_SPAN * (width + spacing) / (2 * math.pi * MU0 * width ** 2)
 
 
-def critical_frequency(geometry, sheet=TYPICAL):
-    return crowding_per_sheet(geometry) * stack_sheet(sheet)
+def critical_frequency(geometry, sheet=TYPICAL, celsius=ROOM_C):
+    """fcrit on the stack's sheet at celsius.
+
+    fcrit goes as the metal's resistivity, so it rises with the sheet when the winding warms and the crowding term
+    falls.
+    """
+    return crowding_per_sheet(geometry) * stack_sheet(sheets_at(sheet, celsius))
 
 
 def winding_squares(geometry):
@@ -199,18 +228,18 @@ def underpass_squares(geometry):
     return geometry.underpass_um / geometry.width_um
 
 
-def winding_resistance(geometry, frequency_hz=0.0, sheet=TYPICAL):
-    """The winding and P lead on the stack, with the crowding term at frequency_hz."""
-    direct = stack_sheet(sheet) * winding_squares(geometry)
-    return direct * (1 + CROWDING * (frequency_hz / critical_frequency(geometry, sheet)) ** 2)
+def winding_resistance(geometry, frequency_hz=0.0, sheet=TYPICAL, celsius=ROOM_C):
+    """The winding and P lead on the stack at celsius, with the crowding term at frequency_hz."""
+    direct = stack_sheet(sheets_at(sheet, celsius)) * winding_squares(geometry)
+    return direct * (1 + CROWDING * (frequency_hz / critical_frequency(geometry, sheet, celsius)) ** 2)
 
 
-def underpass_resistance(geometry, sheet=TYPICAL):
-    return sheet["met3"] * underpass_squares(geometry)
+def underpass_resistance(geometry, sheet=TYPICAL, celsius=ROOM_C):
+    return sheets_at(sheet, celsius)["met3"] * underpass_squares(geometry)
 
 
-def series_resistance(geometry, frequency_hz=0.0, sheet=TYPICAL):
-    return winding_resistance(geometry, frequency_hz, sheet) + underpass_resistance(geometry, sheet)
+def series_resistance(geometry, frequency_hz=0.0, sheet=TYPICAL, celsius=ROOM_C):
+    return winding_resistance(geometry, frequency_hz, sheet, celsius) + underpass_resistance(geometry, sheet, celsius)
 
 
 # PLATE AND SHIELD
@@ -269,10 +298,10 @@ class Model:
         return 1 / (2 * math.pi * math.sqrt(self.inductance_h * self.capacitance_f / 2))
 
 
-def model(geometry, frequency_hz=0.0, sheet=TYPICAL, min_width_um=4.0, min_spacing_um=2.0):
-    """The pi model with the series R at frequency_hz (crowding in) and the given sheet resistances."""
+def model(geometry, frequency_hz=0.0, sheet=TYPICAL, min_width_um=4.0, min_spacing_um=2.0, celsius=ROOM_C):
+    """The pi model with the series R at frequency_hz (crowding in), the given sheet resistances and celsius."""
     check(geometry, min_width_um, min_spacing_um)
-    return Model(geometry, inductance(geometry), series_resistance(geometry, frequency_hz, sheet),
+    return Model(geometry, inductance(geometry), series_resistance(geometry, frequency_hz, sheet, celsius),
                  plate_capacitance(geometry), shield_resistance(geometry))
 
 
@@ -285,16 +314,17 @@ def check_resonance(one, target_hz, ratio=2.0):
     return resonance
 
 
-def figures(geometry, frequency_hz):
-    """What the sizing report prints: L, R typical and high with and without crowding, C, Q and self-resonance."""
-    typical = model(geometry, frequency_hz, TYPICAL)
-    high = series_resistance(geometry, frequency_hz, HIGH)
+def figures(geometry, frequency_hz, celsius=ROOM_C):
+    """What the sizing report prints: L, R typical and high with and without crowding, C, Q and self-resonance, all
+    at celsius."""
+    typical = model(geometry, frequency_hz, TYPICAL, celsius=celsius)
+    high = series_resistance(geometry, frequency_hz, HIGH, celsius)
     return {"inductance_nh": typical.inductance_h * 1e9,
-            "resistance_dc_ohm": series_resistance(geometry, 0.0, TYPICAL),
+            "resistance_dc_ohm": series_resistance(geometry, 0.0, TYPICAL, celsius),
             "resistance_ohm": typical.resistance_ohm,
-            "resistance_high_dc_ohm": series_resistance(geometry, 0.0, HIGH),
+            "resistance_high_dc_ohm": series_resistance(geometry, 0.0, HIGH, celsius),
             "resistance_high_ohm": high,
-            "critical_mhz": critical_frequency(geometry) / 1e6,
+            "critical_mhz": critical_frequency(geometry, TYPICAL, celsius) / 1e6,
             "capacitance_pf": typical.capacitance_f * 1e12, "shield_ohm": typical.shield_ohm,
             "quality": typical.quality(frequency_hz),
             "quality_high": 2 * math.pi * frequency_hz * typical.inductance_h / high,
@@ -303,7 +333,7 @@ def figures(geometry, frequency_hz):
 
 
 def spice_values(geometry, frequency_hz, resistance_scale=1.0):
-    """The numbers that the spiral model's SPICE text combines with the kit's sheet parameters."""
+    """The numbers that the spiral model's SPICE text combines with the kit's sheet and temperature parameters."""
     check(geometry, LEAST_WIDTH, MET5_SPACE)
     return {"inductance_nh": inductance(geometry) * 1e9,
             "winding_squares": winding_squares(geometry), "underpass_squares": underpass_squares(geometry),

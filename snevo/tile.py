@@ -38,9 +38,12 @@ UNDER_EDGE = {("met4", "met5"): 46.98e-18}
 SIDEWALL = {"met4": (94.0e-18, 0.57), "met5": (155.0e-18, 0.5)}
 FACING_REACH_UM = 10.0
 
-# The VSS tree's met2, typical, beside spiral.TYPICAL, and its kit parameter
+# The VSS tree's met2, typical, beside spiral.TYPICAL, and its kit parameter; its tc1 and tc2 about the kit's tref,
+# beside spiral.COEFFICIENTS, and their kit parameters
 MET2_SHEET = 0.124
 MET2_PARAMETER = "sw_sky130_fd_pr__res_generic_m2_rs"
+MET2_COEFFICIENTS = (3.161e-3, -7.272e-7)
+MET2_KIT_COEFFICIENT = ("tc1sky130_fd_pr__res_generic_m2", "tc2sky130_fd_pr__res_generic_m2")
 
 MU0 = 4e-7 * math.pi
 
@@ -525,9 +528,9 @@ def tree_squares(runs):
     return found
 
 
-def tree_resistance(runs, sheet=spiral.TYPICAL):
-    """Ohms of each VSS run, with the stacked metals in parallel."""
-    sheets = {"met2": MET2_SHEET, **sheet}
+def tree_resistance(runs, sheet=spiral.TYPICAL, celsius=spiral.ROOM_C):
+    """Ohms of each VSS run at celsius, with the stacked metals in parallel."""
+    sheets = {"met2": spiral.warmed(MET2_SHEET, MET2_COEFFICIENTS, celsius), **spiral.sheets_at(sheet, celsius)}
     return {name: sum(count / sum(1 / sheets[metal] for metal in metals) for metals, count in counts.items())
             for name, counts in tree_squares(runs).items()}
 
@@ -614,19 +617,25 @@ def spice_values(plan_):
     return {"leads": leads, "couplings": couplings, "tree": tree_squares(plan_.tree_runs)}
 
 
-def figures(plan_):
-    """Per lead: length, R typical, L and C to ground; and the couplings, for the reports."""
+def figures(plan_, celsius=spiral.ROOM_C):
+    """Per lead: length, R typical at celsius, L and C to ground; and the couplings, for the reports."""
     leads, couplings = model(plan_)
     rows = []
     for one in leads:
-        resistance = sum(count * sheet_of(layers) for layers, count in one.squares.items())
+        resistance = lead_resistance(one, spiral.TYPICAL, celsius)
         rows.append({"lead": one.name, "net": one.net, "length_um": one.length_um, "resistance_ohm": resistance,
                      "inductance_nh": one.inductance_h * 1e9, "ground_ff": one.ground_f * 1e15})
     return rows, {f"{a}-{b}": value * 1e15 for (a, b), value in couplings.items()}
 
 
-def sheet_of(layers, sheet=spiral.TYPICAL):
-    return {STACK: spiral.stack_sheet(sheet), MET4: sheet["met4"], MET5: sheet["met5"]}[layers]
+def sheet_of(layers, sheet=spiral.TYPICAL, celsius=spiral.ROOM_C):
+    warm = spiral.sheets_at(sheet, celsius)
+    return {STACK: spiral.stack_sheet(warm), MET4: warm["met4"], MET5: warm["met5"]}[layers]
+
+
+def lead_resistance(one, sheet=spiral.TYPICAL, celsius=spiral.ROOM_C):
+    """A lead model's R at celsius, its squares on each kind of piece."""
+    return sum(count * sheet_of(layers, sheet, celsius) for layers, count in one.squares.items())
 
 
 def main(argv=None):

@@ -6,11 +6,15 @@ import numpy as np
 import pytest
 
 from conftest import need
-from snevo import plate, spiral, tile
+from snevo import models, netlist, plate, spiral, tile
 from snevo.layout import layers as L
 from snevo.layout import tile as tile_layout
 
-STACK_TYPICAL = 1 / (1 / 0.046 + 1 / 0.0275)
+# Typical sheets at 27 C, 3 C under the kit's tref of 30 C
+MET2_27 = 0.124 * (1 - 3 * 3.161e-3 - 9 * 7.272e-7)
+MET4_27 = 0.046 * (1 - 3 * 3.424e-3 - 9 * 7.739e-7)
+MET5_27 = 0.0275 * (1 - 3 * 3.5e-3 - 9 * 7.5e-7)
+STACK_27 = 1 / (1 / MET4_27 + 1 / MET5_27)
 
 
 @pytest.fixture(scope="module")
@@ -50,24 +54,34 @@ def test_drain_lead_by_hand(plan, sizing):
     assert length == pytest.approx(229.03, abs=0.01)
 
     # R on the stack; C by area and by edge, both sides of an L being its centre line long
-    resistance = length / width * STACK_TYPICAL
+    resistance = length / width * STACK_27
     capacitance = length * width * 8.42e-18 + 2 * length * (36.68e-18 + 38.85e-18)
-    assert resistance == pytest.approx(0.1408, abs=1e-4)
+    assert resistance == pytest.approx(0.1393, abs=1e-4)
     assert capacitance == pytest.approx(88.59e-15, abs=0.01e-15)
 
     found = model(plan, "d1_l1a")
     assert found.length_um == pytest.approx(length, rel=1e-6)
-    assert sum(count * tile.sheet_of(layers) for layers, count in found.squares.items()) == pytest.approx(resistance, rel=1e-3), \
-        "lead R off the hand calculation"
+    assert tile.lead_resistance(found) == pytest.approx(resistance, rel=1e-3), "lead R off the hand calculation"
+    row = next(row for row in tile.figures(plan)[0] if row["lead"] == "d1_l1a")
+    assert row["resistance_ohm"] == pytest.approx(resistance, rel=1e-3)
     assert found.ground_f == pytest.approx(capacitance, rel=0.01), "lead C off the hand calculation"
+
+    # At 85 C, 55 C over the tref
+    hot = 1 / (1 / (0.046 * (1 + 3.424e-3 * 55 - 7.739e-7 * 55 ** 2)) + 1 / (0.0275 * (1 + 3.5e-3 * 55 - 7.5e-7 * 55 ** 2)))
+    assert tile.lead_resistance(found, celsius=85) == pytest.approx(length / width * hot, rel=1e-3), "lead R off the hand calculation"
 
 
 def test_vss_tree_by_hand(plan):
     """From l2b's tab, at the middle of a spiral cell 40 um plus 285 um from the tile's middle, along the 20 um bar."""
     assert tile.GAP == 80000 and tile.TREE == 20000
-    hand = 325 / 20 / (1 / 0.124 + 1 / 0.046)
-    assert hand == pytest.approx(0.5452, abs=1e-4)
+    hand = 325 / 20 / (1 / MET2_27 + 1 / MET4_27)
+    assert hand == pytest.approx(0.5397, abs=1e-4)
     assert tile.tree_resistance(plan.tree_runs)["l2b"] == pytest.approx(hand, rel=1e-6), "VSS tree R off the hand calculation"
+
+    # met2 and met3 at -40 C, 70 C under the tref
+    cold = 325 / 20 / (1 / (0.124 * (1 - 3.161e-3 * 70 - 7.272e-7 * 70 ** 2)) + 1 / (0.046 * (1 - 3.424e-3 * 70 - 7.739e-7 * 70 ** 2)))
+    assert tile.tree_resistance(plan.tree_runs, celsius=-40)["l2b"] == pytest.approx(cold, rel=1e-6), \
+        "VSS tree R off the hand calculation"
 
 
 def test_bar_inductance_by_hand():
@@ -152,6 +166,27 @@ def test_ports_labelled_on_metal(top):
 
 
 # SPICE TEXT
+
+@pytest.mark.parametrize("celsius", [85, -40])
+def test_lead_and_tree_follow_temperature_in_ngspice(tmp_path, sizing, plan, celsius):
+    """d2_l2b, on the stack and on met4 and met5 alone, and the VSS path from l2b's tab to ground, on the tree and on
+    met2 alone, at DC in the lead model's SPICE text against the Python model."""
+    text = netlist.tile_leads(sizing, "build/teg/sizing.json", plan)
+    ports = "vdd d1 d2 g1 g2 l1a_p l1a_n l1b_p l1b_n l2a_p l2a_n l2b_p l2b_n shield_l1a shield_l1b shield_l2a shield_l2b"
+    # The core's other nets held at ground, so that no net floats
+    held = "".join(f"V{net} {net} 0 0\n" for net in ("vdd", "d1", "g1", "g2"))
+    body = (f"{text}\nxleads {ports} tile_leads\nVd2 d2 0 1m\nVend l2b_n 0 0\nVtab shield_l2b 0 1m\n{held}.op\n"
+            ".control\nrun\nlet lead = 1m/i(vend)\nlet tree = -1m/i(vtab)\nprint lead\nprint tree\n.endc\n")
+    log = models.run(body, "tt", sizing["target"]["vdd_v"], tmp_path, "leads", temp=celsius)
+    found = {name: float(re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)[1]) for name in ("lead", "tree")}
+
+    lead = model(plan, "d2_l2b")
+    assert all(lead.squares.get(layers) for layers in (tile.STACK, tile.MET4, tile.MET5))
+    assert found["lead"] == pytest.approx(tile.lead_resistance(lead, celsius=celsius), rel=1e-4)
+    assert tile.tree_squares(plan.tree_runs)["trunk_upper"].get(("met2",))
+    runs = tile.tree_resistance(plan.tree_runs, celsius=celsius)
+    assert found["tree"] == pytest.approx(runs["l2b"] + runs["trunk_upper"], rel=1e-4)
+
 
 def test_bench_decks_carry_the_leads(built):
     for deck in ("startup.sp", "vmin.sp"):

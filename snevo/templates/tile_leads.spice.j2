@@ -1,9 +1,14 @@
 * Leads, VDD strap and VSS tree of the esilro tile, written by snevo.netlist from the tile's drawn geometry
 * (snevo.tile) for {{ sizing_path }}; do not edit
 * Each lead is R on the kit's met4 and met5 sheet parameters, its partial L, and half its C to ground at each end.
+* Each sheet follows temper by the kit's own tc1 and tc2 about its tref before the stacked metals go in parallel, since
+* one R element's tc1 and tc2 cannot warm two metals apart.
 .subckt tile_leads VDD D1 D2 G1 G2 L1A_P L1A_N L1B_P L1B_N L2A_P L2A_N L2B_P L2B_N SHIELD_L1A SHIELD_L1B SHIELD_L2A SHIELD_L2B
-.param stack = {{ '{' }}1/(1/{{ kit.met4 }} + 1/{{ kit.met5 }}){{ '}' }}
-.param tree = {{ '{' }}1/(1/{{ met2 }} + 1/{{ kit.met3 }}){{ '}' }}
+{% for metal in ("met2", "met3", "met4", "met5") -%}
+.param {{ metal }} = {{ '{' }}{{ kit[metal] }}*(1 + {{ tc[metal][0] }}*(temper - {{ '%g' % tref }}) + {{ tc[metal][1] }}*(temper - {{ '%g' % tref }})*(temper - {{ '%g' % tref }})){{ '}' }}
+{% endfor -%}
+.param stack = {{ '{' }}1/(1/met4 + 1/met5){{ '}' }}
+.param tree = {{ '{' }}1/(1/met2 + 1/met3){{ '}' }}
 
 * LEADS
 {% for one in leads -%}
