@@ -6,7 +6,8 @@ import gdstk
 from conftest import ROOT
 
 # Faults whose build must leave the sizing record as the clean build wrote it, with that build and what it changes
-NO_RESIZING = {"spiral_q_halved": ("netlist", "build/teg/netlist/spiral_models.spice"),
+NO_RESIZING = {"native_w_third": ("netlist", "build/teg/netlist/esilro_core.spice"),
+               "spiral_q_halved": ("netlist", "build/teg/netlist/spiral_models.spice"),
                "tile_l2_uncrossed": ("gds", "build/teg/gds/esilro.gds"),
                "tile_l1_l2_swapped": ("gds", "build/teg/gds/esilro.gds"),
                "shield_loop_closed": ("gds", "build/teg/gds/spiral_l1.gds"),
