@@ -184,7 +184,7 @@ def point(sweep, vg):
 
 def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0):
     """Parameters and operating point of one finger at VGS = VDS = vdd, from the cache or a new run."""
-    folder = Path(folder) / f"{device}_{width_um:g}x{length_um:g}_{corner}"
+    folder = Path(folder) / f"{device}_{width_um:g}x{length_um:g}_{corner}_{celsius:g}C"
     vds_small = theory.thermal_voltage(celsius) / 2
     text = "\n".join(models.header(corner, vdd, celsius)) + "\n" + deck(device, width_um, length_um, vds_small, vdd)
     cache = folder / "device.json"

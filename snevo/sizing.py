@@ -1,138 +1,557 @@
-"""First sizing of the ESILRO: device parameters at each corner, spiral models, the frequency by (C4) and the
-predicted Vdd(min) by (C7)."""
+"""Sizing of the ESILRO from the chip file alone: device, length, finger width and count, both spirals and the MIM
+bank, screened by the (C7) prediction over the search's nine corners, ranked on the start-up source voltage, and the
+best confirmed with startup transients at every corner and a Vdd(min) bisection at its predicted worst corner."""
 
 import argparse
+import dataclasses
+import itertools
 import json
 import math
+import multiprocessing
+import re
 from pathlib import Path
 
-from . import config, device, predict, spiral, theory
+from scipy.optimize import brentq
 
-# STARTING POINTS
-# Provisional, from pre-layout start-up runs with the spiral models; the full search replaces them.
+from . import config, corners, device, models, predict, spiral, theory
+
+# DESIGN SPACE
+FINGER_WIDTHS_UM = (20.0, 30.0, 40.0)
+FINGER_COUNTS = tuple(range(16, 81, 8))
+DUMMIES = 1
+# Lengths from the kit's least for the device to twice it, in this many steps of 10 nm
+LENGTH_POINTS = 5
+LENGTH_SPAN = 2.0
+MIM_UNIT_UM = 10.0
+MIM_UNITS = (0, 1, 2, 4)
+OUTER_FROM_UM = 300.0
+OUTER_STEP_UM = 50.0
+TURNS = range(2, 15)
+WIDTH_STEP_UM = 4.0
+# Wider traces put fcrit well under the oscillation, where the first-order crowding term no longer holds
+WIDTH_TO_UM = 28.0
+# One spiral a bin of inductance, the one with the highest Q at the target
+INDUCTANCE_BIN = 1.2
+
+# TARGETS
+SWING_MV = 185.0
+BAND_NARROWING = 0.10
+T90_US = 1.0
+RESONANCE_RATIO = 2.0
+# Weight of a shortfall at 27 C against one at -40 C or 85 C, when no candidate meets the targets
+ROOM_WEIGHT = 3.0
+ROOM_C = 27.0
+
+# Corners at which Vdd(min) is taken, as the specification's B6 names them
+VMIN_CORNERS = ("tt", "ss", "ff")
+FALLBACKS = 1
+
+# MIM capacitance per um2 by the kit's cap corner (sw_cap_mim_ca)
+MIM_AREA_F_PER_UM2 = {"typical": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
+SHEETS = {"typical": spiral.TYPICAL, "high": spiral.HIGH, "low": spiral.LOW}
+
+
+# STARTING POINT
+# The signed-off sizes, chosen by hand from pre-layout start-up runs. `make sizing` writes these until a searched
+# candidate meets the targets after confirmation; `--search` runs the search.
 STARTING = {
-    "teg": {
-        "device": "sky130_fd_pr__nfet_03v3_nvt",
-        "length_um": 0.65,
-        "finger_width_um": 40.0,
-        "fingers": 40,
-        "dummies": 1,
-        "mim": {"width_um": 10.0, "length_um": 10.0, "units": 1},
-        "spirals": {
+    "teg": {"device": "sky130_fd_pr__nfet_03v3_nvt", "length_um": 0.65, "finger_width_um": 40.0, "fingers": 40,
+            "mim_units": 1,
             "l1": {"outer_um": 550.0, "turns": 5, "width_um": 28.0, "spacing_um": 2.0},
-            "l2": {"outer_um": 550.0, "turns": 8, "width_um": 16.0, "spacing_um": 2.0},
-        },
-    },
+            "l2": {"outer_um": 550.0, "turns": 8, "width_um": 16.0, "spacing_um": 2.0}},
 }
-
-MIM_AREA_F_PER_UM2 = 2e-15  # sw_cap_mim_ca of the kit's typical capacitor corner
 
 
 class SizingError(RuntimeError):
-    """A chip with no starting point, or a sizing that leaves the specification's band."""
+    """A chip file that leaves nothing to search, or a search that cannot run."""
 
 
-# SIZING
+# DEVICES
 
-def mim_farads(record):
-    mim = record["mim"]
-    return mim["units"] * mim["width_um"] * mim["length_um"] * MIM_AREA_F_PER_UM2
-
-
-def spiral_models(record, limits, target_hz, frequency_hz):
-    """Each spiral's model at typical sheet resistance, with the crowding term at frequency_hz.
-
-    The self-resonance rule is the sizing's own: one port grounded, at least twice the target frequency.
-    """
-    models = {}
-    for name, geometry in record["spirals"].items():
-        shape = spiral.Geometry(**geometry)
-        if shape.outer_um > limits["max_outer_um"]:
-            raise SizingError(f"spiral {name} is {shape.outer_um:g} um, over the chip's {limits['max_outer_um']:g} um")
-        try:
-            models[name] = spiral.model(shape, frequency_hz, spiral.TYPICAL, limits["min_width_um"], limits["min_spacing_um"])
-            spiral.check_resonance(models[name], target_hz)
-        except spiral.SpiralError as error:
-            raise SizingError(f"spiral {name}: {error}") from None
-    return models
+def kit_lengths(name):
+    """Lengths to try for a device, in um: from the least that the kit's bins hold for a finger, up to twice that."""
+    text = (models.library().parent / "continuous/models_fet.spice").read_text()
+    body = re.search(rf"(?ms)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text)
+    if not body:
+        raise SizingError(f"the kit has no device {name}")
+    bins = [tuple(float(value) * 1e6 for value in found)
+            for found in re.findall(r"lmin\s*=\s*(\S+)\s+lmax\s*=\s*(\S+)\s+wmin\s*=\s*(\S+)\s*\n\+\s*wmax\s*=\s*(\S+)", body[0])]
+    usable = [(low, high) for low, high, narrow, wide in bins if narrow <= min(FINGER_WIDTHS_UM) and wide >= max(FINGER_WIDTHS_UM)]
+    if not usable:
+        raise SizingError(f"no bin of {name} holds fingers of {min(FINGER_WIDTHS_UM):g} to {max(FINGER_WIDTHS_UM):g} um")
+    least = min(low for low, _ in usable)
+    most = min(max(high for _, high in usable), LENGTH_SPAN * least)
+    step = (most - least) / (LENGTH_POINTS - 1)
+    return sorted({round(least + index * step - 0.005, 2) if index else round(least, 2) for index in range(LENGTH_POINTS)})
 
 
-def predictions(record, chip, fingers, spirals):
-    """The (C7) and network predictions and the frequencies at each corner for one set of spiral models."""
-    mim_f = mim_farads(record)
-    load_f = chip["gate_load"]["capacitance_pf"] * 1e-12
+def _characterise(job):
+    """One finger's figures, or {"error": why} where the method cannot read the device there."""
+    try:
+        return device.characterise(*job)
+    except device.DeviceError as error:
+        return {"error": str(error)}
+
+
+def characterise_all(chip, folder, jobs=1):
+    """{(device, length, width): {(process, temp): finger}} at every process and temperature of the search."""
     vdd = chip["supply"]["nominal_v"]
-    corners = {}
-    for corner, finger in fingers.items():
-        gate_f = record["fingers"] * finger["cgg_ff"] * 1e-15
-        node_f = gate_f + mim_f + spirals["l2"].capacitance_f / 2 + load_f
-        drain_f = (spirals["l1"].capacitance_f + spirals["l2"].capacitance_f) / 2
-        stage = predict.Stage(device.parameters_of(finger), record["fingers"], spirals["l1"], spirals["l2"], node_f, drain_f,
-                              record["fingers"] * finger["cgd_ff"] * 1e-15, 1e-3 / chip["gate_load"]["resistance_kohm"])
-        corners[corner] = {
+    points = sorted({(corner.process, corner.temp) for corner in corners.SEARCH})
+    keys = [(name, length, width) for name in chip["devices"] for length in kit_lengths(name) for width in FINGER_WIDTHS_UM]
+    work = [(name, width, length, process, vdd, str(folder), temp) for name, length, width in keys for process, temp in points]
+    if jobs > 1:
+        with multiprocessing.get_context("spawn").Pool(jobs) as pool:
+            results = pool.map(_characterise, work)
+    else:
+        results = [_characterise(one) for one in work]
+    found, excluded = {key: {} for key in keys}, {}
+    for (name, width, length, process, _, _, temp), result in zip(work, results):
+        if "error" in result:
+            excluded[f"{name} {width:g} x {length:g} um at {process}, {temp:g} C"] = result["error"]
+        found[(name, length, width)][(process, temp)] = result
+    # A geometry that cannot be read at one corner leaves the search, and the report names it
+    usable = {key: fingers for key, fingers in found.items() if not any("error" in one for one in fingers.values())}
+    if not usable:
+        raise SizingError(f"no device geometry can be characterised at every corner: {excluded}")
+    return usable, excluded
+
+
+# SPIRALS
+
+def spiral_options(chip, target_hz):
+    """Geometries within the chip's limits that meet the self-resonance rule, one a bin of inductance."""
+    limits = chip["spirals"]
+    spacing = spiral.CALIBRATED_SPACING_UM
+    if spacing < limits["min_spacing_um"]:
+        raise SizingError(f"the spiral model holds at {spacing:g} um spacing only, under the chip's least of "
+                          f"{limits['min_spacing_um']:g} um")
+    best = {}
+    outers = [OUTER_FROM_UM + step * OUTER_STEP_UM
+              for step in range(int((limits["max_outer_um"] - OUTER_FROM_UM) / OUTER_STEP_UM + 1e-9) + 1)]
+    widths = [limits["min_width_um"] + step * WIDTH_STEP_UM
+              for step in range(int((WIDTH_TO_UM - limits["min_width_um"]) / WIDTH_STEP_UM + 1e-9) + 1)]
+    for outer, turns, width in itertools.product(outers, TURNS, widths):
+        geometry = spiral.Geometry(outer, turns, width, spacing)
+        try:
+            one = spiral.model(geometry, target_hz, spiral.TYPICAL, limits["min_width_um"], spacing)
+            spiral.check_resonance(one, target_hz, RESONANCE_RATIO)
+        except spiral.SpiralError:
+            continue
+        key = round(math.log(one.inductance_h * 1e9) / math.log(INDUCTANCE_BIN))
+        quality = one.quality(target_hz)
+        if key not in best or (quality, -outer) > best[key][0]:
+            best[key] = ((quality, -outer), geometry)
+    if not best:
+        raise SizingError(f"no spiral within {limits['max_outer_um']:g} um resonates above {RESONANCE_RATIO:g} times "
+                          f"the target of {target_hz / 1e6:g} MHz")
+    return [geometry for _, geometry in sorted(best.values(), key=lambda entry: spiral.inductance(entry[1]))]
+
+
+def spiral_at(geometry, corner, frequency_hz):
+    """The spiral's model at a corner's res and temperature."""
+    return spiral.model(geometry, frequency_hz, SHEETS[corner.res], celsius=corner.temp)
+
+
+# ONE CANDIDATE
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    device: str
+    length_um: float
+    finger_width_um: float
+    fingers: int
+    mim_units: int
+    l1: spiral.Geometry
+    l2: spiral.Geometry
+
+    def record(self):
+        """The candidate as the sizing record's sizes."""
+        return {"device": self.device, "length_um": self.length_um, "finger_width_um": self.finger_width_um,
+                "fingers": self.fingers, "dummies": DUMMIES,
+                "mim": {"width_um": MIM_UNIT_UM, "length_um": MIM_UNIT_UM, "units": self.mim_units},
+                "spirals": {"l1": dataclasses.asdict(self.l1), "l2": dataclasses.asdict(self.l2)}}
+
+
+def mim_farads(units, cap="typical"):
+    return units * MIM_UNIT_UM ** 2 * MIM_AREA_F_PER_UM2[cap]
+
+
+def stage_of(chip, finger, fingers, mim_units, l1, l2, cap):
+    """One stage at a corner, from one finger's figures and the spiral models there."""
+    gate_f = fingers * finger["cgg_ff"] * 1e-15
+    node_f = gate_f + mim_farads(mim_units, cap) + l2.capacitance_f / 2 + chip["gate_load"]["capacitance_pf"] * 1e-12
+    drain_f = (l1.capacitance_f + l2.capacitance_f) / 2
+    return predict.Stage(device.parameters_of(finger), fingers, l1, l2, node_f, drain_f,
+                         fingers * finger["cgd_ff"] * 1e-15, 1e-3 / chip["gate_load"]["resistance_kohm"])
+
+
+def vdd_min(stage, high):
+    """(C7) Vdd(min) in V by bracketing between 1 mV and high, where the margin is known to be positive."""
+    return brentq(stage.margin_c7, predict.SEARCH_FROM_V, high, xtol=1e-6)
+
+
+def supply_current(stage, vdd):
+    """Both stages' current at VG = VD = vdd, in A."""
+    drain, _, _ = stage.finger.currents(vdd, 0.0, vdd)
+    return 2 * stage.fingers * drain
+
+
+def source_voltage(vmin_v, current_a, resistance_ohm):
+    """What the harvester must hold at its open terminals for a cold start: Vdd(min) + Idd(Vdd(min)) x R."""
+    return vmin_v + current_a * resistance_ohm
+
+
+# SCREEN
+
+def band(chip):
+    """The specification's band narrowed on each side, in MHz."""
+    low, high = config.band_mhz(chip)
+    return low * (1 + BAND_NARROWING), high * (1 - BAND_NARROWING)
+
+
+def screen_device(job):
+    """Every candidate of one device geometry that the prediction starts at all nine corners inside the band, as
+    (source voltage in V, Candidate, worst tt/ss/ff corner, Vdd(min) there); and the count screened."""
+    chip, key, fingers_at, options, models_at = job
+    name, length, width = key
+    vdd = chip["supply"]["nominal_v"]
+    resistance = chip["source"]["resistance_ohm"]
+    low, high = band(chip)
+    # Hardest corners first, so that most candidates fail at the first
+    order = sorted(corners.SEARCH, key=lambda corner: (corner.temp > -1, corner.process != "ss", corner.res != "high"))
+    passed, count, refused = [], 0, 0
+    for count_fingers, units, (one, l1), (other, l2) in itertools.product(FINGER_COUNTS, MIM_UNITS, enumerate(options),
+                                                                          enumerate(options)):
+        count += 1
+        candidate = Candidate(name, length, width, count_fingers, units, l1, l2)
+        try:
+            found = judge(chip, candidate, fingers_at,
+                          lambda corner: (models_at[(one, corner.name)], models_at[(other, corner.name)]),
+                          order, vdd, (low, high), resistance)
+        except (theory.TheoryError, ValueError):
+            # A candidate whose network has no ring pole, or whose margin brackets no supply, is not ranked
+            refused += 1
+            continue
+        if found:
+            passed.append(found)
+    return passed, count, refused
+
+
+def judge(chip, candidate, fingers_at, models_of, order, vdd, limits, resistance):
+    """(source voltage, candidate, worst corner, Vdd(min) there) of a candidate that the prediction starts at every
+    corner inside the band, else None."""
+    stages = {}
+    for corner in order:
+        l1, l2 = models_of(corner)
+        stage = stage_of(chip, fingers_at[(corner.process, corner.temp)], candidate.fingers, candidate.mim_units, l1,
+                         l2, corner.cap)
+        if stage.margin_c7(vdd) <= 0:
+            return None
+        stages[corner.name] = stage
+    low, high = limits
+    if not all(low <= stage.pole(vdd).imag / (2e6 * math.pi) <= high for stage in stages.values()):
+        return None
+    supplies = {corner: vdd_min(stages[corner], vdd) for corner in VMIN_CORNERS}
+    worst = theory.worst(supplies)
+    current = supply_current(stages[worst], supplies[worst])
+    return source_voltage(supplies[worst], current, resistance), candidate, worst, supplies[worst]
+
+
+def screen(chip, folder, jobs=1):
+    """Candidates that pass the screen, best first, and the counts screened and passed."""
+    target_hz = chip["frequency"]["target_mhz"] * 1e6
+    options = spiral_options(chip, target_hz)
+    models_at = {(index, corner.name): spiral_at(geometry, corner, target_hz)
+                 for index, geometry in enumerate(options) for corner in corners.SEARCH}
+    devices, excluded = characterise_all(chip, folder, jobs)
+    work = [(chip, key, fingers_at, options, models_at) for key, fingers_at in devices.items()]
+    if jobs > 1:
+        with multiprocessing.get_context("spawn").Pool(jobs) as pool:
+            results = pool.map(screen_device, work)
+    else:
+        results = [screen_device(one) for one in work]
+    passed = sorted((entry for found, _, _ in results for entry in found), key=lambda entry: (entry[0], entry[1].fingers))
+    return passed, {"screened": sum(count for _, count, _ in results), "refused": sum(refused for *_, refused in results),
+                    "passed": len(passed), "spirals": len(options),
+                    "devices": len(devices), "excluded": excluded}
+
+
+# PREDICTIONS OF ONE CANDIDATE
+
+def fingers_of(chip, candidate, folder):
+    """{(process, temp): finger} of the candidate's device geometry, from the cache or new runs."""
+    vdd = chip["supply"]["nominal_v"]
+    return {(corner.process, corner.temp): device.characterise(candidate.device, candidate.finger_width_um,
+                                                               candidate.length_um, corner.process, vdd, folder,
+                                                               corner.temp)
+            for corner in corners.SEARCH}
+
+
+def stages_of(chip, candidate, fingers_at, frequency_hz, fingers=None, resistance_scale=1.0):
+    """{corner name: Stage} at the nine corners; fingers and resistance_scale stand in for the planted faults."""
+    found = {}
+    for corner in corners.SEARCH:
+        l1, l2 = (spiral_at(geometry, corner, frequency_hz) for geometry in (candidate.l1, candidate.l2))
+        l1, l2 = (dataclasses.replace(one, resistance_ohm=one.resistance_ohm * resistance_scale) for one in (l1, l2))
+        found[corner.name] = stage_of(chip, fingers_at[(corner.process, corner.temp)], fingers or candidate.fingers,
+                                      candidate.mim_units, l1, l2, corner.cap)
+    return found
+
+
+def predicted(chip, stages):
+    """Per corner: (C7) Vdd(min) with Idd there, and frequency and Idd at the nominal supply."""
+    vdd = chip["supply"]["nominal_v"]
+    found = {}
+    for name, stage in stages.items():
+        lowest = predict.lowest_supply(stage.margin_c7)
+        found[name] = {"vdd_min_c7_mv": predict.millivolts(lowest),
+                       "idd_at_vdd_min_ua": supply_current(stage, lowest) * 1e6 if math.isfinite(lowest) else None,
+                       "frequency_c4_mhz": stage.omega_c4(vdd) / (2e6 * math.pi),
+                       "frequency_pole_mhz": stage.pole(vdd).imag / (2e6 * math.pi),
+                       "idd_ua": supply_current(stage, vdd) * 1e6}
+    return found
+
+
+def fault_predictions(chip, candidate, fingers_at, frequency_hz):
+    """(C7) Vdd(min) in mV at each corner under each planted fault that changes the design's sizes or models."""
+    faults = {"native_w_third": {"fingers": 2 * round(candidate.fingers / 6)}, "spiral_q_halved": {"resistance_scale": 2.0}}
+    return {name: {corner: entry["vdd_min_c7_mv"]
+                   for corner, entry in predicted(chip, stages_of(chip, candidate, fingers_at, frequency_hz, **change)).items()}
+            for name, change in faults.items()}
+
+
+# RECORD
+
+def build_record(chip, candidate, folder):
+    """The sizing record of one candidate, with the crowding term at the highest frequency that it predicts."""
+    vdd = chip["supply"]["nominal_v"]
+    target_hz = chip["frequency"]["target_mhz"] * 1e6
+    fingers_at = fingers_of(chip, candidate, folder)
+    first = predicted(chip, stages_of(chip, candidate, fingers_at, target_hz))
+    crowding_hz = max(entry["frequency_c4_mhz"] for entry in first.values()) * 1e6
+    stages = stages_of(chip, candidate, fingers_at, crowding_hz)
+    nine = predicted(chip, stages)
+    record = {"chip": chip["chip"], "provisional": False} | candidate.record()
+    record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": list(config.band_mhz(chip)),
+                        "vdd_v": vdd, "temperature_c": ROOM_C}
+    record["gate_load"] = dict(chip["gate_load"])
+    record["mim"]["capacitance_pf"] = mim_farads(candidate.mim_units) * 1e12
+    record["spiral_models"] = {name: spiral.figures(geometry, crowding_hz)
+                               for name, geometry in (("l1", candidate.l1), ("l2", candidate.l2))}
+
+    # Locked corners at 27 C, as the benches and the vmin command read them
+    record["corners"] = {}
+    for name in VMIN_CORNERS:
+        stage, finger = stages[name], fingers_at[(name, ROOM_C)]
+        record["corners"][name] = {
             "finger_id_ua": finger["id_ua"], "finger_gm_ms": finger["gm_ms"], "finger_gds_ms": finger["gds_ms"],
-            "finger_cgg_ff": finger["cgg_ff"], "stage_current_ma": record["fingers"] * finger["id_ua"] * 1e-3,
+            "finger_cgg_ff": finger["cgg_ff"], "stage_current_ma": candidate.fingers * finger["id_ua"] * 1e-3,
             "n": finger["n"], "specific_ua": finger["specific_ua"], "vt0_mv": finger["vt0_mv"],
-            "gate_node_pf": node_f * 1e12, "drain_node_pf": drain_f * 1e12,
-            "frequency_c5_mhz": theory.frequency_c5(spirals["l1"].inductance_h, spirals["l2"].inductance_h, node_f) / 1e6,
-            "noise_amplitude_uv": 2e6 * math.sqrt(theory.BOLTZMANN * (theory.KELVIN + chip["temperature_c"]) / node_f),
-        } | predict.figures(stage, vdd, chip["temperature_c"])
-    return corners
+            "gate_node_pf": stage.gate_f * 1e12, "drain_node_pf": stage.drain_f * 1e12,
+            "noise_amplitude_uv": 2e6 * math.sqrt(theory.BOLTZMANN * (theory.KELVIN + ROOM_C) / stage.gate_f),
+        } | predict.figures(stage, vdd, ROOM_C)
+    supplies = {name: math.inf if entry["vdd_min_c7_mv"] is None else entry["vdd_min_c7_mv"]
+                for name, entry in record["corners"].items()}
+    worst = theory.worst(supplies)
+    record["prediction"] = {"worst_corner": worst, "vdd_min_c7_mv": record["corners"][worst]["vdd_min_c7_mv"],
+                            "crowding_mhz": crowding_hz / 1e6}
+    record["step_ns"] = 1e3 / chip["frequency"]["target_mhz"] / 20
+
+    # The nine corners, the start-up source voltage and the planted faults
+    resistance = chip["source"]["resistance_ohm"]
+    current = nine[worst]["idd_at_vdd_min_ua"] * 1e-6
+    record["search"] = {"corners": nine, "source_resistance_ohm": resistance,
+                        "source_voltage_mv": source_voltage(nine[worst]["vdd_min_c7_mv"] * 1e-3, current, resistance) * 1e3,
+                        "faults": fault_predictions(chip, candidate, fingers_at, crowding_hz)}
+    return record
+
+
+# CONFIRMATION
+
+def shortfalls(chip, figures):
+    """Every target that a candidate's transients miss, as (target, corner, text, weighted relative size)."""
+    low, high = band(chip)
+    found = []
+    for corner in corners.SEARCH:
+        weight = ROOM_WEIGHT if corner.temp == ROOM_C else 1.0
+        entry = figures.get(corner.name) or {"error": "no run"}
+        if "error" in entry:
+            found.append(("run", corner.name, f"the run failed: {entry['error']}", 2 * weight))
+            continue
+        if not entry.get("osc"):
+            found.append(("start", corner.name, "no start", weight))
+            continue
+        swing, frequency, t90 = entry.get("swing_mv"), entry.get("freq_mhz"), entry.get("t90_us")
+        if swing is None or swing < SWING_MV:
+            found.append(("swing", corner.name, f"{swing} mV, {SWING_MV - (swing or 0):.1f} mV under {SWING_MV:g} mV",
+                          weight * (SWING_MV - (swing or 0)) / SWING_MV))
+        if frequency is None or not low <= frequency <= high:
+            edge = low if (frequency or 0) < low else high
+            found.append(("frequency", corner.name, f"{frequency} MHz, outside {low:.1f} to {high:.1f} MHz",
+                          weight * abs((frequency or 0) - edge) / edge))
+        if t90 is None or t90 > T90_US:
+            found.append(("t90", corner.name, f"{t90} us, over {T90_US:g} us",
+                          weight * (((t90 or 2 * T90_US) - T90_US) / T90_US)))
+    return found
+
+
+def pick(entries, chip):
+    """The entry with the lowest source voltage among those whose transients meet every target, else the nearest;
+    each entry holds source_voltage_mv and figures."""
+    if not entries:
+        raise SizingError("no candidate was confirmed")
+    judged = [(entry, shortfalls(chip, entry["figures"])) for entry in entries]
+    meeting = [entry for entry, missed in judged if not missed]
+    if meeting:
+        return min(meeting, key=lambda entry: entry["source_voltage_mv"]), []
+    entry, missed = min(judged, key=lambda pair: (sum(size for *_, size in pair[1]), pair[0]["source_voltage_mv"]))
+    return entry, missed
+
+
+def confirm(chip, candidate, folder, jobs, device_folder):
+    """The candidate's record and its pre-layout startup transients at the nine corners, from its own netlists."""
+    from . import batch, netlist
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    record = build_record(chip, candidate, device_folder)
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(record, indent=2) + "\n")
+    netlist.write_all(str(path), str(folder))
+    figures = batch.run(folder / "bench/startup.sp", list(corners.SEARCH), jobs, folder / "batch", folder / "startup_batch.md",
+                        say=lambda line: print(f"  {line}", flush=True))
+    return {"record": record, "figures": figures, "source_voltage_mv": record["search"]["source_voltage_mv"]}
+
+
+def bisect(folder, record):
+    """Vdd(min) of the candidate's schematic at its predicted worst corner, in mV, by the vmin bench's session."""
+    from . import vmin
+
+    worst = record["prediction"]["worst_corner"]
+    header = models.header(worst, vmin.HIGH_MV * 1e-3, ROOM_C)
+    session = vmin.Session(vmin.session_deck(Path(folder) / "bench/vmin.sp", header), Path(folder) / "vmin")
+    try:
+        value, bracket = vmin.measure(session, report=lambda line: print(f"  vmin {worst}: {line}", flush=True))
+    finally:
+        session.close()
+    return {"corner": worst, "vdd_min_mv": value, "bracket_mv": list(bracket),
+            "predicted_mv": record["prediction"]["vdd_min_c7_mv"]}
+
+
+def undrawable(candidate):
+    """Why the candidate's tile cannot be planned, or an empty string."""
+    from . import layout, tile
+
+    try:
+        tile.plan_for(candidate.record())
+    except (tile.TileError, layout.LayoutError) as error:
+        return str(error)
+    return ""
+
+
+def search(chip, folder, jobs=1):
+    """Screen, confirm the best and at most FALLBACKS more, and return the chosen record."""
+    folder = Path(folder)
+    passed, counts = screen(chip, folder / "device", jobs)
+    if not passed:
+        raise SizingError(f"no candidate of {counts['screened']} starts at all nine corners inside the band by the "
+                          f"prediction")
+    confirmed, undrawn = [], []
+    for rank, (_, candidate, _, _) in enumerate(passed, 1):
+        if len(confirmed) > FALLBACKS:
+            break
+        # A candidate whose leads do not fit its pads cannot be drawn as a tile, and does not count as a fallback
+        if why := undrawable(candidate):
+            undrawn.append({"rank": rank, "reason": why})
+            continue
+        print(f"confirming rank {rank}: {candidate}", flush=True)
+        confirmed.append(confirm(chip, candidate, folder / f"rank_{rank}", jobs, folder / "device") | {"rank": rank})
+        if not shortfalls(chip, confirmed[-1]["figures"]):
+            break
+    chosen, missed = pick(confirmed, chip)
+    record = chosen["record"]
+    record["search"] |= {
+        "counts": counts, "rank": chosen["rank"], "transients": chosen["figures"], "undrawn": undrawn,
+        "shortfalls": [{"target": target, "corner": corner, "figure": text} for target, corner, text, _ in missed],
+        "confirmed": [{"rank": entry["rank"], "source_voltage_mv": entry["source_voltage_mv"],
+                       "shortfalls": len(shortfalls(chip, entry["figures"]))} for entry in confirmed],
+        "ranked": [{"source_voltage_mv": voltage * 1e3, "worst_corner": worst, "vdd_min_c7_mv": lowest * 1e3}
+                   | dataclasses.asdict(candidate) for voltage, candidate, worst, lowest in passed[:5]]}
+    record["search"]["vmin"] = bisect(folder / f"rank_{chosen['rank']}", record)
+    return record
 
 
 def size(chip, folder):
+    """The record of the chip's starting point, checked against the chip's limits, band and self-resonance rule."""
     start = STARTING.get(chip["chip"])
     if not start:
         raise SizingError(f"there is no starting point for the chip {chip['chip']!r}")
-    record = {"chip": chip["chip"], "provisional": True} | json.loads(json.dumps(start))
-    vdd = chip["supply"]["nominal_v"]
-    low, high = config.band_mhz(chip)
     target_hz = chip["frequency"]["target_mhz"] * 1e6
-    fingers = {corner: device.characterise(record["device"], record["finger_width_um"], record["length_um"], corner, vdd,
-                                           folder, chip["temperature_c"])
-               for corner in chip["corners"]}
-
-    # CROWDING AT THE PREDICTED FREQUENCY
-    # The first pass takes the term at the target; the second at the highest frequency that the first predicts.
-    first = predictions(record, chip, fingers, spiral_models(record, chip["spirals"], target_hz, target_hz))
-    crowding_hz = max(entry["frequency_c4_mhz"] for entry in first.values()) * 1e6
-    spirals = spiral_models(record, chip["spirals"], target_hz, crowding_hz)
-    corners = predictions(record, chip, fingers, spirals)
-
-    predicted = [entry["frequency_c4_mhz"] for entry in corners.values()]
-    record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": [low, high], "vdd_v": vdd,
-                        "temperature_c": chip["temperature_c"]}
-    record["gate_load"] = dict(chip["gate_load"])
-    record["mim"]["capacitance_pf"] = mim_farads(record) * 1e12
-    record["spiral_models"] = {name: spiral.figures(one.geometry, crowding_hz) for name, one in spirals.items()}
-    record["corners"] = corners
-    supplies = {corner: math.inf if entry["vdd_min_c7_mv"] is None else entry["vdd_min_c7_mv"] for corner, entry in corners.items()}
-    worst = theory.worst(supplies)
-    record["prediction"] = {"worst_corner": worst, "vdd_min_c7_mv": corners[worst]["vdd_min_c7_mv"],
-                            "crowding_mhz": crowding_hz / 1e6}
-    record["step_ns"] = 1e3 / chip["frequency"]["target_mhz"] / 20
+    limits = chip["spirals"]
+    geometries = {name: spiral.Geometry(**start[name]) for name in ("l1", "l2")}
+    for name, geometry in geometries.items():
+        if geometry.outer_um > limits["max_outer_um"]:
+            raise SizingError(f"spiral {name} is {geometry.outer_um:g} um, over the chip's {limits['max_outer_um']:g} um")
+        try:
+            spiral.check_resonance(spiral.model(geometry, target_hz, spiral.TYPICAL, limits["min_width_um"],
+                                                limits["min_spacing_um"]), target_hz, RESONANCE_RATIO)
+        except spiral.SpiralError as error:
+            raise SizingError(f"spiral {name}: {error}") from None
+    candidate = Candidate(start["device"], start["length_um"], start["finger_width_um"], start["fingers"],
+                          start["mim_units"], geometries["l1"], geometries["l2"])
+    record = build_record(chip, candidate, Path(folder))
+    record["provisional"] = True
+    low, high = config.band_mhz(chip)
+    predicted = [entry["frequency_c4_mhz"] for entry in record["corners"].values()]
     if not all(low <= frequency <= high for frequency in predicted):
         raise SizingError(f"the predicted frequencies {[round(f) for f in predicted]} MHz leave the band {low:g} to {high:g} MHz")
     return record
 
 
+# REPORT
+
 PREDICTED = ("vdd_min_c7_mv", "vdd_min_network_mv", "vdd_min_13_mv", "vdd_min_c9_mv")
 
 
+def _cell(value, form=".1f"):
+    return "none" if value is None else format(value, form)
+
+
 def report(record):
-    lines = [f"sizing of {record['chip']} (provisional: {record['provisional']})",
-             f"  {record['fingers']} fingers of {record['finger_width_um']:g} um x {record['length_um']:g} um per stage, "
-             f"{record['dummies']} dummy at each end, MIM {record['mim']['units']} x {record['mim']['width_um']:g} x {record['mim']['length_um']:g} um"]
+    search = record["search"]
+    if "counts" in search:
+        counts = search["counts"]
+        lines = [f"search for {record['chip']}: {counts['screened']} candidates screened over {counts['devices']} device "
+                 f"geometries and {counts['spirals']} spirals, {counts['passed']} passed, rank {search['rank']} chosen"]
+    else:
+        lines = [f"sizing of {record['chip']} from its starting point"]
+    lines.append(f"  {record['device']}, {record['fingers']} fingers of {record['finger_width_um']:g} um x "
+                 f"{record['length_um']:g} um per stage, {record['dummies']} dummy at each end, MIM {record['mim']['units']} x "
+                 f"{record['mim']['width_um']:g} x {record['mim']['length_um']:g} um")
     lines.append(f"  spirals, series R typical and high with crowding at {record['prediction']['crowding_mhz']:.1f} MHz and at DC:")
     for name, figures in record["spiral_models"].items():
-        lines.append(f"  {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
-    for corner, entry in record["corners"].items():
-        lines.append(f"  {corner}: " + ", ".join(f"{key} {value:.4g}" for key, value in entry.items() if key not in PREDICTED))
-    lines.append(f"  predicted Vdd(min) in mV, worst corner {record['prediction']['worst_corner']}:")
+        lines.append(f"  {name} {record['spirals'][name]}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+    transients = search.get("transients", {})
+    lines.append("  per corner, predicted" + (" against the pre-layout startup transients:" if transients else ":"))
+    lines.append("    corner        Vdd(min) C7  Idd there   f pole   Idd 100 mV |  swing     freq      t90      Idd  osc")
+    for name, entry in search["corners"].items():
+        run = transients.get(name) or {}
+        lines.append(f"    {name:13} {_cell(entry['vdd_min_c7_mv']):>8} mV {_cell(entry['idd_at_vdd_min_ua'], '.0f'):>6} uA "
+                     f"{entry['frequency_pole_mhz']:6.1f} MHz {entry['idd_ua']:7.0f} uA | "
+                     f"{_cell(run.get('swing_mv')):>6} {_cell(run.get('freq_mhz')):>8} {_cell(run.get('t90_us'), '.4f'):>8} "
+                     f"{_cell(run.get('idd_ua'), '.0f'):>8} {_cell(run.get('osc'), '.0f'):>4}")
+    if vmin := search.get("vmin"):
+        lines.append(f"  Vdd(min) at {vmin['corner']}: {vmin['vdd_min_mv']:.2f} mV bisected, {vmin['predicted_mv']:.2f} mV by (C7)")
+    lines.append(f"  start-up source voltage {search['source_voltage_mv']:.2f} mV by (C7) with "
+                 f"{search['source_resistance_ohm']:g} ohm")
+    for missed in search.get("shortfalls", []):
+        lines.append(f"  target missed: {missed['target']} at {missed['corner']}, {missed['figure']}")
+    lines.append("  predicted Vdd(min) in mV at the locked corners, worst " + record["prediction"]["worst_corner"] + ":")
     lines.append("    corner     (C7)  network     (13)     (C9)")
     for corner, entry in record["corners"].items():
-        cells = ["none" if entry[key] is None else f"{entry[key]:.1f}" for key in PREDICTED]
-        lines.append(f"    {corner:6}" + "".join(f"{cell:>9}" for cell in cells))
+        lines.append(f"    {corner:6}" + "".join(f"{_cell(entry[key]):>9}" for key in PREDICTED))
+    for name, entries in search["faults"].items():
+        lines.append(f"  fault {name}, (C7) Vdd(min) in mV: " + ", ".join(f"{corner} {_cell(value)}" for corner, value in entries.items()))
     return "\n".join(lines)
 
 
@@ -140,12 +559,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
     parser.add_argument("out")
+    parser.add_argument("--search", action="store_true", help="search the design space in place of the starting point")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="workers for the screen and the transients")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    record = size(config.load(args.config), out.parent / "device")
+    chip = config.load(args.config)
+    if args.search:
+        record = search(chip, out.parent, args.jobs)
+    else:
+        record = size(chip, out.parent / "device")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(record, indent=2) + "\n")
-    print(report(record))
+    text = report(record)
+    report_folder = out.parent / "report"
+    report_folder.mkdir(parents=True, exist_ok=True)
+    (report_folder / ("search.txt" if args.search else "sizing.txt")).write_text(text + "\n")
+    print(text)
 
 
 if __name__ == "__main__":

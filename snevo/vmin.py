@@ -14,7 +14,7 @@ import sys
 import threading
 from pathlib import Path
 
-from . import bench, growth, models, record
+from . import bench, corners, growth, models, record
 
 # BISECTION, a fixed count of steps
 LOW_MV = 10.0
@@ -126,19 +126,24 @@ def session_deck(deck_path, header, core=None):
     return "* vmin session\n" + "\n".join(header) + "\n" + bench.body(deck_path, core)
 
 
-def prediction(sizing_path, process, temp):
-    """The sizing library's Vdd(min) for a corner, in mV, at the record's temperature only."""
+def prediction(sizing_path, name, process, temp):
+    """The sizing library's Vdd(min) for a corner, in mV: at one of the search's corners by its name, else at the
+    record's temperature only."""
     try:
         sizing = record.load(sizing_path)
     except record.RecordError as error:
         raise VminError(str(error)) from None
+    searched = sizing.get("search", {}).get("corners", {})
     try:
-        corner, made_at = sizing["corners"][process], sizing["target"]["temperature_c"]
-        value = float(corner["vdd_min_c7_mv"])
+        if name in searched and name in corners.BY_NAME:
+            entry, made_at = searched[name], corners.BY_NAME[name].temp
+        else:
+            entry, made_at = sizing["corners"][process], sizing["target"]["temperature_c"]
+        value = float(entry["vdd_min_c7_mv"])
     except (ValueError, KeyError, TypeError) as error:
-        raise VminError(f"{sizing_path} holds no (C7) prediction for corner {process!r}: {error}") from None
+        raise VminError(f"{sizing_path} holds no (C7) prediction for corner {name!r}: {error}") from None
     if abs(float(temp) - made_at) > 1e-6:
-        raise VminError(f"the sizing record predicts at {made_at:g} C, not at {temp} C")
+        raise VminError(f"the sizing record predicts {name} at {made_at:g} C, not at {temp} C")
     return value
 
 
@@ -164,21 +169,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.corner:
-            process, temp, folder = args.corner, 27, Path(args.folder or f"build/work/vmin_{args.corner}")
-            header, core = models.header(args.corner, HIGH_MV * 1e-3, temp), args.core
+            corner = corners.chosen(args.corner)[0]
+            name, process, temp = corner.name, corner.process, corner.temp
+            folder = Path(args.folder or f"build/work/vmin_{args.corner}")
+            header, core = models.header(corner, HIGH_MV * 1e-3), args.core
         else:
-            names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+            names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
             if missing := [name for name in names if not os.environ.get(name)]:
                 raise VminError(f"{', '.join(missing)} not set: run from the sign-off, or give --corner")
             process, temp, folder = (os.environ[name] for name in names[:3])
+            name = os.environ["SIGNOFF_CORNER"]
             header, core = [f".include {os.environ['SIGNOFF_HEADER']}"], os.environ["SIGNOFF_NETLIST"]
-        predicted = prediction(args.sizing, process, temp)
+        predicted = prediction(args.sizing, name, process, temp)
         session = Session(session_deck(args.deck, header, core), folder)
         try:
             vmin, bracket = measure(session)
         finally:
             session.close()
-    except (VminError, models.ModelError, OSError) as error:
+    except (VminError, corners.CornerError, models.ModelError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     print(f"bracket {bracket[0]:.4f} mV to {bracket[1]:.4f} mV after {session.count} runs")

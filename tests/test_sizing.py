@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from snevo import config, record, sizing
+from snevo import config, corners, device, record, sizing
 
 CHIP = "configs/teg.yaml"
 
@@ -89,3 +89,86 @@ def test_record_holds_the_prediction(sizing):
     worst = sizing["prediction"]["worst_corner"]
     assert sizing["prediction"]["vdd_min_c7_mv"] == max(entry["vdd_min_c7_mv"] for entry in corners.values())
     assert corners[worst]["vdd_min_c7_mv"] == sizing["prediction"]["vdd_min_c7_mv"]
+
+
+# THE SEARCH'S CHOICE
+# Transients of a candidate that meets every target at all nine corners, and copies just past one target
+
+def meeting_figures():
+    return {corner.name: {"osc": 1.0, "swing_mv": 200.0, "freq_mhz": 290.0, "t90_us": 0.05, "idd_ua": 3000.0}
+            for corner in corners.SEARCH}
+
+
+def entry(voltage, figures=None):
+    return {"source_voltage_mv": voltage, "figures": figures or meeting_figures(), "rank": voltage}
+
+
+@pytest.mark.parametrize("first, second", [(50.0, 52.0), (52.0, 50.0)])
+def test_lowest_source_voltage_is_taken(first, second):
+    chip = config.load(CHIP)
+    chosen, missed = sizing.pick([entry(first), entry(second)], chip)
+    assert chosen["source_voltage_mv"] == 50.0 and missed == []
+
+
+PAST = {"swing": ("swing_mv", 184.9), "frequency low": ("freq_mhz", 195 * 1.1 - 0.1),
+        "frequency high": ("freq_mhz", 405 * 0.9 + 0.1), "t90": ("t90_us", 1.001), "start": ("osc", 0.0)}
+INSIDE = {"swing": 185.0, "frequency low": 195 * 1.1 + 0.1, "frequency high": 405 * 0.9 - 0.1, "t90": 1.0}
+
+
+@pytest.mark.parametrize("corner", [one.name for one in corners.SEARCH])
+@pytest.mark.parametrize("target", sorted(PAST))
+def test_candidate_just_past_a_target_is_rejected(target, corner):
+    chip = config.load(CHIP)
+    name, value = PAST[target]
+    figures = meeting_figures()
+    figures[corner] = figures[corner] | {name: value}
+    chosen, _ = sizing.pick([entry(50.0, figures), entry(52.0)], chip)
+    assert chosen["source_voltage_mv"] == 52.0
+    missed = sizing.shortfalls(chip, figures)
+    assert [(found[0], found[1]) for found in missed] == [(target.split()[0], corner)]
+
+
+@pytest.mark.parametrize("target", sorted(INSIDE))
+def test_candidate_just_inside_a_target_is_kept(target):
+    chip = config.load(CHIP)
+    figures = meeting_figures()
+    figures["ss_cold_high"] = figures["ss_cold_high"] | {PAST[target][0]: INSIDE[target]}
+    assert sizing.shortfalls(chip, figures) == []
+
+
+def test_nearest_weighs_room_temperature_ahead():
+    # Equal shortfalls, one at 27 C and one at -40 C: the cold one is nearer
+    chip = config.load(CHIP)
+    room, cold = meeting_figures(), meeting_figures()
+    room["ss"] = room["ss"] | {"swing_mv": 180.0}
+    cold["ss_cold_high"] = cold["ss_cold_high"] | {"swing_mv": 180.0}
+    for order in ([entry(50.0, room), entry(52.0, cold)], [entry(52.0, cold), entry(50.0, room)]):
+        chosen, missed = sizing.pick(order, chip)
+        assert chosen["source_voltage_mv"] == 52.0 and missed[0][1] == "ss_cold_high"
+
+
+def test_failed_run_is_a_shortfall():
+    chip = config.load(CHIP)
+    figures = meeting_figures()
+    figures["ff"] = {"error": "ngspice failed"}
+    assert [found[0] for found in sizing.shortfalls(chip, figures)] == ["run"]
+    with pytest.raises(sizing.SizingError):
+        sizing.pick([], chip)
+
+
+def test_source_voltage_by_hand(sizing):
+    """Vdd(min) at the worst of tt, ss and ff, plus both stages' current there through the source's 5 ohm."""
+    search = sizing["search"]
+    worst = sizing["prediction"]["worst_corner"]
+    volts = search["corners"][worst]["vdd_min_c7_mv"] * 1e-3
+
+    # ACM by hand: i = u (u + 2) at the source and the drain, with VP = (VG - VT0) / n and VG = VD = Vdd(min)
+    corner = sizing["corners"][worst]
+    phi_t = 1.380649e-23 * (273.15 + 27) / 1.602176634e-19
+    pinch = (volts - corner["vt0_mv"] * 1e-3) / corner["n"]
+    forward, reverse = (device.normalised_level(x / phi_t) for x in (pinch, pinch - volts))
+    finger = corner["specific_ua"] * 1e-6 * (forward * (forward + 2) - reverse * (reverse + 2))
+    hand_mv = (volts + 2 * sizing["fingers"] * finger * 5.0) * 1e3
+
+    assert search["source_resistance_ohm"] == 5.0
+    assert search["source_voltage_mv"] == pytest.approx(hand_mv, rel=1e-4)

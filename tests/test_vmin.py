@@ -99,21 +99,32 @@ def test_unfitted_step_fails_the_command(built, record, tmp_path, monkeypatch):
 # INPUTS
 
 def test_prediction_of_a_corner(record):
-    assert vmin.prediction(record, "tt", "27") == 50.0
+    assert vmin.prediction(record, "tt", "tt", "27") == 50.0
+
+
+def test_prediction_of_a_searched_corner(record, tmp_path):
+    # A corner of the search reads its own entry, at its own temperature
+    found = json.loads(record.read_text())
+    found["search"] = {"corners": {"ss_cold_high": {"vdd_min_c7_mv": 61.5}}}
+    path = tmp_path / "searched.json"
+    path.write_text(json.dumps(found))
+    assert vmin.prediction(path, "ss_cold_high", "ss", -40) == 61.5
+    with pytest.raises(vmin.VminError, match="not at 27 C"):
+        vmin.prediction(path, "ss_cold_high", "ss", 27)
 
 
 @pytest.mark.parametrize("process, temp, says", [("ss", 27, "no \\(C7\\) prediction"), ("tt", 85, "not at 85 C")])
 def test_prediction_missing_or_at_another_temperature_fails(record, process, temp, says):
     with pytest.raises(vmin.VminError, match=says):
-        vmin.prediction(record, process, temp)
+        vmin.prediction(record, process, process, temp)
 
 
 def test_prediction_from_a_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(vmin.VminError, match="no sizing record"):
-        vmin.prediction(tmp_path / "sizing.json", "tt", 27)
+        vmin.prediction(tmp_path / "sizing.json", "tt", "tt", 27)
     (tmp_path / "sizing.json").write_text("{")
     with pytest.raises(vmin.VminError):
-        vmin.prediction(tmp_path / "sizing.json", "tt", 27)
+        vmin.prediction(tmp_path / "sizing.json", "tt", "tt", 27)
 
 
 def test_windows_line_is_read_in_seconds(built):

@@ -13,7 +13,7 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 | `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml` |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py alone, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make search JOBS=N` runs the sizing search over the nine corners of doc/sizing.md into build/teg/search/, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/teg/report/crossings.md. Neither is what the chip is built from yet. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py alone, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -46,6 +46,8 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/theory.py | the paper's closed forms: (1), (7), (9), (13), (C1), (C4), (C5) and (C7) to (C9), the ESCO's (16), (17), (23), (24), (29) and (D1) to (D4), and the ring's small-signal pole |
 | snevo/device.py | n, IS and VT0 of a native finger at one corner by the gm/ID method of the ACM model, and gms and gmd at any bias |
 | snevo/predict.py | the predicted Vdd(min) of a sizing at one corner, by (C7) and by the ring's small-signal network |
+| snevo/corners.py | the search's nine corners and the crossings study's cases, as process, res, cap, temperature and supply |
+| snevo/batch.py | startup transients of one deck over a list of corners in parallel workers, with their table |
 | snevo/spiral.py | a spiral's drawn path, L, R with current crowding and the kit's sheet values, plate C, shield R and self-resonance |
 | snevo/plate.py | the plate capacitance coefficients fitted to Magic's extraction, and the drawn spirals against the model |
 | snevo/tile.py | the tile's floorplan, and the model of its leads, VDD strap and VSS tree and of the spirals' mutual inductance from that drawn geometry |
@@ -73,7 +75,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/layout/core.py | esilro_core |
 | snevo/layout/check.py | the own check: a closed p+ ring on VSS around every native device, and a dummy at both ends of each array |
 | snevo/layout/spiral.py | spiral_l1 and spiral_l2, each on met5 over met4 with a met3 underpass and a patterned shield |
-| snevo/layout/spiral_check.py | the own check that stands in for the spirals' LVS: P and N joined by one path of the spiral's metal, no turn on the next, and the shield apart from both |
+| snevo/layout/spiral_check.py | the own check that stands in for the spirals' LVS: P and N joined by one path of the spiral's metal, no turn on the next, the shield apart from both and open round the winding, via4 rows along every side, P outside and N inside |
 | snevo/layout/tile.py | esilro, the tile: the core and four spirals placed by snevo/tile.py, the leads and strap on met4 and met5, the VSS tree on met2 and met3 |
 | snevo/layout/tile_check.py | the own check that stands in for the tile's LVS: the core and each spiral cut out as black boxes, and their cell types and the nets at their pins against the tile's schematic |
 

@@ -113,6 +113,27 @@ Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit 035d
 - Before the tile the extracted core gave 177.6, 161.3 and 201.5 mV at 251.8 to 255.2 MHz (CI run of 1eb8994), and the first core's spirals 169.0, 156.2 and 183.6 mV at 223 to 226 MHz (CI run of fcc1127, before the crowding term).
 - Stretch rows. S1 (60 mV) is missed at every corner. At 60 mV the extracted core still oscillates, but its steady swing (48.9, 33.0 and 31.0 mV at tt, ss and ff) is under the 50 mV floor of osc, which judges sustained oscillation and not start-up (Vdd(min) below). Before the tile S1 was met at tt. S2 (-40 C and 85 C) is met at every corner. S4 is met.
 
+## Crossings
+
+`make crossings JOBS=8` runs the startup bench on the extracted core with the tile at eleven cases (snevo/corners.py), with the spiral and lead models at each case's res and temperature. The figures below come from that command on the working tree of this change at commit cea82f7. The core is the starting point, since the search's choice is not yet built (doc/sizing.md). The table after the search is still to come.
+
+| case | swing | frequency | t90 | Idd |
+| --- | --- | --- | --- | --- |
+| tt | 175.7 mV | 243.4 MHz | 0.041 us | 3560 uA |
+| ss | 161.5 mV | 243.9 MHz | 0.042 us | 2847 uA |
+| ff | 198.7 mV | 246.9 MHz | 0.050 us | 4324 uA |
+| ss, res and cap high | 140.9 mV | 239.6 MHz | 0.048 us | 2902 uA |
+| ss, res and cap low | 184.4 mV | 248.6 MHz | 0.036 us | 2753 uA |
+| ff, res and cap high | 166.4 mV | 239.6 MHz | 0.060 us | 4452 uA |
+| ff, res and cap low | 238.5 mV | 254.7 MHz | 0.043 us | 4175 uA |
+| ss, -40 C, res and cap high | 165.2 mV | 252.0 MHz | 0.086 us | 1804 uA |
+| ss, -40 C | 180.3 mV | 253.8 MHz | 0.072 us | 1766 uA |
+| ff, 85 C, res and cap high | no start | | | 7132 uA |
+| ff, 85 C, res and cap high, 60 mV | no start | | | 3928 uA |
+
+- ss with high passives stays under B2. ff at 85 C with high passives does not start, at 100 mV or at 60 mV. Both are listed in signoff/pending.
+- With the spiral models following temperature, ss at -40 C with high passives swings 165.2 mV. The plan's 125.4 mV came with models that kept their 27 C resistance, which at -40 C is about 24% too high.
+
 ## Growth rate and t90
 
 After the kick the differential gate voltage grows as exp(sigma t) while it is small. The startup deck writes it to vdiff.raw in its run folder, and snevo/startup_post.py fits sigma with snevo/growth.py. It takes the largest excursion between successive zero crossings (both half periods, refined by a parabola), keeps the peaks after the kick above 1% of the first one, and fits a least-squares line to their logarithm.
