@@ -115,7 +115,7 @@ Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit 035d
 
 ## Crossings
 
-`make crossings JOBS=8` runs the startup bench on the extracted core with the tile at eleven cases (snevo/corners.py), with the spiral and lead models at each case's res and temperature. The figures below come from that command on the working tree of this change at commit cea82f7. The core is the starting point, since the search's choice is not yet built (doc/sizing.md). The table after the search is still to come.
+`make crossings JOBS=8` runs the startup bench on the extracted core with the tile at eleven cases (snevo/corners.py), with the spiral and lead models at each case's res and temperature. The figures below come from that command with the code of commit 8a8f320. The core is the starting point, since the search's choice is not yet built (doc/sizing.md). The table after the search is still to come.
 
 | case | swing | frequency | t90 | Idd |
 | --- | --- | --- | --- | --- |

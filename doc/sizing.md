@@ -34,7 +34,7 @@ The search works over nine corners at 100 mV (snevo/corners.py). The model lines
 
 ## Result
 
-`make search JOBS=6` on the chip file at commit cea82f7 with this change's working tree screened 514,188 candidates over 27 device geometries and 23 spirals, and 10,669 passed. Rank 1 is 72 fingers of 30 um at 0.6 um (no MIM), L1 550 um with 3 turns of 28 um (8.0 nH) and L2 650 um with 5 turns of 28 um (20.2 nH). Its pre-layout transients, against the prediction:
+`make search JOBS=6` on the chip file, with the code of commit 8a8f320, screened 514,188 candidates over 27 device geometries and 23 spirals, and 10,669 passed. Rank 1 is 72 fingers of 30 um at 0.6 um (no MIM), L1 550 um with 3 turns of 28 um (8.0 nH) and L2 650 um with 5 turns of 28 um (20.2 nH). Its pre-layout transients, against the prediction:
 
 | corner | (C7) Vdd(min) | swing | frequency | t90 | Idd |
 | --- | --- | --- | --- | --- | --- |
