@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, and row 23 comes with the sizing search.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, and rows 23, 25, 26 and 28 to 33 came with the sizing search, which is built but not yet what the chip is built from.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -123,14 +123,59 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - The search absorbs spiral_q_halved. sizing.json depended on snevo/spiral.py, so the fault's build re-ran the sizing, which a search would size around the doubled R.
      - high
      - The Makefile leaves snevo/spiral.py out of the sizing record's prerequisites. The netlist step computes each spiral's model from the record's geometry (snevo/netlist.py, spiral_values), and the layout step draws it from the same geometry. spiral_q_halved's build is ``make netlist`` and remakes only the spiral models.
-     - tests/test_faults.py, the fault's build on a copy leaves sizing.json byte for byte equal and changes the spiral models; signoff faults check, entry spiral_q_halved.
+     - tests/test_faults.py, the builds of spiral_q_halved, native_w_third (which now patches the record reader), the tile faults and the spiral faults on a copy each leave sizing.json byte for byte equal and change what they aim at; signoff faults check, entry spiral_q_halved.
+   * - 23
+     - Search transients on the CI path and out of the budget. Fault builds would remake the sizing, and each confirmed candidate costs nine startup runs.
+     - high
+     - No fault build remakes the sizing (row 22). The search confirms the best screened candidate, falls back once at most, and bisects only the chosen one at its predicted worst corner. It runs as ``make search`` and is not on the CI path while the chip is built from its starting point.
+     - doc/sizing.md, section Run time.
    * - 24
      - The startup bench's 50 mV osc floor is no Vdd(min) criterion. The extracted core keeps oscillating at 60 mV on tt with a swing under that floor, so osc reads 0, and S1 is missed, although its Vdd(min) is 57.9 mV.
      - medium
      - The vmin bench decides on the sign of sigma or a settled envelope above three times the kick, never on the floor.
      - tests/test_growth.py, small saturated oscillation (31 mV) and a plateau of 2.7 first peaks; tests/test_vmin.py, the bisection against sigma interpolated to zero at three supplies.
+   * - 25
+     - The hand-sized core fails at the crossings of passives and temperature.
+     - high
+     - The search works over nine corners that hold these crossings (doc/sizing.md), and ``make crossings`` reruns the study on the extracted core (doc/esilro_teg.md, section Crossings). The core that the chip is built from still misses B2 at ss with high passives (140.9 mV) and does not start at ff, 85 C with high passives, both listed in signoff/pending.
+     - ``make crossings``.
+   * - 26
+     - Least current is the wrong objective for a cold start.
+     - medium
+     - The search ranks on the start-up source voltage, Vdd(min) + Idd(Vdd(min)) x R, with R = 5 ohm from the chip file.
+     - tests/test_sizing.py, the choice with unequal values in both orders and the source voltage against a hand ACM calculation.
    * - 27
      - The spiral check sees neither the shield's shape nor the port sense. The frame's cut closed on li, met1 and met2 passed DRC and the check, every via4 row of one side removed passed too, and so did P and N swapped, since the path check is symmetric in them.
      - high
      - snevo/layout/spiral_check.py now finds any conductor but the winding that closes a loop round the winding's centre, on one layer or on several joined by their cuts, and says where it crosses a ray from the centre through the frame's cut. It finds each stretch of a side over 10 um without a via4 row and each end of a side or of the winding with no row within 2 um. It holds P on the winding's outer end and N beyond the underpass from the inner end. A closed frame would add about 22% to L2's series R at 243 MHz by the estimate in doc/spiral.md, section Closed frame.
      - tests/test_spiral_check.py (loops on li, met1, met2, all three and through an mcon, a strip joined across the cut, one row removed, a row gap and an end row just inside and just past their limits, the last row before the underpass removed, P and N swapped, P on a turn, the tab removed); signoff faults check, entries shield_loop_closed, via4_side_removed and spiral_ports_swapped; tests/test_tile.py, the closed-frame estimate by hand.
+   * - 28
+     - A stretch row at ff, 85 C and high passives needs a binding corner.
+     - high
+     - Open. ss and ff with high passives are not corners of signoff/esilro_teg.toml yet, since the core misses B2 at ss with high passives and a pending B2 row would hide B2 at the locked corners. Listed in signoff/pending.
+     - none yet.
+   * - 29
+     - Spiral and lead models do not follow temperature.
+     - high
+     - The spiral and lead models take the kit's tc1 and tc2 about its tref of 30 C, in Python and in the SPICE text through ``temper``.
+     - tests/test_spiral.py, the spiral's R at 85 C and -40 C against the kit's met3, met4 and met5 resistors in ngspice, and Python against the SPICE text; tests/test_tile.py for one lead and the VSS tree.
+   * - 30
+     - CI budget understated.
+     - high
+     - One fallback at most and one vmin session. The search is not in CI yet, and the two-core measurement with both chips comes with the PV chip.
+     - doc/sizing.md, section Run time.
+   * - 31
+     - The PV spiral limit conflicts with the self-resonance target.
+     - high
+     - Open, comes with the PV chip. The search reports a target that no candidate meets with its shortfall and takes the nearest.
+     - tests/test_sizing.py, the nearest candidate and its shortfalls.
+   * - 32
+     - CI cannot bisect every candidate for the objective.
+     - high
+     - The search ranks on the (C7) prediction and bisects the chosen candidate at its predicted worst corner, and the sizing report gives both.
+     - the search report (build/CHIP/search/report/search.txt); B6.
+   * - 33
+     - Three smaller slips: B5 only at tt, ss and ff, the reducer's check at ss, and ss at -40 C with high passives missing from the search.
+     - low
+     - B5 keeps its corner list. ss at -40 C with high passives is one of the search's nine corners. The reducer's check still runs at ss, which is open.
+     - tests/test_models.py holds the nine corners' model lines; the reducer's corner is not moved.

@@ -49,6 +49,7 @@ The search works over nine corners at 100 mV (snevo/corners.py). The model lines
 | ff_hot_high | 64.8 mV | no start | | | 10691 uA |
 
 - It misses the swing target at ss_high by 4.4 mV and does not start at ff_hot_high. Rank 2 (48 fingers of 30 um, L1 600 um with 4 turns, L2 600 um with 8 turns of 24 um) misses at ss (182.6 mV), ss_high (166.1 mV), ss_cold_high (175.4 mV) and ff_hot_high. Rank 1 is the nearer.
+- Drawn from its record in a scratch build, rank 1's tile is not sound. `make check-tile` finds D1 shorted to G1 and D2 to G2, and the tile breaks the via4 and met5 spacing rules in `signoff run --only lvs,drc`. The search checks only that the tile can be planned, so this candidate passed it. Its extracted core swings 149.5 mV at ss with high passives and 165.5 mV at ss (`make crossings` on that scratch build), and it does not start at ff, 85 C with high passives.
 - Bisected at ss it gives 49.71 mV against 42.07 mV by (C7), and its start-up source voltage is 48.64 mV by (C7), against 51.30 mV for the starting point.
 - The screen does not predict swing, so the ranking cannot see the 185 mV target, and (C7) predicts a start at ff_hot_high where the transient shows none. (C7) takes the bias at VG = VD = VDD. At ff and 85 C the stage draws several mA, and L1's DC resistance takes tens of mV from the drains. We tried the bias with that drop in the prediction, and it moved the network pole at tt 5% off ngspice's pole-zero analysis of the schematic (tests/test_predict.py), so it is not in.
 
