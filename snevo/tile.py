@@ -186,10 +186,15 @@ def plan(sizing, pins):
     if drop < 2 * nm(spiral.MET5_SPACE, "met5 spacing") or w2 + SPACE > d1[3] - d1[1]:
         raise TileError(f"an L2 lead cannot land on the drain pad of {d1[2] - d1[0]} nm by {d1[3] - d1[1]} nm")
 
-    # CHANNEL, above and below the core and clear of the gate leads' wide part. The tracks and the strap keep a space
-    # from the pads, since a lead that crosses them is met4 alone there.
+    # The gate leads run full width beside the core down to the gates' height, over the L1 leads into the drains' sides
     yd = (d1[1] + d1[3]) // 2
     yg = (g1[1] + g1[3]) // 2
+    if yg - h2 - (yd + h1) < SPACE:
+        raise TileError(f"the gate leads ({w2} nm wide at y = {yg} nm) would touch the L1 leads ({w1} nm wide at "
+                        f"y = {yd} nm) beside the core")
+
+    # CHANNEL, above and below the core and clear of the gate leads' wide part. The tracks and the strap keep a space
+    # from the pads, since a lead that crosses them is met4 alone there.
     track_b = max(core[3], yg + h2) + SPACE + h2
     track_a = track_b + w2 + SPACE
     upper = track_a + h2 + SPACE

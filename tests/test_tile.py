@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from conftest import need
-from snevo import models, netlist, plate, spiral, tile
+from snevo import models, netlist, plate, record, spiral, tile
+from snevo.layout import core as core_layout
 from snevo.layout import layers as L
 from snevo.layout import tile as tile_layout
 
@@ -255,6 +256,38 @@ def test_closed_frame_by_hand(sizing):
     reflected = (omega * found["mutual_h"]) ** 2 / complex(found["ring_ohm"], omega * found["ring_h"])
     assert found["added_ohm"] == pytest.approx(reflected.real, rel=1e-9)
     assert found["lost_h"] == pytest.approx(-reflected.imag / omega, rel=1e-9)
+
+
+# LEAD CLEARANCE BESIDE THE CORE
+
+def lowered_gates(pins, by):
+    """The core's pins with both gate pads moved down by nm."""
+    moved = dict(pins)
+    for name in ("G1", "G2"):
+        moved[name] = [(x0, y0 - by, x1, y1 - by) for x0, y0, x1, y1 in pins[name]]
+    return moved
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (10, True)])
+def test_gate_and_l1_leads_clearance(sizing, extra, fails):
+    """Gate pads lowered until the gate leads' wide part sits SPACE from the L1 leads, and 10 nm past that."""
+    pins = core_layout.pins(sizing)
+    w1, w2 = (round(sizing["spirals"][key]["width_um"] * 1000) for key in ("l1", "l2"))
+    d1, g1 = pins["D1"][0], tile.side_pad(pins["G1"], True)
+    gap = ((g1[1] + g1[3]) // 2 - w2 // 2) - ((d1[1] + d1[3]) // 2 + w1 // 2)
+    moved = lowered_gates(pins, gap - tile.SPACE + extra)
+    if fails:
+        with pytest.raises(tile.TileError, match="would touch the L1 leads"):
+            tile.plan(sizing, moved)
+    else:
+        tile.plan(sizing, moved)
+
+
+def test_core_with_thin_gate_pads_is_refused():
+    """A core with no MIM bank has gate pads under 5 um tall, and full-width gate leads would short to the drains."""
+    thin = record.load("tests/cases/sizing_thin_gates.json")
+    with pytest.raises(tile.TileError, match="would touch the L1 leads"):
+        tile.plan_for(thin)
 
 
 def test_mirrored_pairs_couple_positively(plan, sizing):
