@@ -34,24 +34,27 @@ The search works over nine corners at 100 mV (snevo/corners.py). The model lines
 
 ## Result
 
-`make search JOBS=6` on the chip file, with the code of commit 8a8f320, screened 514,188 candidates over 27 device geometries and 23 spirals, and 10,669 passed. Rank 1 is 72 fingers of 30 um at 0.6 um (no MIM), L1 550 um with 3 turns of 28 um (8.0 nH) and L2 650 um with 5 turns of 28 um (20.2 nH). Its pre-layout transients, against the prediction:
+`make search JOBS=6` with the code of commit d7da8fd screened 514,188 candidates over 27 device geometries and 23 spirals, and 10,669 passed. The first 62 of them cannot be drawn as a tile. They have no MIM bank, so their gate pads are under 5 um tall, and the gate leads' full width would touch the L1 leads beside the core (section Tile below). Rank 63 is the first that can: 40 fingers of 40 um at 0.6 um with one MIM square, L1 600 um with 4 turns of 28 um (13.5 nH) and L2 550 um with 10 turns of 20 um (35.0 nH). Its pre-layout transients, against the prediction:
 
 | corner | (C7) Vdd(min) | swing | frequency | t90 | Idd |
 | --- | --- | --- | --- | --- | --- |
-| tt | 39.7 mV | 216.1 mV | 324.7 MHz | 0.027 us | 4945 uA |
-| ss | 42.1 mV | 196.6 mV | 324.1 MHz | 0.028 us | 4017 uA |
-| ff | 41.8 mV | 242.7 mV | 329.2 MHz | 0.032 us | 5922 uA |
-| ss_high | 45.0 mV | 180.6 mV | 320.2 MHz | 0.030 us | 4088 uA |
-| ss_low | 39.1 mV | 216.3 mV | 327.9 MHz | 0.026 us | 3908 uA |
-| ff_high | 44.4 mV | 218.6 mV | 324.1 MHz | 0.035 us | 6055 uA |
-| ff_low | 39.2 mV | 268.0 mV | 334.4 MHz | 0.029 us | 5763 uA |
-| ss_cold_high | 68.0 mV | 197.6 mV | 331.2 MHz | 0.049 us | 2660 uA |
-| ff_hot_high | 64.8 mV | no start | | | 10691 uA |
+| tt | 40.9 mV | 213.4 mV | 267.8 MHz | 0.032 us | 3638 uA |
+| ss | 43.5 mV | 190.4 mV | 265.6 MHz | 0.032 us | 2934 uA |
+| ff | 42.9 mV | 250.8 mV | 273.4 MHz | 0.039 us | 4369 uA |
+| ss_high | 47.6 mV | 171.3 mV | 261.1 MHz | 0.036 us | 3016 uA |
+| ss_low | 39.1 mV | 214.2 mV | 270.8 MHz | 0.029 us | 2821 uA |
+| ff_high | 46.6 mV | 214.4 mV | 266.5 MHz | 0.043 us | 4498 uA |
+| ff_low | 39.1 mV | 292.9 mV | 280.6 MHz | 0.035 us | 4210 uA |
+| ss_cold_high | 69.2 mV | 190.9 mV | 270.7 MHz | 0.057 us | 1888 uA |
+| ff_hot_high | 69.3 mV | no start | | | 7957 uA |
 
-- It misses the swing target at ss_high by 4.4 mV and does not start at ff_hot_high. Rank 2 (48 fingers of 30 um, L1 600 um with 4 turns, L2 600 um with 8 turns of 24 um) misses at ss (182.6 mV), ss_high (166.1 mV), ss_cold_high (175.4 mV) and ff_hot_high. Rank 1 is the nearer.
-- Drawn from its record in a scratch build, rank 1's tile is not sound. `make check-tile` finds D1 shorted to G1 and D2 to G2, and the tile breaks the via4 and met5 spacing rules in `signoff run --only lvs,drc`. The search checks only that the tile can be planned, so this candidate passed it. Its extracted core swings 149.5 mV at ss with high passives and 165.5 mV at ss (`make crossings` on that scratch build), and it does not start at ff, 85 C with high passives.
-- Bisected at ss it gives 49.71 mV against 42.07 mV by (C7), and its start-up source voltage is 48.64 mV by (C7), against 51.30 mV for the starting point.
-- The screen does not predict swing, so the ranking cannot see the 185 mV target, and (C7) predicts a start at ff_hot_high where the transient shows none. (C7) takes the bias at VG = VD = VDD. At ff and 85 C the stage draws several mA, and L1's DC resistance takes tens of mV from the drains. We tried the bias with that drop in the prediction, and it moved the network pole at tt 5% off ngspice's pole-zero analysis of the schematic (tests/test_predict.py), so it is not in.
+- It misses the swing target at ss_high by 13.7 mV and does not start at ff_hot_high. The fallback, rank 65 (32 fingers of 40 um, L1 650 um with 4 turns), misses as well, and rank 63 is the nearer.
+- Bisected at ss it gives 49.71 mV against 43.55 mV by (C7). Its start-up source voltage is 48.66 mV by (C7), against 51.30 mV for the starting point.
+- The screen does not predict swing, so the ranking cannot see the 185 mV target, and (C7) predicts a start at ff_hot_high where the transient shows none. (C7) takes the bias at VG = VD = VDD. At ff and 85 C the stage draws several mA, and L1's DC resistance takes tens of mV from the drains. We tried putting that drop into the prediction. It moved the network pole at tt 5% away from ngspice's pole-zero analysis of the schematic (tests/test_predict.py), so we left it out.
+
+## Tile
+
+The first search, before the tile plan checked it, took the candidate with no MIM (72 fingers of 30 um, L1 550 um with 3 turns, L2 650 um with 5 turns). Drawn in a scratch build, `make check-tile` found D1 shorted to G1 and D2 to G2, and signoff's DRC found via4 and met5 spacing errors. The L2 lead runs 28 um wide down to the gate's height beside the core, and there it overlapped the L1 lead into the drain's side. snevo/tile.py now refuses such a core, and the search skips it without counting it as a fallback. Extracted, that core swung 149.5 mV at ss with high passives and 165.5 mV at ss (`make crossings` on the scratch build).
 
 ## Run time
 
