@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all build sizing search crossings netlist gds extract check-layout check-spirals check-tile signoff test venv clean
+.PHONY: all build sizing crossings netlist gds extract check-layout check-spirals check-tile signoff test venv clean
 
 all: signoff
 
@@ -22,15 +22,13 @@ $(PYTHON): requirements.txt
 # SIZING, NETLISTS AND LAYOUT
 sizing: $(BUILD)/sizing.json
 
+# The search over the nine corners, JOBS workers, its pre-layout transients in build/CHIP/rank_N/
 # snevo/spiral.py is left out on purpose. The netlist and layout steps compute the spiral models from the
-# record's geometry, so a change to the model, spiral_q_halved's among them, never remakes the sizing.
-$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py snevo/corners.py | $(PYTHON)
-	$(PYTHON) -m snevo.sizing configs/$(CHIP).yaml $@
-
-# The sizing search over the nine corners, with its pre-layout transients; not yet what the chip is built from
+# record's geometry, so a change to the model, spiral_q_halved's among them, never remakes the sizing. The
+# modules that only confirm the choice (netlist, tile, batch, bench, record) are left out for the same reason.
 JOBS ?= 2
-search: | $(PYTHON)
-	$(PYTHON) -m snevo.sizing configs/$(CHIP).yaml $(BUILD)/search/sizing.json --search -j $(JOBS)
+$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py snevo/corners.py | $(PYTHON)
+	$(PYTHON) -m snevo.sizing configs/$(CHIP).yaml $@ -j $(JOBS)
 
 # The crossings study on the extracted core, eleven cases of process, passives, temperature and supply
 crossings: netlist extract | $(PYTHON)

@@ -51,17 +51,6 @@ MIM_AREA_F_PER_UM2 = {"typical": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
 SHEETS = {"typical": spiral.TYPICAL, "high": spiral.HIGH, "low": spiral.LOW}
 
 
-# STARTING POINT
-# The signed-off sizes, chosen by hand from pre-layout start-up runs. `make sizing` writes these until a searched
-# candidate meets the targets after confirmation; `--search` runs the search.
-STARTING = {
-    "teg": {"device": "sky130_fd_pr__nfet_03v3_nvt", "length_um": 0.65, "finger_width_um": 40.0, "fingers": 40,
-            "mim_units": 1,
-            "l1": {"outer_um": 550.0, "turns": 5, "width_um": 28.0, "spacing_um": 2.0},
-            "l2": {"outer_um": 550.0, "turns": 8, "width_um": 16.0, "spacing_um": 2.0}},
-}
-
-
 class SizingError(RuntimeError):
     """A chip file that leaves nothing to search, or a search that cannot run."""
 
@@ -481,33 +470,6 @@ def search(chip, folder, jobs=1):
     return record
 
 
-def size(chip, folder):
-    """The record of the chip's starting point, checked against the chip's limits, band and self-resonance rule."""
-    start = STARTING.get(chip["chip"])
-    if not start:
-        raise SizingError(f"there is no starting point for the chip {chip['chip']!r}")
-    target_hz = chip["frequency"]["target_mhz"] * 1e6
-    limits = chip["spirals"]
-    geometries = {name: spiral.Geometry(**start[name]) for name in ("l1", "l2")}
-    for name, geometry in geometries.items():
-        if geometry.outer_um > limits["max_outer_um"]:
-            raise SizingError(f"spiral {name} is {geometry.outer_um:g} um, over the chip's {limits['max_outer_um']:g} um")
-        try:
-            spiral.check_resonance(spiral.model(geometry, target_hz, spiral.TYPICAL, limits["min_width_um"],
-                                                limits["min_spacing_um"]), target_hz, RESONANCE_RATIO)
-        except spiral.SpiralError as error:
-            raise SizingError(f"spiral {name}: {error}") from None
-    candidate = Candidate(start["device"], start["length_um"], start["finger_width_um"], start["fingers"],
-                          start["mim_units"], geometries["l1"], geometries["l2"])
-    record = build_record(chip, candidate, Path(folder))
-    record["provisional"] = True
-    low, high = config.band_mhz(chip)
-    predicted = [entry["frequency_c4_mhz"] for entry in record["corners"].values()]
-    if not all(low <= frequency <= high for frequency in predicted):
-        raise SizingError(f"the predicted frequencies {[round(f) for f in predicted]} MHz leave the band {low:g} to {high:g} MHz")
-    return record
-
-
 # REPORT
 
 PREDICTED = ("vdd_min_c7_mv", "vdd_min_network_mv", "vdd_min_13_mv", "vdd_min_c9_mv")
@@ -519,20 +481,17 @@ def _cell(value, form=".1f"):
 
 def report(record):
     search = record["search"]
-    if "counts" in search:
-        counts = search["counts"]
-        lines = [f"search for {record['chip']}: {counts['screened']} candidates screened over {counts['devices']} device "
-                 f"geometries and {counts['spirals']} spirals, {counts['passed']} passed, rank {search['rank']} chosen"]
-    else:
-        lines = [f"sizing of {record['chip']} from its starting point"]
+    counts = search["counts"]
+    lines = [f"sizing of {record['chip']}: {counts['screened']} candidates screened over {counts['devices']} device "
+             f"geometries and {counts['spirals']} spirals, {counts['passed']} passed, rank {search['rank']} chosen"]
     lines.append(f"  {record['device']}, {record['fingers']} fingers of {record['finger_width_um']:g} um x "
                  f"{record['length_um']:g} um per stage, {record['dummies']} dummy at each end, MIM {record['mim']['units']} x "
                  f"{record['mim']['width_um']:g} x {record['mim']['length_um']:g} um")
     lines.append(f"  spirals, series R typical and high with crowding at {record['prediction']['crowding_mhz']:.1f} MHz and at DC:")
     for name, figures in record["spiral_models"].items():
         lines.append(f"  {name} {record['spirals'][name]}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
-    transients = search.get("transients", {})
-    lines.append("  per corner, predicted" + (" against the pre-layout startup transients:" if transients else ":"))
+    transients = search["transients"]
+    lines.append("  per corner, predicted against the pre-layout startup transients:")
     lines.append("    corner        Vdd(min) C7  Idd there   f pole   Idd 100 mV |  swing     freq      t90      Idd  osc")
     for name, entry in search["corners"].items():
         run = transients.get(name) or {}
@@ -540,11 +499,11 @@ def report(record):
                      f"{entry['frequency_pole_mhz']:6.1f} MHz {entry['idd_ua']:7.0f} uA | "
                      f"{_cell(run.get('swing_mv')):>6} {_cell(run.get('freq_mhz')):>8} {_cell(run.get('t90_us'), '.4f'):>8} "
                      f"{_cell(run.get('idd_ua'), '.0f'):>8} {_cell(run.get('osc'), '.0f'):>4}")
-    if vmin := search.get("vmin"):
-        lines.append(f"  Vdd(min) at {vmin['corner']}: {vmin['vdd_min_mv']:.2f} mV bisected, {vmin['predicted_mv']:.2f} mV by (C7)")
+    vmin = search["vmin"]
+    lines.append(f"  Vdd(min) at {vmin['corner']}: {vmin['vdd_min_mv']:.2f} mV bisected, {vmin['predicted_mv']:.2f} mV by (C7)")
     lines.append(f"  start-up source voltage {search['source_voltage_mv']:.2f} mV by (C7) with "
                  f"{search['source_resistance_ohm']:g} ohm")
-    for missed in search.get("shortfalls", []):
+    for missed in search["shortfalls"]:
         lines.append(f"  target missed: {missed['target']} at {missed['corner']}, {missed['figure']}")
     lines.append("  predicted Vdd(min) in mV at the locked corners, worst " + record["prediction"]["worst_corner"] + ":")
     lines.append("    corner     (C7)  network     (13)     (C9)")
@@ -559,21 +518,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config")
     parser.add_argument("out")
-    parser.add_argument("--search", action="store_true", help="search the design space in place of the starting point")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="workers for the screen and the transients")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    chip = config.load(args.config)
-    if args.search:
-        record = search(chip, out.parent, args.jobs)
-    else:
-        record = size(chip, out.parent / "device")
+    record = search(config.load(args.config), out.parent, args.jobs)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(record, indent=2) + "\n")
     text = report(record)
     report_folder = out.parent / "report"
     report_folder.mkdir(parents=True, exist_ok=True)
-    (report_folder / ("search.txt" if args.search else "sizing.txt")).write_text(text + "\n")
+    (report_folder / "sizing.txt").write_text(text + "\n")
     print(text)
 
 

@@ -1,10 +1,14 @@
 import json
+import math
+from pathlib import Path
 
 import pytest
 
-from snevo import config, corners, device, record, sizing
+from snevo import config, corners, device, record, spiral
+from snevo import sizing as sizing_module
 
 CHIP = "configs/teg.yaml"
+BUILD = Path("build/teg")
 
 
 def test_record_matches_the_chip(sizing):
@@ -30,12 +34,6 @@ def test_chip_file_errors(tmp_path):
         config.load(tmp_path / "noload.yaml")
 
 
-def test_unknown_chip_fails(tmp_path):
-    chip = config.load(CHIP) | {"chip": "nokit"}
-    with pytest.raises(sizing.SizingError):
-        sizing.size(chip, tmp_path)
-
-
 def test_record_errors(tmp_path):
     with pytest.raises(record.RecordError):
         record.load(tmp_path / "none.json")
@@ -52,31 +50,48 @@ def test_record_errors(tmp_path):
             record.load(tmp_path / "broken.json")
 
 
+def chosen(sizing):
+    """The record's sizes as a Candidate."""
+    return sizing_module.Candidate(sizing["device"], sizing["length_um"], sizing["finger_width_um"], sizing["fingers"],
+                                   sizing["mim"]["units"], *(spiral.Geometry(**sizing["spirals"][name]) for name in ("l1", "l2")))
+
+
 @pytest.mark.parametrize("margin, fails", [(1.0, True), (-1.0, False)])
-def test_band_edge_just_past_and_just_inside(tmp_path, margin, fails):
-    """The lowest predicted frequency against a band whose lower edge sits 1 MHz above or below it, same target."""
+def test_band_edge_just_past_and_just_inside(sizing, margin, fails):
+    """The chosen candidate against a band whose lower edge sits 1 MHz above or below its lowest pole frequency."""
     chip = config.load(CHIP)
-    lowest = min(entry["frequency_c4_mhz"] for entry in sizing.size(chip, tmp_path / "first")["corners"].values())
-    target = chip["frequency"]["target_mhz"]
-    chip["frequency"]["tolerance_pct"] = 100 * (1 - (lowest + margin) / target)
-    if fails:
-        with pytest.raises(sizing.SizingError, match="leave the band"):
-            sizing.size(chip, tmp_path / "second")
-    else:
-        assert sizing.size(chip, tmp_path / "second")["fingers"] == 40
+    candidate = chosen(sizing)
+    target_hz = chip["frequency"]["target_mhz"] * 1e6
+    fingers_at = sizing_module.fingers_of(chip, candidate, BUILD / "device")
+    models_at = {(name, corner.name): sizing_module.spiral_at(getattr(candidate, name), corner, target_hz)
+                 for name in ("l1", "l2") for corner in corners.SEARCH}
+    lowest = min(stage.pole(0.1).imag / (2e6 * math.pi)
+                 for stage in sizing_module.stages_of(chip, candidate, fingers_at, target_hz).values())
+    found = sizing_module.judge(chip, candidate, fingers_at,
+                                lambda corner: (models_at[("l1", corner.name)], models_at[("l2", corner.name)]),
+                                corners.SEARCH, 0.1, (lowest + margin, 1e4), 5.0)
+    assert (found is None) == fails
 
 
 @pytest.mark.parametrize("scale, fails", [(1.001, True), (0.999, False)])
-def test_self_resonance_rule_just_past_and_just_inside(tmp_path, scale, fails):
-    """A target at half of L2's self-resonance, 0.1% above or below it."""
+def test_self_resonance_rule_just_past_and_just_inside(sizing, scale, fails):
+    """A target at half of L2's self-resonance, 0.1% above or below it: L2 leaves the spirals searched, or every
+    spiral kept resonates above twice the target."""
     chip = config.load(CHIP)
-    resonance = sizing.size(chip, tmp_path / "first")["spiral_models"]["l2"]["self_resonance_mhz"]
-    chip["frequency"]["target_mhz"] = resonance / 2 * scale
+    resonance = sizing["spiral_models"]["l2"]["self_resonance_mhz"]
+    target = resonance / 2 * scale
+    chip["frequency"]["target_mhz"] = target
+    options = sizing_module.spiral_options(chip, target * 1e6)
+    assert all(spiral.model(one).self_resonance_hz() >= 2 * target * 1e6 for one in options)
     if fails:
-        with pytest.raises(sizing.SizingError, match="spiral l2: .*self-resonance"):
-            sizing.size(chip, tmp_path / "second")
-    else:
-        assert sizing.size(chip, tmp_path / "second")["spiral_models"]["l2"]["self_resonance_mhz"] == pytest.approx(resonance)
+        assert spiral.Geometry(**sizing["spirals"]["l2"]) not in options
+
+
+def test_no_spiral_within_the_limits_fails():
+    chip = config.load(CHIP)
+    chip["frequency"]["target_mhz"] = 5000
+    with pytest.raises(sizing_module.SizingError, match="no spiral within"):
+        sizing_module.spiral_options(chip, 5e9)
 
 
 def test_record_holds_the_prediction(sizing):
@@ -106,7 +121,7 @@ def entry(voltage, figures=None):
 @pytest.mark.parametrize("first, second", [(50.0, 52.0), (52.0, 50.0)])
 def test_lowest_source_voltage_is_taken(first, second):
     chip = config.load(CHIP)
-    chosen, missed = sizing.pick([entry(first), entry(second)], chip)
+    chosen, missed = sizing_module.pick([entry(first), entry(second)], chip)
     assert chosen["source_voltage_mv"] == 50.0 and missed == []
 
 
@@ -122,9 +137,9 @@ def test_candidate_just_past_a_target_is_rejected(target, corner):
     name, value = PAST[target]
     figures = meeting_figures()
     figures[corner] = figures[corner] | {name: value}
-    chosen, _ = sizing.pick([entry(50.0, figures), entry(52.0)], chip)
+    chosen, _ = sizing_module.pick([entry(50.0, figures), entry(52.0)], chip)
     assert chosen["source_voltage_mv"] == 52.0
-    missed = sizing.shortfalls(chip, figures)
+    missed = sizing_module.shortfalls(chip, figures)
     assert [(found[0], found[1]) for found in missed] == [(target.split()[0], corner)]
 
 
@@ -133,7 +148,7 @@ def test_candidate_just_inside_a_target_is_kept(target):
     chip = config.load(CHIP)
     figures = meeting_figures()
     figures["ss_cold_high"] = figures["ss_cold_high"] | {PAST[target][0]: INSIDE[target]}
-    assert sizing.shortfalls(chip, figures) == []
+    assert sizing_module.shortfalls(chip, figures) == []
 
 
 def test_nearest_weighs_room_temperature_ahead():
@@ -143,7 +158,7 @@ def test_nearest_weighs_room_temperature_ahead():
     room["ss"] = room["ss"] | {"swing_mv": 180.0}
     cold["ss_cold_high"] = cold["ss_cold_high"] | {"swing_mv": 180.0}
     for order in ([entry(50.0, room), entry(52.0, cold)], [entry(52.0, cold), entry(50.0, room)]):
-        chosen, missed = sizing.pick(order, chip)
+        chosen, missed = sizing_module.pick(order, chip)
         assert chosen["source_voltage_mv"] == 52.0 and missed[0][1] == "ss_cold_high"
 
 
@@ -151,9 +166,9 @@ def test_failed_run_is_a_shortfall():
     chip = config.load(CHIP)
     figures = meeting_figures()
     figures["ff"] = {"error": "ngspice failed"}
-    assert [found[0] for found in sizing.shortfalls(chip, figures)] == ["run"]
-    with pytest.raises(sizing.SizingError):
-        sizing.pick([], chip)
+    assert [found[0] for found in sizing_module.shortfalls(chip, figures)] == ["run"]
+    with pytest.raises(sizing_module.SizingError):
+        sizing_module.pick([], chip)
 
 
 def test_source_voltage_by_hand(sizing):

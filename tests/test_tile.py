@@ -24,6 +24,17 @@ def plan(sizing):
 
 
 @pytest.fixture(scope="module")
+def hand():
+    """The starting point's record (tests/cases/sizing_teg.json), whose leads the hand calculations follow."""
+    return record.load("tests/cases/sizing_teg.json")
+
+
+@pytest.fixture(scope="module")
+def hand_plan(hand):
+    return tile.plan_for(hand)
+
+
+@pytest.fixture(scope="module")
 def top(sizing):
     library = tile_layout.build(sizing)
     return next(cell for cell in library.cells if cell.name == tile_layout.TOP)
@@ -39,8 +50,9 @@ def model(plan, name):
 
 # LEAD MODEL BY HAND
 
-def test_drain_lead_by_hand(plan, sizing):
+def test_drain_lead_by_hand(hand_plan, hand):
     """d1_l1a is an L of 28 um stacked met4 and met5 over the field, from L1a's N pad up and over onto D1's left side."""
+    plan, sizing = hand_plan, hand
     width = sizing["spirals"]["l1"]["width_um"]
     assert width == 28
     upright, across = (piece.area for piece in lead(plan, "d1_l1a").pieces)
@@ -91,8 +103,9 @@ def test_bar_inductance_by_hand():
     assert tile.bar_inductance(10, 10) == 0.0
 
 
-def test_drain_coupling_by_hand(plan, sizing):
+def test_drain_coupling_by_hand(hand_plan, hand):
     """D1 to D2: the crossing of the two L2 drain leads and their tracks' facing edges, 3 um apart."""
+    plan, sizing = hand_plan, hand
     assert sizing["spirals"]["l2"]["width_um"] == 16 and tile.SPACE == 3000
     # One crossing, 16 um over 16 um, met5 over met4: area, the met5 lead's edges over the met4 one, the met4 one's under it
     crossing = 16 ** 2 * 68.33e-18 + 2 * 16 * 82.82e-18 + 2 * 16 * 46.98e-18

@@ -13,7 +13,7 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 | `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml` |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make search JOBS=N` runs the sizing search over the nine corners of doc/sizing.md into build/teg/search/, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/teg/report/crossings.md. Neither is what the chip is built from yet. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py alone, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/teg/report/crossings.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -29,13 +29,9 @@ The core's own ports are these and the drains D1 and D2, each with one L1 to VDD
 
 esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are cells of their own (doc/spiral.md), with ports P, N and VSS. The benches simulate the extracted core with the tile's lead model and the spirals' mutual inductance (snevo/tile.py), the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1. The extracted core is Magic's R and C netlist from `signoff extract`, with each net's resistors reduced to a tree by snevo/reduce.py (`make extract`), since Magic's own network takes about 18 minutes of CPU a run.
 
-## Provisional numbers
+## Sizing
 
-The sizing is a first version. These numbers are starting points from pre-layout start-up runs and will be replaced by the full search:
-
-- the device length (0.65 um), finger width (40 um), finger count (40 a stage) and MIM bank (one 10 um square a gate) in snevo/sizing.py
-- the spiral geometries (L1 550 um outer with 5 turns of 28 um, L2 550 um outer with 8 turns of 16 um, both at 2 um spacing)
-- the frequency by (C4), which reads 8 to 12% above the settled one, since (C4) leaves out the gate-drain and drain capacitance (doc/device.md, section Frequency)
+`make sizing` searches the design space from configs/teg.yaml alone (doc/sizing.md). The search's grid of lengths, finger widths and counts, MIM units and spiral geometries is in snevo/sizing.py. The (C4) frequency reads 8 to 12% above the settled one, since (C4) leaves out the gate-drain and drain capacitance (doc/device.md, section Frequency), so the search screens the band with the network's pole.
 
 The most that the multiplier may load each gate with (configs/teg.yaml, gate_load) is the chip team's figure, and the benches hold the core to it.
 

@@ -12,19 +12,19 @@ esilro_core is the active part of the two-stage enhanced-swing inductive-load ri
 
 ## Sizing
 
-The numbers are the first sizing's (build/teg/sizing.json, written by `make sizing`) and are provisional.
+The sizes come from the search (`make sizing`, doc/sizing.md), which takes the nearest candidate since none meets every target.
 
 | item | value |
 | --- | --- |
-| device | nfet_03v3_nvt, L = 0.65 um |
+| device | nfet_03v3_nvt, L = 0.6 um |
 | fingers a stage | 40 of 40 um, drawn as two rows of 20 um, one dummy at each end of each row |
 | MIM bank a gate | one cap_mim_m3_1 of 10 um x 10 um |
-| L1 | 550 um outer, 5 turns of 28 um, 14.5 nH, 5.9 ohm with crowding, 3.2 pF of plate |
-| L2 | 550 um outer, 8 turns of 16 um, 38.8 nH, 15.1 ohm with crowding, 3.2 pF of plate |
+| L1 | 600 um outer, 4 turns of 28 um, 13.5 nH, 5.7 ohm with crowding, 3.1 pF of plate |
+| L2 | 550 um outer, 10 turns of 20 um, 35.0 nH, 12.7 ohm with crowding, 3.8 pF of plate |
 | gate load | 0.5 pF and 20 kohm on each gate, the most that the chip file allows |
-| cell | 86.96 um x 57.18 um, 4972 um2 |
+| cell | 82.76 um x 57.18 um |
 
-We moved from the plan's 0.5 um length to 0.65 um. At 0.5 um the native device is near strong inversion at 100 mV, and the plan's core stopped starting when the review's gate load, substrate loss or crossing resistance was added (doc/design_review.rst, rows 11 to 13). The longer device has a higher gms/gmd, and 0.65 um lies inside one model bin, away from the bin edge at 0.6 um. The smaller L1 and L2 keep the frequency in its band with the larger gate capacitance. The spiral cells brought the present spirals, since the first L2 (600 um, 12 turns of 20 um) resonated under twice the target (doc/spiral.md, section Geometries tried).
+The starting point that the chip was signed off with before the search had L = 0.65 um, L1 550 um with 5 turns of 28 um and L2 550 um with 8 turns of 16 um. The Tile, Start-up figures, Growth rate and Vdd(min) sections below hold that core's figures at the commits they name, and section Crossings compares both.
 
 ## Tile
 
@@ -115,7 +115,7 @@ Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit 035d
 
 ## Crossings
 
-`make crossings JOBS=8` runs the startup bench on the extracted core with the tile at eleven cases (snevo/corners.py), with the spiral and lead models at each case's res and temperature. The figures below come from that command with the code of commit 8a8f320. The core is the starting point, since the search's choice is not yet built (doc/sizing.md). The table after the search is still to come.
+`make crossings JOBS=8` runs the startup bench on the extracted core with the tile at eleven cases (snevo/corners.py), with the spiral and lead models at each case's res and temperature. The figures below come from that command with the code of commit 8a8f320. The first table is the starting point's, before the search.
 
 | case | swing | frequency | t90 | Idd |
 | --- | --- | --- | --- | --- |
@@ -131,7 +131,23 @@ Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit 035d
 | ff, 85 C, res and cap high | no start | | | 7132 uA |
 | ff, 85 C, res and cap high, 60 mV | no start | | | 3928 uA |
 
-- ss with high passives stays under B2. ff at 85 C with high passives does not start, at 100 mV or at 60 mV. Both are listed in signoff/pending.
+After the search the same command, on the searched core with the code of commit d7da8fd and the search made the chip's sizing, gives:
+
+| case | swing | frequency | t90 | Idd |
+| --- | --- | --- | --- | --- |
+| tt | 185.3 mV | 254.5 MHz | 0.038 us | 3745 uA |
+| ss | 165.7 mV | 253.1 MHz | 0.038 us | 2998 uA |
+| ff | 216.3 mV | 259.4 MHz | 0.048 us | 4499 uA |
+| ss, res and cap high | 147.6 mV | 248.7 MHz | 0.044 us | 3061 uA |
+| ss, res and cap low | 188.1 mV | 258.0 MHz | 0.034 us | 2899 uA |
+| ff, res and cap high | 183.1 mV | 252.2 MHz | 0.056 us | 4640 uA |
+| ff, res and cap low | 254.8 mV | 266.4 MHz | 0.041 us | 4337 uA |
+| ss, -40 C, res and cap high | 167.7 mV | 259.5 MHz | 0.073 us | 1885 uA |
+| ss, -40 C | 179.9 mV | 261.2 MHz | 0.063 us | 1835 uA |
+| ff, 85 C, res and cap high | no start | | | 7677 uA |
+| ff, 85 C, res and cap high, 60 mV | no start | | | 4240 uA |
+
+- The searched core gains 2.5 to 17.6 mV at every case that starts but one. ss at -40 C with typical passives reads 0.4 mV lower. ss with high passives still stays under B2, by 2.4 mV, and ff at 85 C with high passives still does not start, at 100 mV or at 60 mV. Both are listed in signoff/pending, and ff with high passives at 27 C is now a corner of the chip's configuration.
 - With the spiral models following temperature, ss at -40 C with high passives swings 165.2 mV. The plan's 125.4 mV came with models that kept their 27 C resistance, which at -40 C is about 24% too high.
 
 ## Growth rate and t90

@@ -1,10 +1,10 @@
 # Sizing
 
-snevo/sizing.py writes the sizing record that the netlists, the layout and the benches are built from. `make sizing` writes the chip's starting point, the sizes that the thermoelectric chip is signed off with. `make search JOBS=N` runs the search over the chip file alone into build/CHIP/search/. The search is built, but its choice is not yet what the chip is built from, because no candidate it confirmed meets the targets (below). That stays open in signoff/pending.
+snevo/sizing.py writes the sizing record that the netlists, the layout and the benches are built from. `make sizing JOBS=N` runs the search over the chip file alone, and the chip is built and signed off from its choice. No candidate it confirmed meets every target, so it takes the nearest, as the plan asks. The misses are listed in signoff/pending.
 
 ## Record
 
-Both paths write the same record. Beside the sizes it holds the (C7) and network predictions at tt, ss and ff at 27 C, which the vmin bench reads, and a search section with the nine corners below.
+Beside the sizes it holds the (C7) and network predictions at tt, ss and ff at 27 C, which the vmin bench reads, and a search section with the nine corners below.
 
 - Per corner, the (C7) Vdd(min), the supply current there, the network pole's frequency and the current at 100 mV.
 - The start-up source voltage, Vdd(min) + Idd(Vdd(min)) x R, with Vdd(min) at the worst of tt, ss and ff and R the harvester's source resistance from the chip file.
@@ -34,7 +34,7 @@ The search works over nine corners at 100 mV (snevo/corners.py). The model lines
 
 ## Result
 
-`make search JOBS=6` with the code of commit d7da8fd screened 514,188 candidates over 27 device geometries and 23 spirals, and 10,669 passed. The first 62 of them cannot be drawn as a tile. They have no MIM bank, so their gate pads are under 5 um tall, and the gate leads' full width would touch the L1 leads beside the core (section Tile below). Rank 63 is the first that can: 40 fingers of 40 um at 0.6 um with one MIM square, L1 600 um with 4 turns of 28 um (13.5 nH) and L2 550 um with 10 turns of 20 um (35.0 nH). Its pre-layout transients, against the prediction:
+`make search JOBS=6` with the code of commit d7da8fd (now `make sizing`, which gives the same choice) screened 514,188 candidates over 27 device geometries and 23 spirals, and 10,669 passed. The first 62 of them cannot be drawn as a tile. They have no MIM bank, so their gate pads are under 5 um tall, and the gate leads' full width would touch the L1 leads beside the core (section Tile below). Rank 63 is the first that can: 40 fingers of 40 um at 0.6 um with one MIM square, L1 600 um with 4 turns of 28 um (13.5 nH) and L2 550 um with 10 turns of 20 um (35.0 nH). Its pre-layout transients, against the prediction:
 
 | corner | (C7) Vdd(min) | swing | frequency | t90 | Idd |
 | --- | --- | --- | --- | --- | --- |
@@ -58,4 +58,4 @@ The first search, before the tile plan checked it, took the candidate with no MI
 
 ## Run time
 
-The screen alone, with the device runs cached, took 37 s of wall time and 4.0 minutes of CPU on 8 workers (`time` on a script that calls the screen). That is about 9 s of CPU for each device geometry and its 19,044 candidates. The whole `make search JOBS=6` took about 7 minutes of wall time, most of it the two batches of nine startup runs and the vmin session's ten steps, which we did not time one by one. On one core the screen is thus well under the transients. The search does not run in CI while the chip is built from its starting point.
+The screen alone, with the device runs cached, took 37 s of wall time and 4.0 minutes of CPU on 8 workers (`time` on a script that calls the screen). That is about 9 s of CPU for each device geometry and its 19,044 candidates. The whole `make search JOBS=6` took about 7 minutes of wall time, most of it the two batches of nine startup runs and the vmin session's ten steps, which we did not time one by one. On one core the screen is thus well under the transients. In CI the search runs once, before the tests, with one worker a core.
