@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, and rows 23, 25, 26 and 28 to 33 came with the sizing search, which is built but not yet what the chip is built from.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, and rows 23, 25, 26 and 28 to 33 came with the sizing search.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -127,8 +127,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 23
      - Search transients on the CI path and out of the budget. Fault builds would remake the sizing, and each confirmed candidate costs nine startup runs.
      - high
-     - No fault build remakes the sizing (row 22). The search confirms the best screened candidate, falls back once at most, and bisects only the chosen one at its predicted worst corner. It runs as ``make search`` and is not on the CI path while the chip is built from its starting point.
-     - doc/sizing.md, section Run time.
+     - No fault build remakes the sizing (row 22). The search confirms the best screened candidate, falls back once at most, and bisects only the chosen one at its predicted worst corner. .ci/run builds before the tests, so the search runs once a chip.
+     - doc/sizing.md, section Run time; doc/ci_budget.md.
    * - 24
      - The startup bench's 50 mV osc floor is no Vdd(min) criterion. The extracted core keeps oscillating at 60 mV on tt with a swing under that floor, so osc reads 0, and S1 is missed, although its Vdd(min) is 57.9 mV.
      - medium
@@ -137,8 +137,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 25
      - The hand-sized core fails at the crossings of passives and temperature.
      - high
-     - The search works over nine corners that hold these crossings (doc/sizing.md), and ``make crossings`` reruns the study on the extracted core (doc/esilro_teg.md, section Crossings). The core that the chip is built from still misses B2 at ss with high passives (140.9 mV) and does not start at ff, 85 C with high passives, both listed in signoff/pending.
-     - ``make crossings``.
+     - The search works over nine corners that hold these crossings (doc/sizing.md), and ``make crossings`` reruns the study on the extracted core (doc/esilro_teg.md, section Crossings). The searched core swings more at most cases, but still misses B2 at ss with high passives (147.6 mV) and does not start at ff, 85 C with high passives. Both are listed in signoff/pending.
+     - ``make crossings``; signoff at ff with high passives.
    * - 26
      - Least current is the wrong objective for a cold start.
      - medium
@@ -152,8 +152,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 28
      - A stretch row at ff, 85 C and high passives needs a binding corner.
      - high
-     - Open. ss and ff with high passives are not corners of signoff/esilro_teg.toml yet, since the core misses B2 at ss with high passives and a pending B2 row would hide B2 at the locked corners. Listed in signoff/pending.
-     - none yet.
+     - signoff/esilro_teg.toml adds ff with res and cap high at 27 C as a corner, so S1 and S2 run there, and the project's own stretch row P2 covers 60 mV at 85 C. ss with high passives is not added while the core misses B2 there.
+     - signoff run at ff_high.
    * - 29
      - Spiral and lead models do not follow temperature.
      - high
@@ -162,7 +162,7 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 30
      - CI budget understated.
      - high
-     - One fallback at most and one vmin session. The search is not in CI yet, and the two-core measurement with both chips comes with the PV chip.
+     - One fallback at most and one vmin session. The two-core measurement with both chips comes with the PV chip.
      - doc/sizing.md, section Run time.
    * - 31
      - The PV spiral limit conflicts with the self-resonance target.
@@ -173,7 +173,7 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - CI cannot bisect every candidate for the objective.
      - high
      - The search ranks on the (C7) prediction and bisects the chosen candidate at its predicted worst corner, and the sizing report gives both.
-     - the search report (build/CHIP/search/report/search.txt); B6.
+     - the sizing report (build/CHIP/report/sizing.txt); B6.
    * - 33
      - Three smaller slips: B5 only at tt, ss and ff, the reducer's check at ss, and ss at -40 C with high passives missing from the search.
      - low

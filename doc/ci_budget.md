@@ -40,7 +40,7 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 | B6 | 30 | ten transients in one ngspice session per corner, about 7.8 s each on the extracted core, since the session saves only the two gate voltages |
 | faults | 9 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. spiral_q_halved runs B1 at three corners after `make netlist`, and spiral_q_halved_model runs the spiral model's hand-calculation tests. poly_space_cut runs DRC and l2_tap_short LVS, both on all four cells, the two layout faults run the own check, and the two tile faults run `make check-tile` after `make gds`. l2_tap_short_swing stops at its build |
 
-That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time. The spiral cells add two drawn cells to DRC, LVS and pex, the unit tests of the spiral model, layout and check, and `make check-spirals`, together under 2 minutes of CPU. The tile adds a fourth cell to DRC, whose two decks take about 36 s more wall time, the same again in poly_space_cut's build, a failing LVS and pex of the tile (about 10 s), the tile's tests (the stand-in check and its fault builds about 10 s, the lead model's Magic comparison 2 s), and 13 own checks and builds in the fault entries, together about 5 minutes of CPU. One extracted startup run at tt took 12.1 s of CPU with the tile's model and 13.0 s without it (`python -m snevo.bench` on build/teg/bench/startup.sp and on the study's design_without_leads deck, at 28f14be), so the lead model costs nothing that we could measure. The spiral check's loop, via4 and port duties add about 0.3 s a cell, and their three fault entries each rebuild the layout and run `make check-spirals`, about 2.4 s of wall time and 4.4 s of CPU each (timed on a patched copy with /usr/bin/time), under 15 s in all. The batch runner's tests add two extracted startup runs at ss with cold high passives (about 13 s of CPU each, by snevo.batch's own progress lines), and the temperature tests of the spiral and lead models a handful of ngspice operating points. `make search` and `make crossings` are not in CI.
+That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time. The spiral cells add two drawn cells to DRC, LVS and pex, the unit tests of the spiral model, layout and check, and `make check-spirals`, together under 2 minutes of CPU. The tile adds a fourth cell to DRC, whose two decks take about 36 s more wall time, the same again in poly_space_cut's build, a failing LVS and pex of the tile (about 10 s), the tile's tests (the stand-in check and its fault builds about 10 s, the lead model's Magic comparison 2 s), and 13 own checks and builds in the fault entries, together about 5 minutes of CPU. One extracted startup run at tt took 12.1 s of CPU with the tile's model and 13.0 s without it (`python -m snevo.bench` on build/teg/bench/startup.sp and on the study's design_without_leads deck, at 28f14be), so the lead model costs nothing that we could measure. The spiral check's loop, via4 and port duties add about 0.3 s a cell, and their three fault entries each rebuild the layout and run `make check-spirals`, about 2.4 s of wall time and 4.4 s of CPU each (timed on a patched copy with /usr/bin/time), under 15 s in all. The batch runner's tests add two extracted startup runs at ss with cold high passives (about 13 s of CPU each, by snevo.batch's own progress lines), and the temperature tests of the spiral and lead models a handful of ngspice operating points. The sizing search now runs once in CI, inside `make build` before the tests: its screen took 4.0 minutes of CPU on 8 workers, and its 18 pre-layout startup runs and one vmin session run besides (doc/sizing.md, section Run time). The ff_high corner adds a startup run, a vmin session, the stretch runs and the fault rows there. We have not yet measured the whole job on two cores with these. `make crossings` is not in CI.
 
 ## Projection
 

@@ -24,6 +24,18 @@ The sizes come from the search (`make sizing`, doc/sizing.md), which takes the n
 | gate load | 0.5 pF and 20 kohm on each gate, the most that the chip file allows |
 | cell | 82.76 um x 57.18 um |
 
+`signoff run signoff/esilro_teg.toml` in CI at commit cbb90f6 gave, extracted with the tile at 100 mV:
+
+| corner | swing | frequency | t90 | Idd | Vdd(min) bisected | by (C7) | B6 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 185.3 mV | 254.5 MHz | 0.038 us | 3745 uA | 52.68 mV | 40.90 mV | -22.4% |
+| ss | 165.7 mV | 253.1 MHz | 0.038 us | 2998 uA | 54.90 mV | 43.55 mV | -20.7% |
+| ff | 216.3 mV | 259.4 MHz | 0.048 us | 4499 uA | 57.87 mV | 42.91 mV | -25.8% |
+| ff_high | 183.1 mV | 252.2 MHz | 0.056 us | 4640 uA | 63.07 mV | 46.55 mV | -26.2% |
+
+- The tightest row is B2 at ss, 15.7 mV over 150 mV, against 10.9 mV for the starting point. B5 starts in all 40 samples at tt, ss and ff.
+- The stretch rows S1 (60 mV) are met at tt and ff and missed at ss and ff_high. S2 is missed at ff and ff_high at 85 C, where the starting point met it at ff. P2 is missed. S4 is met with 4732 um2.
+
 The starting point that the chip was signed off with before the search had L = 0.65 um, L1 550 um with 5 turns of 28 um and L2 550 um with 8 turns of 16 um. The Tile, Start-up figures, Growth rate and Vdd(min) sections below hold that core's figures at the commits they name, and section Crossings compares both.
 
 ## Tile
