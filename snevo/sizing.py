@@ -19,7 +19,7 @@ from . import config, corners, device, models, predict, spiral, theory
 FINGER_WIDTHS_UM = (20.0, 30.0, 40.0)
 FINGER_COUNTS = tuple(range(16, 81, 8))
 DUMMIES = 1
-# Lengths from the kit's least for the device to twice it, in this many steps of 10 nm
+# Lengths from the kit's least for the device to twice it, at this many points rounded down to 10 nm
 LENGTH_POINTS = 5
 LENGTH_SPAN = 2.0
 MIM_UNIT_UM = 10.0
@@ -71,7 +71,21 @@ def kit_lengths(name):
     least = min(low for low, _ in usable)
     most = min(max(high for _, high in usable), LENGTH_SPAN * least)
     step = (most - least) / (LENGTH_POINTS - 1)
+    # Take 5 nm off before rounding to 10 nm, so that the longest stays inside the bin's lmax
     return sorted({round(least + index * step - 0.005, 2) if index else round(least, 2) for index in range(LENGTH_POINTS)})
+
+
+def process_temperatures():
+    """The process and temperature pairs of the search's corners, each once: what a device geometry is run at."""
+    return sorted({(corner.process, corner.temp) for corner in corners.SEARCH})
+
+
+def parallel(function, work, jobs):
+    """function over work in jobs processes, in order; in this process where jobs is 1."""
+    if jobs > 1:
+        with multiprocessing.get_context("spawn").Pool(jobs) as pool:
+            return pool.map(function, work)
+    return [function(one) for one in work]
 
 
 def _characterise(job):
@@ -85,14 +99,10 @@ def _characterise(job):
 def characterise_all(chip, folder, jobs=1):
     """{(device, length, width): {(process, temp): finger}} at every process and temperature of the search."""
     vdd = chip["supply"]["nominal_v"]
-    points = sorted({(corner.process, corner.temp) for corner in corners.SEARCH})
     keys = [(name, length, width) for name in chip["devices"] for length in kit_lengths(name) for width in FINGER_WIDTHS_UM]
-    work = [(name, width, length, process, vdd, str(folder), temp) for name, length, width in keys for process, temp in points]
-    if jobs > 1:
-        with multiprocessing.get_context("spawn").Pool(jobs) as pool:
-            results = pool.map(_characterise, work)
-    else:
-        results = [_characterise(one) for one in work]
+    work = [(name, width, length, process, vdd, str(folder), temp)
+            for name, length, width in keys for process, temp in process_temperatures()]
+    results = parallel(_characterise, work, jobs)
     found, excluded = {key: {} for key in keys}, {}
     for (name, width, length, process, _, _, temp), result in zip(work, results):
         if "error" in result:
@@ -254,11 +264,7 @@ def screen(chip, folder, jobs=1):
                  for index, geometry in enumerate(options) for corner in corners.SEARCH}
     devices, excluded = characterise_all(chip, folder, jobs)
     work = [(chip, key, fingers_at, options, models_at) for key, fingers_at in devices.items()]
-    if jobs > 1:
-        with multiprocessing.get_context("spawn").Pool(jobs) as pool:
-            results = pool.map(screen_device, work)
-    else:
-        results = [screen_device(one) for one in work]
+    results = parallel(screen_device, work, jobs)
     passed = sorted((entry for found, _, _ in results for entry in found), key=lambda entry: (entry[0], entry[1].fingers))
     return passed, {"screened": sum(count for _, count, _ in results), "refused": sum(refused for *_, refused in results),
                     "passed": len(passed), "spirals": len(options),
@@ -270,10 +276,9 @@ def screen(chip, folder, jobs=1):
 def fingers_of(chip, candidate, folder):
     """{(process, temp): finger} of the candidate's device geometry, from the cache or new runs."""
     vdd = chip["supply"]["nominal_v"]
-    return {(corner.process, corner.temp): device.characterise(candidate.device, candidate.finger_width_um,
-                                                               candidate.length_um, corner.process, vdd, folder,
-                                                               corner.temp)
-            for corner in corners.SEARCH}
+    return {(process, temp): device.characterise(candidate.device, candidate.finger_width_um, candidate.length_um,
+                                                 process, vdd, folder, temp)
+            for process, temp in process_temperatures()}
 
 
 def stages_of(chip, candidate, fingers_at, frequency_hz, fingers=None, resistance_scale=1.0):
@@ -455,7 +460,8 @@ def search(chip, folder, jobs=1):
             continue
         print(f"confirming rank {rank}: {candidate}", flush=True)
         confirmed.append(confirm(chip, candidate, folder / f"rank_{rank}", jobs, folder / "device") | {"rank": rank})
-        if not shortfalls(chip, confirmed[-1]["figures"]):
+        confirmed[-1]["missed"] = shortfalls(chip, confirmed[-1]["figures"])
+        if not confirmed[-1]["missed"]:
             break
     chosen, missed = pick(confirmed, chip)
     record = chosen["record"]
@@ -463,7 +469,7 @@ def search(chip, folder, jobs=1):
         "counts": counts, "rank": chosen["rank"], "transients": chosen["figures"], "undrawn": undrawn,
         "shortfalls": [{"target": target, "corner": corner, "figure": text} for target, corner, text, _ in missed],
         "confirmed": [{"rank": entry["rank"], "source_voltage_mv": entry["source_voltage_mv"],
-                       "shortfalls": len(shortfalls(chip, entry["figures"]))} for entry in confirmed],
+                       "shortfalls": len(entry["missed"])} for entry in confirmed],
         "ranked": [{"source_voltage_mv": voltage * 1e3, "worst_corner": worst, "vdd_min_c7_mv": lowest * 1e3}
                    | dataclasses.asdict(candidate) for voltage, candidate, worst, lowest in passed[:5]]}
     record["search"]["vmin"] = bisect(folder / f"rank_{chosen['rank']}", record)
