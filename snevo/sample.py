@@ -59,9 +59,9 @@ def select(passed, count, every=None, least_step_up=None, drawable=None, step_up
 
 
 def best(found, corner):
-    """(swing in mV, rank) of the largest swing at corner among runs that printed one, else None."""
+    """(swing in mV, rank) of the largest swing at corner among runs that oscillate, else None."""
     swings = [(figures[corner]["swing_mv"], rank) for rank, figures in found.items()
-              if "swing_mv" in figures.get(corner, {})]
+              if figures.get(corner, {}).get("osc", 0) >= 0.5 and "swing_mv" in figures[corner]]
     return max(swings) if swings else None
 
 
@@ -77,9 +77,10 @@ def table(chosen, found, names):
              "Pre-layout startup runs, swing in mV and frequency in MHz, `failed` where a run failed.", "",
              "| rank | source voltage mV | sizes | " + " | ".join(names) + " |", "|---" * (len(names) + 3) + "|"]
     for rank, (voltage, candidate, _, _) in chosen:
-        sizes = (f"{candidate.fingers} x {candidate.finger_width_um:g} x {candidate.length_um:g}, MIM {candidate.mim_units}, "
-                 f"L1 {candidate.l1.outer_um:g}/{candidate.l1.turns}/{candidate.l1.width_um:g}, "
-                 f"L2 {candidate.l2.outer_um:g}/{candidate.l2.turns}/{candidate.l2.width_um:g}")
+        spirals = [f"{name} {one.outer_um:g}/{one.turns}/{one.width_um:g}"
+                   for name, one in (("L1", candidate.l1), ("L2", candidate.l2))]
+        sizes = (f"{candidate.fingers} x {candidate.finger_width_um:g} x {candidate.length_um:g}, "
+                 f"MIM {candidate.mim_units}, " + ", ".join(spirals))
         cells = []
         for name in names:
             figures = found[rank][name]
@@ -91,7 +92,7 @@ def table(chosen, found, names):
     lines += ["", "Largest swing a corner:", ""]
     for name in names:
         top = best(found, name)
-        lines.append(f"- {name}: " + (f"{top[0]:.1f} mV at rank {top[1]}" if top else "no run printed a swing"))
+        lines.append(f"- {name}: " + (f"{top[0]:.1f} mV at rank {top[1]}" if top else "no run oscillates"))
     return "\n".join(lines) + "\n"
 
 
@@ -119,8 +120,8 @@ def main(argv=None):
                 fingers_cache[key] = sizing.fingers_of(chip, candidate, build / "device")
             return step_up_of(chip, candidate, fingers_cache[key])
 
-        chosen = select(passed, args.count, args.every, args.step_up, lambda candidate: not sizing.undrawable(candidate),
-                        step_up_at)
+        chosen = select(passed, args.count, args.every, args.step_up,
+                        lambda candidate: not sizing.undrawable(candidate), step_up_at)
     except (SampleError, corners.CornerError, config.ConfigError, sizing.SizingError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -68,14 +68,15 @@ def test_count_of_zero_fails():
 
 @pytest.mark.parametrize("first, second", [(178.9, 176.6), (176.6, 178.9)])
 def test_largest_swing_either_order(first, second):
-    found = {10: {"ss_high": {"swing_mv": first}}, 20: {"ss_high": {"swing_mv": second}}}
+    found = {10: {"ss_high": {"swing_mv": first, "osc": 1}}, 20: {"ss_high": {"swing_mv": second, "osc": 1}}}
     assert sample.best(found, "ss_high") == (178.9, 10 if first > second else 20)
 
 
-def test_failed_and_missing_runs_are_not_the_largest():
-    found = {10: {"ss_high": {"error": "ngspice failed"}}, 20: {"tt": {"swing_mv": 200.0}}}
+def test_failed_missing_and_dead_runs_are_not_the_largest():
+    found = {10: {"ss_high": {"error": "ngspice failed"}}, 20: {"tt": {"swing_mv": 200.0, "osc": 1}},
+             40: {"ss_high": {"swing_mv": 0.0, "osc": 0}}}
     assert sample.best(found, "ss_high") is None
-    found[30] = {"ss_high": {"swing_mv": 150.0}}
+    found[30] = {"ss_high": {"swing_mv": 150.0, "osc": 1}}
     assert sample.best(found, "ss_high") == (150.0, 30)
 
 
@@ -86,10 +87,10 @@ def test_table_marks_a_failed_run():
         fingers, finger_width_um, length_um, mim_units, l1, l2 = 40, 40.0, 0.6, 1, geometry, geometry
 
     chosen = [(63, (0.04866, Candidate, "ss", 0.0435))]
-    text = sample.table(chosen, {63: {"tt": {"swing_mv": 213.4, "freq_mhz": 267.8}, "ss_high": {"error": "no run"}}},
-                        ["tt", "ss_high"])
+    found = {63: {"tt": {"swing_mv": 213.4, "freq_mhz": 267.8, "osc": 1}, "ss_high": {"error": "no run"}}}
+    text = sample.table(chosen, found, ["tt", "ss_high"])
     assert "| 63 | 48.66 | 40 x 40 x 0.6, MIM 1, L1 600/4/28, L2 600/4/28 | 213.4 / 267.8 | failed |" in text
-    assert "- ss_high: no run printed a swing" in text
+    assert "- ss_high: no run oscillates" in text
     assert "- tt: 213.4 mV at rank 63" in text
 
 

@@ -30,9 +30,10 @@ MIDDLE_HALF = VSS_PAD // 2 + rule(L.MET4_WIDE_SPACE)
 SOURCE_REACH = 500
 PLATE_REACH = 600
 
-# Gaps, in nm
-OUTER_GAP = 1000
-GATE_COLUMN = 400
+# Gaps, in nm. The gate column reaches GATE_COLUMN each side of the ring's stripe. It carries the gate current of
+# every row but the top one, so it is wide and strapped on met3.
+GATE_COLUMN = 2500
+OUTER_GAP = GATE_COLUMN + 600
 BANK_GAP = rule(L.CAPM_TO_MET3) + 100
 BANK_TO_RING = 300
 
@@ -99,8 +100,13 @@ def stage(library, sizing):
     top_bar = spans[-1]["bars"][1]
     ax0, ax1 = spans[-1]["active"]
 
-    # GATE COLUMN, joining the bars of all rows
-    box(cell, L.MET2, gate_x0, spans[0]["bars"][0][0], gate_x1, top_bar[1])
+    # GATE COLUMN, joining the bars of all rows, with its met3 strap joined to the gate stack
+    column = box(cell, L.MET2, gate_x0, spans[0]["bars"][0][0], gate_x1, top_bar[1])
+    box(cell, L.MET3, *column)
+    box(cell, L.MET3, gate_x0, top_bar[0], ax0, top_bar[1])
+    end2 = rule(L.MET2_PAST_VIA2_END)
+    cuts(cell, L.VIA2, rule(L.VIA2_SIZE), rule(L.VIA2_SPACE), column[0] + end2, column[1] + end2, column[2] - end2,
+         column[3] - end2)
 
     # DRAIN PLATE AND PAD
     plate_top = bottoms[-1] + widths[-1] + fet_array.BAR_GAP - fet_array.PLATE_TO_BAR
@@ -113,7 +119,6 @@ def stage(library, sizing):
 
     # GATE STACK on the top bar, met2 to met4
     box(cell, L.MET3, ax0, top_bar[0], ax1, top_bar[1])
-    end2 = rule(L.MET2_PAST_VIA2_END)
     cuts(cell, L.VIA2, rule(L.VIA2_SIZE), rule(L.VIA2_SPACE), ax0 + end2, top_bar[0] + end2, ax1 - end2, top_bar[1] - end2)
     cuts(cell, L.VIA3, rule(L.VIA3_SIZE), rule(L.VIA3_SPACE), ax0 + end, top_bar[0] + end, ax1 - end, top_bar[1] - end)
 

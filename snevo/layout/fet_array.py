@@ -40,7 +40,12 @@ EDGE_TO_TAP = BAR_GAP + BAR_HEIGHT + BAR_TO_TAP
 
 # Rows no wider than this keep all diffusion within the latch-up reach of a tap licon, less a margin
 LATCHUP_MARGIN = 1000
-ROW_MOST = snap_down(2 * (rule(L.LATCHUP_REACH) - EDGE_TO_TAP - STRIPE // 2 - LATCHUP_MARGIN))
+LATCHUP_ROW_MOST = snap_down(2 * (rule(L.LATCHUP_REACH) - EDGE_TO_TAP - STRIPE // 2 - LATCHUP_MARGIN))
+
+# Keep each finger's poly short. With rows of 20 um the gate's resistance took about 11 mV of swing at ss with high
+# passives on the extracted core.
+GATE_ROW_MOST = 10000
+ROW_MOST = min(LATCHUP_ROW_MOST, GATE_ROW_MOST)
 
 
 @dataclass
