@@ -64,13 +64,13 @@ def test_drain_lead_by_hand(hand_plan, hand):
     arm_up = upright[3] / 1000 - cell_top
     arm_across = pad_side - upright[2] / 1000
     length = arm_up + arm_across
-    assert length == pytest.approx(229.03, abs=0.01)
+    assert length == pytest.approx(230.24, abs=0.01)
 
     # R on the stack; C by area and by edge, both sides of an L being its centre line long
     resistance = length / width * STACK_27
     capacitance = length * width * 8.42e-18 + 2 * length * (36.68e-18 + 38.85e-18)
-    assert resistance == pytest.approx(0.1393, abs=1e-4)
-    assert capacitance == pytest.approx(88.59e-15, abs=0.01e-15)
+    assert resistance == pytest.approx(0.1400, abs=1e-4)
+    assert capacitance == pytest.approx(89.06e-15, abs=0.01e-15)
 
     found = model(plan, "d1_l1a")
     assert found.length_um == pytest.approx(length, rel=1e-6)

@@ -43,8 +43,8 @@ LATCHUP_MARGIN = 1000
 LATCHUP_ROW_MOST = snap_down(2 * (rule(L.LATCHUP_REACH) - EDGE_TO_TAP - STRIPE // 2 - LATCHUP_MARGIN))
 
 # Keep each finger's poly short. With rows of 20 um the gate's resistance took about 11 mV of swing at ss with high
-# passives on the extracted core.
-GATE_ROW_MOST = 10000
+# passives on the extracted core. Rows of 10 um gained 0.7 mV more than these but doubled an extracted run's time.
+GATE_ROW_MOST = 13400
 ROW_MOST = min(LATCHUP_ROW_MOST, GATE_ROW_MOST)
 
 
