@@ -27,7 +27,7 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 3
      - native_w_third cannot fail B1 on a core with start-up margin.
      - high
-     - It holds for this core too. With 14 of its 40 fingers the extracted core still starts at tt, ss and ff, with swings of 119, 90 and 139 mV (fault native_w_third in the CI run of commit ac9365b). The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. With the spiral cells' models the swings are 135, 114 and 162 mV (CI run of commit 1eb8994). The sizing library has landed and predicts Vdd(min) per corner (50.8, 56.2 and 50.6 mV by (C7) at tt, ss and ff), and the least-current search that uses it comes with the sizing search.
+     - It holds for this core too. With 14 of its 40 fingers the extracted core still starts at tt, ss and ff, with swings of 119, 90 and 139 mV (fault native_w_third in the CI run of commit ac9365b). The B1 entry stays and is listed as a miss. A second entry names B2, which it fails. With the spiral cells' models the swings are 135, 114 and 162 mV (CI run of commit 1eb8994). On the searched core with its mended gate wiring, ``signoff sim signoff/esilro_teg.toml startup --corner C`` on the fault's build at commit f3c677c still starts at all five corners, with swings of 149.1, 127.9, 176.8, 108.3 and 149.5 mV at tt, ss, ff, ss_high and ff_high. B2 catches it at all of them but ff.
      - signoff faults check, entries native_w_third and native_w_third_swing.
    * - 4
      - spiral_q_halved is caught only by chance.
@@ -137,8 +137,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 25
      - The hand-sized core fails at the crossings of passives and temperature.
      - high
-     - The search works over nine corners that hold these crossings (doc/sizing.md), and ``make crossings`` reruns the study on the extracted core (doc/esilro_teg.md, section Crossings). The searched core swings more at most cases, but still misses B2 at ss with high passives (147.6 mV) and does not start at ff, 85 C with high passives. Both are listed in signoff/pending.
-     - ``make crossings``; signoff at ff with high passives.
+     - The search works over nine corners that hold these crossings (doc/sizing.md), and ``make crossings`` reruns the study on the extracted core (doc/esilro_teg.md, section Crossings). With its gate wiring mended (doc/esilro_teg.md, section Gate resistance), the searched core meets B2 at ss with high passives, which is now a corner of the sign-off. It does not start at ff, 85 C with high passives, and signoff/pending lists that case.
+     - ``make crossings``; signoff at ss and ff with high passives.
    * - 26
      - Least current is the wrong objective for a cold start.
      - medium
@@ -152,8 +152,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 28
      - A stretch row at ff, 85 C and high passives needs a binding corner.
      - high
-     - signoff/esilro_teg.toml adds ff with res and cap high at 27 C as a corner, so S1 and S2 run there, and the project's own stretch row P2 covers 60 mV at 85 C. ss with high passives is not added while the core misses B2 there.
-     - signoff run at ff_high.
+     - signoff/esilro_teg.toml adds ss and ff with res and cap high at 27 C as corners, so S1 and S2 run there. The project's own stretch rows are P1, the swing at ss with high passives and -40 C, and P2, 60 mV at ff, 85 C with high passives.
+     - signoff run at ss_high and ff_high.
    * - 29
      - Spiral and lead models do not follow temperature.
      - high

@@ -26,6 +26,12 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole sign-off, with the tile (DRC of four cells 47 s, LVS 4 s, pex 10 s wall) | `signoff run signoff/esilro_teg.toml` | 035d561 | 2232 s | 426 s |
 | the whole CI job, with the tile (unit tests 181 s wall) | `bash .ci/run` | e0a51b7 | 2606 s | 657 s |
 | the same on two cores | `taskset -c 0,1 bash .ci/run` | 5f84574 | 2602 s | 1381 s on 2 cores |
+| one extracted startup run, rows of 10 um (336 transistors, 1107 resistors) | `python -m snevo.bench build/teg/bench/startup.sp --corner tt --core build/teg/extracted/esilro_core.spice --folder build/work/reduced_tt` | 1a98594 | 30.5 s | 30.7 s |
+| one extracted startup run, rows of 13.3 um (252 transistors, 857 resistors) | the same | f3c677c | 19.4 s | 19.6 s |
+| the sizing search's screen, device runs cached, one worker | `sizing.screen` called with one worker | 1a98594 | 173 s | 173 s |
+| eleven pre-layout startup runs of the searched sizing, one worker | `python -m snevo.batch build/teg/rank_63/bench/startup.sp -j 1 --out DIR` | 1a98594 | 87 s | 88 s |
+| the search's vmin session at ss, pre-layout, ten steps | `sizing.bisect` on build/teg/rank_63 | 1a98594 | 61 s | 61 s |
+| the whole CI job on two cores, with the search, five corners and rows of 13.3 um (464 tests in 345 s, sign-off spec 2158 s and faults 232 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME | f3c677c | 5641 s | 3107 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -33,15 +39,26 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 
 | item | runs | note |
 | --- | --- | --- |
-| B1 to B4, S3 | 3 | one startup run per corner, shared by the rows |
+| B1 to B4, S3 | 5 | one startup run per corner, shared by the rows |
 | B5 | 120 | 40 mismatch samples at tt, ss and ff |
-| S1 | 3 | 60 mV at each corner |
-| S2 | 6 | -40 C and 85 C at each corner |
-| B6 | 30 | ten transients in one ngspice session per corner, about 7.8 s each on the extracted core, since the session saves only the two gate voltages |
-| faults | 9 | native_w_third and native_w_third_swing run their row at three corners, after a rebuild of sizing, netlists, layout and extraction. spiral_q_halved runs B1 at three corners after `make netlist`, and spiral_q_halved_model runs the spiral model's hand-calculation tests. poly_space_cut runs DRC and l2_tap_short LVS, both on all four cells, the two layout faults run the own check, and the two tile faults run `make check-tile` after `make gds`. l2_tap_short_swing stops at its build |
+| S1 | 5 | 60 mV at each corner |
+| S2 | 10 | -40 C and 85 C at each corner |
+| P1, P2 | 2 | ss_high at -40 C, and ff_high at 85 C and 60 mV |
+| B6 | 50 | ten transients in one ngspice session per corner, 170 to 200 s of wall time a session in the two-core run |
+| faults | 15 | native_w_third and native_w_third_swing run their row at five corners after a rebuild of netlists, layout and extraction, and spiral_q_halved runs B1 at five corners after `make netlist`. The other entries run DRC, LVS, the own checks and `make check-tile` or `make check-spirals` on their builds, with no simulation |
+| sizing search | 18 and one vmin session | pre-layout, once before the tests, after the screen and the device sweeps at five process and temperature pairs |
 
-That is 141 startup runs and 30 vmin steps a chip, about 1900 s of CPU, and most of the sign-off's time. The spiral cells add two drawn cells to DRC, LVS and pex, the unit tests of the spiral model, layout and check, and `make check-spirals`, together under 2 minutes of CPU. The tile adds a fourth cell to DRC, whose two decks take about 36 s more wall time, the same again in poly_space_cut's build, a failing LVS and pex of the tile (about 10 s), the tile's tests (the stand-in check and its fault builds about 10 s, the lead model's Magic comparison 2 s), and 13 own checks and builds in the fault entries, together about 5 minutes of CPU. One extracted startup run at tt took 12.1 s of CPU with the tile's model and 13.0 s without it (`python -m snevo.bench` on build/teg/bench/startup.sp and on the study's design_without_leads deck, at 28f14be), so the lead model costs nothing that we could measure. The spiral check's loop, via4 and port duties add about 0.3 s a cell, and their three fault entries each rebuild the layout and run `make check-spirals`, about 2.4 s of wall time and 4.4 s of CPU each (timed on a patched copy with /usr/bin/time), under 15 s in all. The batch runner's tests add two extracted startup runs at ss with cold high passives (about 13 s of CPU each, by snevo.batch's own progress lines), and the temperature tests of the spiral and lead models a handful of ngspice operating points. The sizing search now runs once in CI, inside `make build` before the tests: its screen took 4.0 minutes of CPU on 8 workers, and its 18 pre-layout startup runs and one vmin session run besides (doc/sizing.md, section Run time). The ff_high corner adds a startup run, a vmin session, the stretch runs and the fault rows there. We have not yet measured the whole job on two cores with these. `make crossings` is not in CI.
+That is 157 extracted startup runs and 50 vmin steps a chip. At 19.4 s an extracted run, B5 alone takes about 2330 s of CPU, the vmin sessions about 920 s and the other startup runs about 720 s. ss_high and ff_high added 16 startup runs and 20 vmin steps to the 141 and 30 of the three locked corners.
+
+Rows of 13.3 um made the extracted core larger (252 transistors against 168 before the gate wiring was mended), and an extracted run at tt went from 14.8 s to 19.4 s of CPU. Rows of 10 um would have taken 30.5 s. The sign-off of the locked and crossing corners with rows of 10 um used about 6000 s of CPU (`signoff run` at 1a98594 on 8 cores, with other runs beside it), which would not have fit two cores. `make crossings` and `python -m snevo.sample` are not in CI.
 
 ## Projection
 
-On two cores the whole CI job with the thermoelectric chip and its tile took 23 minutes, and the cores were busy 94% of the time. For two chips we expect about 2 x 2230 s of sign-off and about 400 s of set-up, tests and builds, some 4860 s of CPU, or about 43 minutes of wall time on two cores. The PV core is smaller (the plan gives 200 um a stage against 1600 um here), so its runs should be shorter. That leaves about 17 minutes of the 60 for the sizing search.
+On two cores the whole CI job with the thermoelectric chip took 3107 s, 52 minutes, at f3c677c, and the cores were busy 91% of the time. Set-up and the sizing search took about 6 minutes, the build under 1, the tests 6 and the sign-off 40.
+
+A second chip does not fit beside it. The PV core's own runs are not measured yet. If its sign-off and search cost as much as this chip's, two chips need about 100 minutes on two cores. If its extracted runs cost a quarter as much, as the plan's 200 um of width a stage against our 1600 um suggests, two chips still need about 70 minutes. The runs that take the time, first to last, are these.
+
+- B5's 120 mismatch runs, about 2330 s of CPU a chip.
+- B6's vmin sessions, about 920 s a chip at five corners.
+- The sizing search, about 6 minutes of wall time on two cores with its device sweeps.
+- The tests, 345 s on two cores. The batch runner's tests, the growth and vmin tests and the fault builds' tests run ngspice and Magic.

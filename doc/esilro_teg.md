@@ -6,8 +6,8 @@ esilro_core is the active part of the two-stage enhanced-swing inductive-load ri
 
 | port | meaning | layer |
 | --- | --- | --- |
-| D1, D2 | drains | met4 pad, 39.8 um x 42.2 um |
-| G1, G2 | gates, the outputs to the multiplier | met4 pad, 38.5 um x 11.9 um |
+| D1, D2 | drains | met4 pad, 37.7 um x 44.6 um |
+| G1, G2 | gates, the outputs to the multiplier | met4 pad, 35.3 um x 11.9 um |
 | VSS | ground, substrate and tap ring | met4 column down the middle |
 
 ## Sizing
@@ -17,24 +17,47 @@ The sizes come from the search (`make sizing`, doc/sizing.md), which takes the n
 | item | value |
 | --- | --- |
 | device | nfet_03v3_nvt, L = 0.6 um |
-| fingers a stage | 40 of 40 um, drawn as two rows of 20 um, one dummy at each end of each row |
+| fingers a stage | 40 of 40 um, drawn as three rows of 13.3 um, one dummy at each end of each row |
 | MIM bank a gate | one cap_mim_m3_1 of 10 um x 10 um |
 | L1 | 600 um outer, 4 turns of 28 um, 13.5 nH, 5.7 ohm with crowding, 3.1 pF of plate |
 | L2 | 550 um outer, 10 turns of 20 um, 35.0 nH, 12.7 ohm with crowding, 3.8 pF of plate |
 | gate load | 0.5 pF and 20 kohm on each gate, the most that the chip file allows |
-| cell | 82.76 um x 57.18 um |
+| cell | 91.16 um x 59.59 um |
 
-`signoff run signoff/esilro_teg.toml` in CI at commit cbb90f6 gave, extracted with the tile at 100 mV:
+`signoff run signoff/esilro_teg.toml` in the two-core CI run of commit f3c677c gave, extracted with the tile at 100 mV, at the five corners of the configuration:
 
-| corner | swing | frequency | t90 | Idd | Vdd(min) bisected | by (C7) | B6 |
+| corner | swing (B2, over 150 mV) | frequency (B3, to the nearer edge) | t90 | Idd | Vdd(min) bisected | by (C7) | B6 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 185.3 mV | 254.5 MHz | 0.038 us | 3745 uA | 52.68 mV | 40.90 mV | -22.4% |
-| ss | 165.7 mV | 253.1 MHz | 0.038 us | 2998 uA | 54.90 mV | 43.55 mV | -20.7% |
-| ff | 216.3 mV | 259.4 MHz | 0.048 us | 4499 uA | 57.87 mV | 42.91 mV | -25.8% |
-| ff_high | 183.1 mV | 252.2 MHz | 0.056 us | 4640 uA | 63.07 mV | 46.55 mV | -26.2% |
+| tt | 194.6 mV (+44.6) | 255.6 MHz (60.6) | 0.037 us | 3712 uA | 51.19 mV | 40.90 mV | -20.1% |
+| ss | 172.5 mV (+22.5) | 253.5 MHz (58.5) | 0.037 us | 2973 uA | 53.42 mV | 43.55 mV | -18.5% |
+| ff | 228.5 mV (+78.5) | 260.6 MHz (65.6) | 0.045 us | 4452 uA | 55.64 mV | 42.91 mV | -22.9% |
+| ss_high | 153.6 mV (+3.6) | 249.1 MHz (54.1) | 0.043 us | 3040 uA | 58.61 mV | 47.62 mV | -18.8% |
+| ff_high | 194.9 mV (+44.9) | 253.8 MHz (58.8) | 0.053 us | 4598 uA | 61.58 mV | 46.55 mV | -24.4% |
 
-- The tightest row is B2 at ss, 15.7 mV over 150 mV, against 10.9 mV for the starting point. B5 starts in all 40 samples at tt, ss and ff.
-- The stretch rows S1 (60 mV) are met at tt and ff and missed at ss and ff_high. S2 is missed at ff and ff_high at 85 C, where the starting point met it at ff. P2 is missed. S4 is met with 4732 um2.
+- The tightest row is B2 at ss_high, 3.6 mV over 150 mV. Before the gate wiring was mended (section Gate resistance) it read 147.6 mV there.
+- B1 is met at every corner, and B5 starts in all 40 samples at tt, ss and ff. B4 is under 0.06 us against 2 us, and B3 keeps 54 MHz or more to its band's edges. B6 stays inside +/-40% with 15.6% to spare at ff_high.
+- Stretch rows. S1 (60 mV) is met at tt, ss and ff and missed at ss_high and ff_high. S2 is met at -40 C everywhere and missed at 85 C at ff and ff_high, where the starting point met it at ff. P1, the swing at ss with high passives and -40 C, is met with 173.1 mV. P2 is missed. S4 is met with 5432 um2.
+
+### Gate resistance
+
+The extracted core swung 147.6 mV at ss_high when each finger was drawn as two rows of 20 um and the rows' gate bars met at a met2 column 1.2 um wide. We ran the startup bench at ss_high (`python -m snevo.bench build/teg/bench/startup.sp --corner ss_high --core FILE`) on that extraction at commit 69fe04e, with one net's resistors at a time set to 0.1 mohm, and with the wiring capacitors removed.
+
+| extracted netlist at ss_high | swing |
+| --- | --- |
+| as extracted | 147.6 mV |
+| drain resistors shorted | 148.3 mV |
+| VSS resistors shorted | 150.4 mV |
+| gate resistors shorted | 158.9 mV |
+| every resistor shorted | 162.8 mV |
+| wiring capacitors removed | 154.3 mV |
+| both | 168.9 mV |
+
+The gate's resistance cost the most, about 11 mV, and we mended the gate wiring in two steps, each tried first on a scratch build with the same command.
+
+- Shorter rows. With fingers split into rows of at most 10 um, the swing at ss_high rose to 151.4 mV. The reduced netlist's trunk on G1, the resistance that every finger's gate shares, then read 2.65 ohm, and setting it to 0.5 ohm gave 155.0 mV.
+- A wider gate column. snevo/layout/core.py now draws the met2 column that joins the rows' gate bars 5.4 um wide, with a met3 strap and via2 over it, joined to the gate stack on the top bar. With rows of 10 um the trunk fell to 0.84 ohm and the swing at ss_high rose to 154.3 mV (`signoff run` at commit 1a98594).
+
+Rows of 10 um double the devices that Magic extracts, and an extracted startup run at tt took 30.5 s of CPU against 14.8 s with rows of 20 um (`/usr/bin/time` on the startup command above at tt, one core). snevo/layout/fet_array.py therefore takes rows of at most 13.4 um, three for the chip's 40 um fingers. They give 153.6 mV at ss_high and take 19.4 s a run. The cell grew from 82.76 um x 57.18 um to 91.16 um x 59.59 um. DRC stays clean and the core's LVS passes.
 
 The starting point that the chip was signed off with before the search had L = 0.65 um, L1 550 um with 5 turns of 28 um and L2 550 um with 8 turns of 16 um. The Tile, Start-up figures, Growth rate and Vdd(min) sections below hold that core's figures at the commits they name, and section Crossings compares both.
 
@@ -159,7 +182,25 @@ After the search the same command, on the searched core with the code of commit 
 | ff, 85 C, res and cap high | no start | | | 7677 uA |
 | ff, 85 C, res and cap high, 60 mV | no start | | | 4240 uA |
 
-- The searched core gains 2.5 to 17.6 mV at every case that starts but one. ss at -40 C with typical passives reads 0.4 mV lower. ss with high passives still stays under B2, by 2.4 mV, and ff at 85 C with high passives still does not start, at 100 mV or at 60 mV. Both are listed in signoff/pending, and ff with high passives at 27 C is now a corner of the chip's configuration.
+With the core's gate wiring mended (section Gate resistance), the same command at commit f3c677c gives:
+
+| case | swing | frequency | t90 | Idd |
+| --- | --- | --- | --- | --- |
+| tt | 194.6 mV | 255.6 MHz | 0.037 us | 3712 uA |
+| ss | 172.5 mV | 253.5 MHz | 0.037 us | 2973 uA |
+| ff | 228.2 mV | 260.6 MHz | 0.046 us | 4452 uA |
+| ss, res and cap high | 153.6 mV | 249.1 MHz | 0.043 us | 3040 uA |
+| ss, res and cap low | 196.1 mV | 258.5 MHz | 0.034 us | 2870 uA |
+| ff, res and cap high | 194.9 mV | 253.8 MHz | 0.053 us | 4598 uA |
+| ff, res and cap low | 268.8 mV | 267.5 MHz | 0.040 us | 4292 uA |
+| ss, -40 C, res and cap high | 173.1 mV | 259.1 MHz | 0.070 us | 1876 uA |
+| ss, -40 C | 185.3 mV | 260.9 MHz | 0.061 us | 1826 uA |
+| ff, 85 C, res and cap high | no start | | | 7752 uA |
+| ff, 85 C, res and cap high, 60 mV | no start | | | 4278 uA |
+
+- The search alone gains 2.5 to 17.6 mV at every case that starts but one, and ss at -40 C with typical passives reads 0.4 mV lower. It leaves ss with high passives 2.4 mV under B2.
+- The mended gate wiring adds 5.4 to 14.0 mV at every case that starts, and ss with high passives meets B2 with 3.6 mV to spare. ss and ff with high passives at 27 C are corners of the chip's configuration.
+- ff at 85 C with high passives does not start, at 100 mV or at 60 mV, before or after. signoff/pending lists it.
 - With the spiral models following temperature, ss at -40 C with high passives swings 165.2 mV. The plan's 125.4 mV came with models that kept their 27 C resistance, which at -40 C is about 24% too high.
 
 ## Growth rate and t90

@@ -52,10 +52,27 @@ The search works over nine corners at 100 mV (snevo/corners.py). The model lines
 - Bisected at ss it gives 49.71 mV against 43.55 mV by (C7). Its start-up source voltage is 48.66 mV by (C7), against 51.30 mV for the starting point.
 - The screen does not predict swing, so the ranking cannot see the 185 mV target, and (C7) predicts a start at ff_hot_high where the transient shows none. (C7) takes the bias at VG = VD = VDD. At ff and 85 C the stage draws several mA, and L1's DC resistance takes tens of mV from the drains. We tried putting that drop into the prediction. It moved the network pole at tt 5% away from ngspice's pole-zero analysis of the schematic (tests/test_predict.py), so we left it out.
 
+## Attempts at the swing target
+
+No candidate that the search confirmed swings 185 mV at ss_high, so we ran more of the screened candidates, pre-layout, in the same way as the search confirms them. `python -m snevo.sample` draws them from the screen's ranking, skips those whose tile cannot be drawn, writes each one's record and netlists and runs the startup bench at the corners given. The second and third attempts below ran at commit 69fe04e with `-j 4`.
+
+| attempt | candidates | largest swing at ss_high | start at ff_hot_high |
+| --- | --- | --- | --- |
+| the search's two confirmations (`make sizing`) | ranks 63 and 65 | 171.3 mV, rank 63 | none |
+| every 7th rank, the first 80 drawable ones (`--every 7 --count 80 --corners tt,ss,ss_high,ff_hot_high`) | ranks 372 to 7148, 51.7 to 66.6 mV of source voltage | 178.9 mV, rank 4425 | none |
+| in the ranking's order, the drawable ones whose drain-to-gate step-up at ss_high is 3.58 or more (`--step-up 3.58 --count 24`, all nine corners) | 19 candidates, ranks 7401 to 10654, 67.1 to 84.7 mV of source voltage | 176.6 mV, rank 8422 | rank 7401, 106.0 mV |
+
+- None of the 101 candidates reaches 185 mV at ss_high. The largest, rank 4425 (48 fingers of 40 um at 0.6 um, two MIM squares, L1 550 um with 3 turns, L2 550 um with 10 turns of 20 um), needs 61.7 mV of source voltage against 48.7 mV for the chip's choice.
+- The step-up is |V(gate) / V(drain)| of L2 and its loss into the gate node, at the (C4) frequency (snevo/sample.py, held to a hand calculation in tests/test_sample.py). The third attempt took the candidates with the most, since the gate's swing is the drain's amplitude times the step-up. Most of them have an L1 of 400 um with 3 or 4 turns, and none swings more at ss_high than rank 4425. We read this as the drain's amplitude falling with L1, which the step-up does not see.
+- One candidate of the 101 starts at ff_hot_high, rank 7401 (32 fingers of 40 um, one MIM square, L1 550 um with 3 turns), with 106.0 mV of swing there and 166.1 mV at ss_high. It needs 67.1 mV of source voltage.
+- The swing at ss_high stays 6 to 38 mV under the swing at ss with typical passives among the second attempt's candidates, so no fixed allowance for high passives would predict it.
+
+The pre-layout target of 185 mV at ss_high is out of reach for the drawable candidates that the screen passes, and signoff/pending lists it with the best figure reached. The chip keeps the search's choice. After extraction with the tile it meets B2 at ss_high, since the core's gate wiring now costs less (doc/esilro_teg.md, section Gate resistance).
+
 ## Tile
 
 The first search, before the tile plan checked it, took the candidate with no MIM (72 fingers of 30 um, L1 550 um with 3 turns, L2 650 um with 5 turns). Drawn in a scratch build, `make check-tile` found D1 shorted to G1 and D2 to G2, and signoff's DRC found via4 and met5 spacing errors. The L2 lead runs 28 um wide down to the gate's height beside the core, and there it overlapped the L1 lead into the drain's side. snevo/tile.py now refuses such a core, and the search skips it without counting it as a fallback. Extracted, that core swung 149.5 mV at ss with high passives and 165.5 mV at ss (`make crossings` on the scratch build).
 
 ## Run time
 
-The screen alone, with the device runs cached, took 37 s of wall time and 4.0 minutes of CPU on 8 workers (`time` on a script that calls the screen). That is about 9 s of CPU for each device geometry and its 19,044 candidates. The whole `make search JOBS=6` took about 7 minutes of wall time, most of it the two batches of nine startup runs and the vmin session's ten steps, which we did not time one by one. On one core the screen is thus well under the transients. In CI the search runs once, before the tests, with one worker a core.
+On one core, with the device runs cached, the screen took 173 s of CPU (`/usr/bin/time` on a `python -c` call of `sizing.screen` with one worker, at commit 1a98594). A pre-layout startup run takes 7.9 s, from 86.8 s of CPU for the eleven cases of snevo/corners.py on rank 63's deck (`python -m snevo.batch build/teg/rank_63/bench/startup.sp -j 1`). The search's 18 startup runs thus take about 142 s, and its vmin session at ss took 61 s for ten steps. The screen takes about 0.85 times the transients' time, 173 s against 203 s. With the device runs to make as well, which a fresh build does once, the whole `make sizing JOBS=6` took about 7 minutes of wall time. In CI the search runs once, before the tests, with one worker a core.
