@@ -26,7 +26,7 @@ def missing(found):
     return [name for name in wanted if name not in found]
 
 
-def _one(job):
+def run_one(job):
     """Figures of one run, or {"error": why} for a run that failed."""
     deck, corner, folder, core = job
     try:
@@ -88,7 +88,7 @@ def run(deck, chosen, jobs, out, report, core=None, say=print_line):
     runs = {corner.name: (deck, corner, out / corner.name, core) for corner in chosen}
     found = {}
     with concurrent.futures.ProcessPoolExecutor(min(jobs, len(runs))) as pool:
-        futures = {pool.submit(_one, job): name for name, job in runs.items()}
+        futures = {pool.submit(run_one, job): name for name, job in runs.items()}
         for future in concurrent.futures.as_completed(futures):
             name = futures[future]
             found[name] = future.result()

@@ -45,9 +45,8 @@ def select(passed, count, every=None, least_step_up=None, drawable=None, step_up
         raise SampleError("give one order, --every or --step-up")
     if count < 1 or (every is not None and every < 1):
         raise SampleError(f"count and every must be 1 or more, not {count} and {every}")
-    ranks = range(1, len(passed) + 1, every) if every else range(1, len(passed) + 1)
     chosen = []
-    for rank in ranks:
+    for rank in range(1, len(passed) + 1, every or 1):
         if len(chosen) == count:
             break
         candidate = passed[rank - 1][1]
@@ -55,6 +54,8 @@ def select(passed, count, every=None, least_step_up=None, drawable=None, step_up
             continue
         if drawable(candidate):
             chosen.append((rank, passed[rank - 1]))
+    if not chosen:
+        raise SampleError("no drawable candidate in that order")
     return chosen
 
 
@@ -67,8 +68,7 @@ def best(found, corner):
 
 def _run(job):
     rank, deck, corner, folder = job
-    folder.mkdir(parents=True, exist_ok=True)
-    return rank, corner.name, batch._one((deck, corner, folder, None))
+    return rank, corner.name, batch.run_one((deck, corner, folder, None))
 
 
 def table(chosen, found, names):

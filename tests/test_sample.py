@@ -59,6 +59,11 @@ def test_one_order_is_needed(options):
         sample.select(ranked(4), 2, drawable=lambda candidate: True, step_up_at=lambda candidate: 1.0, **options)
 
 
+def test_no_drawable_candidate_fails():
+    with pytest.raises(sample.SampleError):
+        sample.select(ranked(10), 2, every=1, drawable=lambda candidate: False)
+
+
 def test_count_of_zero_fails():
     with pytest.raises(sample.SampleError):
         sample.select(ranked(4), 0, every=1, drawable=lambda candidate: True)
