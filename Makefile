@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all build sizing crossings netlist gds extract check-layout check-spirals check-tile signoff test venv clean
+.PHONY: all build sizing crossings compare-benches netlist gds extract check-layout check-spirals check-tile signoff test venv clean
 
 all: signoff
 
@@ -33,6 +33,11 @@ $(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/models.py snevo
 # The crossings study on the extracted core, eleven cases of process, passives, temperature and supply
 crossings: netlist extract | $(PYTHON)
 	$(PYTHON) -m snevo.batch $(BUILD)/bench/startup.sp --core $(BUILD)/extracted/esilro_core.spice -j $(JOBS) --out $(BUILD)/crossings --report $(BUILD)/report/crossings.md
+
+# The startup and vmin benches in one stage and in two on the extracted core, every sign-off run of the startup rows
+# and a vmin session a corner, into build/CHIP/compare/compare_benches.md; not on the CI path
+compare-benches: netlist extract | $(PYTHON)
+	$(PYTHON) -m snevo.compare $(BUILD)/sizing.json --core $(BUILD)/extracted/esilro_core.spice -j $(JOBS) --out $(BUILD)/compare
 
 netlist: $(BUILD)/sizing.json | $(PYTHON)
 	$(PYTHON) -m snevo.netlist $(BUILD)/sizing.json $(BUILD)
@@ -65,8 +70,10 @@ signoff: build check-layout check-spirals check-tile
 	signoff run signoff/esilro_$(CHIP).toml
 
 # TESTS
+# JOBS xdist workers, each module on one worker so that a module's costly fixture, such as the batch's
+# extracted runs, runs once and not once a worker
 test: netlist gds
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadscope tests
 
 clean:
 	rm -rf build

@@ -27,9 +27,10 @@ def values(text):
     return found
 
 
-def startup(deck_path, corner, vdd, folder, temp=None, seed=None, core=None, kick_ua=None):
+def startup(deck_path, corner, vdd, folder, temp=None, seed=None, core=None, kick_ua=None, staged=True):
     """Figures of one startup run, the post script's included; kick_ua replaces the bench's kick for studies.
 
+    staged=False runs a one-stage deck, which only the bench comparison writes.
     corner is a process name at temp (27 C if none) or a Corner, which brings its own temperature, res and cap.
     """
     folder = Path(folder)
@@ -38,7 +39,7 @@ def startup(deck_path, corner, vdd, folder, temp=None, seed=None, core=None, kic
     text = models.run(body(deck_path, core) + extra, corner, vdd, folder, name="startup", temp=temp, seed=seed)
     (folder / "run.log").write_text(text)
     found = values(text)
-    found.update(startup_post.figures(startup_post.read(text), folder / startup_post.RAW))
+    found.update(startup_post.figures(startup_post.read(text, staged), folder / startup_post.RAW))
     return found
 
 

@@ -117,7 +117,7 @@ def window_amplitude(time, values, start, stop=math.inf):
     return 0.5 * float(np.max(chosen) - np.min(chosen))
 
 
-def analyse(time, values, kick_end, late_from, prior_from, kick_window=None):
+def analyse(time, values, kick_end, late_from, prior_from, kick_window=None, settle=SETTLE):
     """The verdict and the growth line of one run.
 
     Peaks after the kick count, down to a floor of 1% of the first (at least 1 uV), where ngspice's numerical
@@ -157,7 +157,7 @@ def analyse(time, values, kick_end, late_from, prior_from, kick_window=None):
         if len(chosen) < LEAST_PEAKS:
             chosen = _span(peaks, first, PLATEAU_RATIO * late)
     if len(chosen) < LEAST_PEAKS:
-        if kick and late > SATURATED_KICKS * kick and abs(late - prior) < SETTLE * late:
+        if kick and late > SATURATED_KICKS * kick and abs(late - prior) < settle * late:
             found.verdict = "saturated"
             return found
         raise GrowthError(f"only {len(chosen)} peaks lie in the growth window of a run that grew from "

@@ -10,13 +10,21 @@ from .layout import LayoutError
 
 TEMPLATES = Path(__file__).parent / "templates"
 
-# STARTUP BENCH WINDOWS
+# STARTUP BENCH WINDOWS, the long stage
 STOP_US = 1.2
 LATE_FROM_US = 0.96
 PRIOR_FROM_US = 0.72
 FLOOR_MV = 50
 SETTLE = 0.05
 PERIODS = 10
+
+# SHORT STAGE AND VMIN STEPS, in target periods
+# The short stage's windows are longer than the vmin step's. The swing is a sampled maximum, and at ff a window of
+# 20 periods read up to 0.56 mV under the long stage's 72, where one of 40 read within 0.4 mV.
+SHORT_PERIODS = 120
+SHORT_WINDOW_PERIODS = 40
+VMIN_PERIODS = 100
+VMIN_WINDOW_PERIODS = 20
 
 # KICK, the same in every run of both benches
 KICK_UA = 20
@@ -39,19 +47,43 @@ def write(path, text):
     return path
 
 
-def measure_values(sizing):
-    """The window, kick and level settings that the startup and vmin benches take."""
+def scaled_settle(window_us):
+    """The settle tolerance for windows of another length, the same change per period as the long stage's."""
+    return SETTLE * window_us / (STOP_US - LATE_FROM_US)
+
+
+def staged_windows(target_mhz, periods, window_periods):
+    """Stop, late and prior window starts in us of a run of so many target periods, and its settle tolerance."""
+    period_us = 1 / target_mhz
+    return {"stop": f"{periods * period_us:.4g}", "late_from": f"{(periods - window_periods) * period_us:.4g}",
+            "prior_from": f"{(periods - 2 * window_periods) * period_us:.4g}",
+            "settle": f"{scaled_settle(window_periods * period_us):.4g}"}
+
+
+def measure_values(sizing, staged=True):
+    """The window, kick and level settings that the startup and vmin benches take.
+
+    staged=False leaves out the startup bench's short stage and gives the vmin bench the long stage's windows, as
+    both benches were before the short stage. Only the bench comparison asks for that.
+    """
     target = sizing["target"]["frequency_mhz"]
     kick_end = KICK_DELAY_NS + KICK_WIDTH_NS + 2 * KICK_EDGE_NS
+    long_windows = {"stop": STOP_US, "late_from": LATE_FROM_US, "prior_from": PRIOR_FROM_US, "settle": SETTLE}
     # Close the kick window one target period after the kick, before a fast ring has grown out of it
-    return {"stop": STOP_US, "late_from": LATE_FROM_US, "prior_from": PRIOR_FROM_US, "floor_mv": FLOOR_MV,
-            "settle": SETTLE, "periods": PERIODS, "step": f"{sizing['step_ns']:.4g}", "first_to": f"{1 + 1e3 / target:.4g}",
-            "noise_uv": f"{min(entry['noise_amplitude_uv'] for entry in sizing['corners'].values()):.4g}",
-            "kick_ua": KICK_UA, "kick_delay_ns": KICK_DELAY_NS, "kick_width_ns": KICK_WIDTH_NS,
-            "kick_end_ns": f"{kick_end:.4g}", "kick_from_ns": KICK_FROM_NS, "kick_to_ns": f"{kick_end + 1e3 / target:.4g}"}
+    values = {**long_windows, "floor_mv": FLOOR_MV, "periods": PERIODS, "step": f"{sizing['step_ns']:.4g}",
+              "first_to": f"{1 + 1e3 / target:.4g}",
+              "noise_uv": f"{min(entry['noise_amplitude_uv'] for entry in sizing['corners'].values()):.4g}",
+              "kick_ua": KICK_UA, "kick_delay_ns": KICK_DELAY_NS, "kick_width_ns": KICK_WIDTH_NS,
+              "kick_end_ns": f"{kick_end:.4g}", "kick_from_ns": KICK_FROM_NS, "kick_to_ns": f"{kick_end + 1e3 / target:.4g}"}
+    if not staged:
+        return values | {"vmin": long_windows}
+    short = staged_windows(target, SHORT_PERIODS, SHORT_WINDOW_PERIODS)
+    return values | {"short_periods": SHORT_PERIODS, "short_stop": short["stop"], "short_late_from": short["late_from"],
+                     "short_prior_from": short["prior_from"], "short_settle": short["settle"],
+                     "vmin": staged_windows(target, VMIN_PERIODS, VMIN_WINDOW_PERIODS)}
 
 
-def bench_deck(template, sizing, sizing_path, core, spirals, leads, coupling=None):
+def bench_deck(template, sizing, sizing_path, core, spirals, leads, coupling=None, staged=True):
     """The startup or vmin bench on the given core, spiral and lead netlists, named from the project root, with the
     spirals' magnetic coupling in the tile as {(instance, instance): k}.
 
@@ -60,7 +92,7 @@ def bench_deck(template, sizing, sizing_path, core, spirals, leads, coupling=Non
     load = sizing["gate_load"]
     return render(template, sizing_path=sizing_path, core=core, spirals=spirals, leads=leads, vdd=sizing["target"]["vdd_v"],
                   coupling=coupling or {}, load_pf=load["capacitance_pf"], load_kohm=load["resistance_kohm"],
-                  **measure_values(sizing))
+                  **measure_values(sizing, staged))
 
 
 def tile_plan(sizing):

@@ -22,7 +22,7 @@ HIGH_MV = 200.0
 STEPS = 8
 STEP_MINUTES = 20
 
-WINDOWS = ("kick_end_ns", "kick_from_ns", "kick_to_ns", "prior_from_us", "late_from_us")
+WINDOWS = ("kick_end_ns", "kick_from_ns", "kick_to_ns", "prior_from_us", "late_from_us", "settle")
 
 
 class VminError(RuntimeError):
@@ -30,13 +30,16 @@ class VminError(RuntimeError):
 
 
 def windows(deck_text):
-    """The fitting windows that snevo.netlist wrote into the deck's third line, in seconds."""
+    """The fitting windows that snevo.netlist wrote into the deck's third line, in seconds, and the settle tolerance."""
     line = re.search(r"(?m)^\* windows: (.*)$", deck_text)
-    found = dict(re.findall(r"(\w+)=([-+\d.eE]+)", line[1])) if line else {}
+    found = dict(re.findall(r"(\w+)=(\S+)", line[1])) if line else {}
     if missing := [name for name in WINDOWS if name not in found]:
         raise VminError(f"the vmin deck names no {', '.join(missing)} in its windows line; rebuild it with make netlist")
     scale = {"ns": 1e-9, "us": 1e-6}
-    return {name: float(found[name]) * scale[name[-2:]] for name in WINDOWS}
+    try:
+        return {name: float(found[name]) * scale.get(name[-2:], 1) for name in WINDOWS}
+    except ValueError as error:
+        raise VminError(f"the vmin deck's windows line cannot be read: {error}") from None
 
 
 def bisect(oscillates, low=LOW_MV, high=HIGH_MV, steps=STEPS):
@@ -78,10 +81,10 @@ class Session:
         marker = f"vmin_{marker}_done"
         timer = threading.Timer(STEP_MINUTES * 60, self.process.kill)
         timer.start()
+        text = []
         try:
             self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
             self.process.stdin.flush()
-            text = []
             while (line := self.process.stdout.readline()) and line.strip() != marker:
                 text.append(line)
         except BrokenPipeError:
@@ -106,7 +109,7 @@ class Session:
         windows = self.windows
         try:
             return growth.analyse(*growth.read_raw(self.folder / raw), windows["kick_end_ns"], windows["late_from_us"],
-                                  windows["prior_from_us"], (windows["kick_from_ns"], windows["kick_to_ns"]))
+                                  windows["prior_from_us"], (windows["kick_from_ns"], windows["kick_to_ns"]), windows["settle"])
         except growth.GrowthError as error:
             raise VminError(f"step {self.count} at {vdd_mv:.4g} mV: {error}") from None
 

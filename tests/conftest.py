@@ -1,3 +1,4 @@
+import fcntl
 import json
 import shutil
 import subprocess
@@ -6,15 +7,26 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build/teg"
+
+# Build outputs that the tests read
+NEEDED = ["sizing.json", "bench/startup.sp", "netlist/esilro.spice", "netlist/esilro_core.spice",
+          "netlist/spiral_l1.spice", "netlist/spiral_l2.spice", "gds/esilro_core.gds", "gds/spiral_l1.gds",
+          "gds/spiral_l2.gds", "gds/esilro.gds", "extracted/esilro_core.spice", "extracted/esilro_core.magic.spice"]
 
 
 @pytest.fixture(scope="session")
 def built():
-    """The thermoelectric chip's sizing, netlists and decks, as `make netlist` writes them."""
-    folder = ROOT / "build/teg"
-    if not (folder / "bench/startup.sp").is_file():
-        subprocess.run(["make", "-C", str(ROOT), "netlist"], check=True)
-    return folder
+    """The thermoelectric chip's build, as `make netlist gds extract` writes it."""
+    # Every test that reads build/teg comes through here. Each xdist worker holds the lock over both the look and the
+    # make, so a second worker waits for the first one's build and never remakes files that the first is reading.
+    lock = ROOT / "build/tests.lock"
+    lock.parent.mkdir(exist_ok=True)
+    with lock.open("w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        if not all((BUILD / name).is_file() for name in NEEDED):
+            subprocess.run(["make", "-C", str(ROOT), "netlist", "gds", "extract"], check=True)
+    return BUILD
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,3 @@
-import subprocess
-
 import pytest
 
 from conftest import ROOT, need
@@ -13,10 +11,7 @@ ORDER = ["ss_cold_high", "ff_hot_high"]
 @pytest.fixture(scope="module")
 def core(built):
     """The reduced extraction of the core, as signoff simulates it."""
-    path = built / "extracted/esilro_core.spice"
-    if not path.is_file():
-        subprocess.run(["make", "-C", str(ROOT), "extract"], check=True)
-    return path
+    return built / "extracted/esilro_core.spice"
 
 
 @pytest.fixture(scope="module")

@@ -124,6 +124,18 @@ def test_saturation_just_inside_and_just_past_each_limit(kicks, rise, saturated)
             growth.analyse(time, values, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK)
 
 
+@pytest.mark.parametrize("rise, saturated", [(1.0139, True), (1.0142, False)])
+def test_saturation_with_a_scaled_settle_tolerance(rise, saturated):
+    """The vmin bench's short steps pass a tolerance of 0.01389, so 1/(1 - 0.01389) is the limit."""
+    time, values, _ = ring(20.0, 0.4, 20e-3)
+    values = values * np.where(time >= LATE_FROM, rise, 1.0)
+    if saturated:
+        assert growth.analyse(time, values, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK, 0.01389).verdict == "saturated"
+    else:
+        with pytest.raises(growth.GrowthError):
+            growth.analyse(time, values, KICK_END, LATE_FROM, PRIOR_FROM, SHORT_KICK, 0.01389)
+
+
 @pytest.mark.parametrize("ratio, fitted", [(0.2, False), (0.25, True)])
 def test_three_peaks_above_the_floor_decay_unfitted_and_four_are_fitted(ratio, fitted):
     times = np.arange(8) * 2.2e-9 + 4.4e-9

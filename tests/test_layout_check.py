@@ -12,8 +12,6 @@ from snevo.layout import layers as L
 
 ROOT = Path(__file__).resolve().parents[1]
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
-CORE = ROOT / "build" / "teg" / "gds" / "esilro_core.gds"
-SIZING = ROOT / "build" / "teg" / "sizing.json"
 
 FOUR = ["dummy", "active", "active", "active", "active", "dummy"]
 
@@ -325,11 +323,9 @@ def test_no_native_device_fails(tmp_path):
 
 # THE BUILT CORE
 
-def core_copy(tmp_path):
-    if not CORE.exists():
-        pytest.skip("the core is not built; build/teg/gds/esilro_core.gds is absent")
+def core_copy(built, tmp_path):
     out = tmp_path / "esilro_core.gds"
-    subprocess.run([sys.executable, "-m", "snevo.layout.core", str(SIZING), str(out)],
+    subprocess.run([sys.executable, "-m", "snevo.layout.core", str(built / "sizing.json"), str(out)],
                    cwd=ROOT, check=True, timeout=300)
     library = gdstk.read_gds(out)
     (top,) = library.top_level()
@@ -345,15 +341,15 @@ def first_row(top):
     return min(on(top, L.DIFF), key=lambda p: (p.bounding_box()[0][1], p.bounding_box()[0][0]))
 
 
-def test_core_passes(tmp_path):
-    out, library, top = core_copy(tmp_path)
+def test_core_passes(built, tmp_path):
+    out, library, top = core_copy(built, tmp_path)
     code, lines, output = run(out)
     assert code == 0, output
     assert lines == ["layout check: PASS"]
 
 
-def test_core_ring_cut_fails(tmp_path):
-    out, library, top = core_copy(tmp_path)
+def test_core_ring_cut_fails(built, tmp_path):
+    out, library, top = core_copy(built, tmp_path)
 
     # A band across the ring's outer left stripe, level with the first row
     taps = on(top, L.TAP)
@@ -379,8 +375,8 @@ def test_core_ring_cut_fails(tmp_path):
 
 
 @pytest.mark.parametrize("end", ["first", "last"])
-def test_core_dummy_removed_fails(tmp_path, end):
-    out, library, top = core_copy(tmp_path)
+def test_core_dummy_removed_fails(built, tmp_path, end):
+    out, library, top = core_copy(built, tmp_path)
 
     # The end finger of the first row's diffusion
     (x0, y0), (x1, y1) = first_row(top).bounding_box()

@@ -114,8 +114,9 @@ def test_operating_point_matches_signoff_at_tt(built, sizing, tmp_path):
                       ".op", ".control", "run", "let finger_ua = -1e6 * i(vd)", "print finger_ua", ".endc"])
     text = models.run(body, "tt", 0.1, tmp_path)
     ours = float(re.search(r"(?m)^finger_ua\s*=\s*(\S+)", text)[1]) * sizing["fingers"]
-    done = subprocess.run(["signoff", "sim", "signoff/esilro_teg.toml", "op", "--corner", "tt", "--schematic"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    # Keep signoff out of build/signoff/esilro_teg, which it empties first and which holds the sign-off's reports
+    done = subprocess.run(["signoff", "sim", "signoff/esilro_teg.toml", "op", "--corner", "tt", "--schematic",
+                           "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     found = re.search(r"stage_id_ua=(\S+?)[,\s]", done.stdout + "\n")
     assert found, done.stdout + done.stderr
     assert float(found[1]) == pytest.approx(ours, rel=0.01)

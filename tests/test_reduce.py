@@ -1,11 +1,8 @@
-import subprocess
-
 import numpy
 import pytest
 import scipy.sparse
 import scipy.sparse.linalg
 
-from conftest import ROOT
 from snevo import reduce
 
 # Two fingers: drains reach D through 10 and 30 ohm behind a shared 2 ohm, gates sit on G through 100 ohm each
@@ -93,11 +90,9 @@ def resistance(found, port, node):
     return scipy.sparse.linalg.spsolve(matrix.tocsc(), current)[index[node]]
 
 
-def test_built_core_keeps_devices_capacitance_and_resistance():
-    magic = ROOT / "build/teg/extracted/esilro_core.magic.spice"
-    if not magic.is_file():
-        subprocess.run(["make", "-C", str(ROOT), "extract"], check=True)
-    ours = ROOT / "build/teg/extracted/esilro_core.spice"
+def test_built_core_keeps_devices_capacitance_and_resistance(built):
+    magic = built / "extracted/esilro_core.magic.spice"
+    ours = built / "extracted/esilro_core.spice"
     _, devices, full, capacitors = network(magic.read_text(), "esilro_core")
     _, kept, tree, kept_capacitors = network(ours.read_text(), "esilro_core")
     assert len(kept) == len(devices)

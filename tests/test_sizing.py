@@ -1,6 +1,6 @@
 import json
 import math
-from pathlib import Path
+import shutil
 
 import pytest
 
@@ -8,7 +8,6 @@ from snevo import config, corners, device, record, spiral
 from snevo import sizing as sizing_module
 
 CHIP = "configs/teg.yaml"
-BUILD = Path("build/teg")
 
 
 def test_record_matches_the_chip(sizing):
@@ -56,13 +55,25 @@ def chosen(sizing):
                                    sizing["mim"]["units"], *(spiral.Geometry(**sizing["spirals"][name]) for name in ("l1", "l2")))
 
 
+@pytest.fixture(scope="module")
+def device_folder(built, tmp_path_factory):
+    """The search's cached finger runs, copied."""
+    # Copy only the caches. One that the models have made stale then runs again in this worker's folder and not in
+    # build/teg/device
+    folder = tmp_path_factory.mktemp("device")
+    for cache in (built / "device").glob("*/device.json"):
+        (folder / cache.parent.name).mkdir()
+        shutil.copy2(cache, folder / cache.parent.name / cache.name)
+    return folder
+
+
 @pytest.mark.parametrize("margin, fails", [(1.0, True), (-1.0, False)])
-def test_band_edge_just_past_and_just_inside(sizing, margin, fails):
+def test_band_edge_just_past_and_just_inside(sizing, device_folder, margin, fails):
     """The chosen candidate against a band whose lower edge sits 1 MHz above or below its lowest pole frequency."""
     chip = config.load(CHIP)
     candidate = chosen(sizing)
     target_hz = chip["frequency"]["target_mhz"] * 1e6
-    fingers_at = sizing_module.fingers_of(chip, candidate, BUILD / "device")
+    fingers_at = sizing_module.fingers_of(chip, candidate, device_folder)
     models_at = {(name, corner.name): sizing_module.spiral_at(getattr(candidate, name), corner, target_hz)
                  for name in ("l1", "l2") for corner in corners.SEARCH}
     lowest = min(stage.pole(0.1).imag / (2e6 * math.pi)

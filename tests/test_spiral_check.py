@@ -34,12 +34,9 @@ def failed(code, lines):
 
 
 @pytest.fixture(scope="module")
-def built():
-    """The built spirals, made by `make gds` when absent."""
-    paths = {key: BUILD / "gds" / f"{name}.gds" for key, name in CELLS.items()}
-    if not all(path.is_file() for path in paths.values()):
-        subprocess.run(["make", "-C", str(ROOT), "gds"], check=True, timeout=600)
-    return paths
+def built(built):
+    """The built spirals."""
+    return {key: built / "gds" / f"{name}.gds" for key, name in CELLS.items()}
 
 
 # MUTATED COPIES OF SPIRAL_L1

@@ -6,7 +6,11 @@ import pytest
 from conftest import write_raw
 from snevo import startup_post
 
-LOG = """osc = 1.000000000e+00
+LOG = """short_osc = 1.0000000000e+00
+short_swing_mv = 1.9500000000e+02
+short_change_mv = 1.0000000000e-02
+stage = 1
+osc = 1.000000000e+00
 swing_mv = 1.950000000e+02
 kick_mv = 1.000000000e+01
 noise_uv = 5.000000000e+01
@@ -68,7 +72,8 @@ def test_oscillating_run_whose_envelope_decays_fails(tmp_path):
 
 
 def test_dead_core_prints_neither_figure(tmp_path):
-    found = startup_post.figures(startup_post.read(LOG.replace("osc = 1.0", "osc = 0.0")), tmp_path / "vdiff.raw")
+    dead = LOG.replace("osc = 1.0", "osc = 0.0").replace("stage = 1", "stage = 2")
+    found = startup_post.figures(startup_post.read(dead), tmp_path / "vdiff.raw")
     assert found == {}
 
 
@@ -83,6 +88,45 @@ def test_crossings_out_of_order_fail(raw):
 def test_empty_or_garbled_log_fails(text, raw):
     with pytest.raises(startup_post.PostError):
         startup_post.figures(startup_post.read(text), raw)
+
+
+# THE SHORT STAGE
+
+@pytest.mark.parametrize("name", ["short_osc", "short_swing_mv", "short_change_mv", "stage"])
+def test_log_without_a_short_stage_figure_fails(name):
+    text = "\n".join(line for line in LOG.split("\n") if not line.startswith(f"{name} "))
+    with pytest.raises(startup_post.PostError, match=name):
+        startup_post.read(text)
+
+
+@pytest.mark.parametrize("old, new", [("short_osc = 1.0000000000e+00", "short_osc = 1.0000000000e+0x"),
+                                      ("short_swing_mv = 1.95", "short_swing_mv = nan1.95"),
+                                      ("stage = 1", "stage = first")])
+def test_log_with_a_garbled_short_stage_figure_fails(old, new):
+    with pytest.raises(startup_post.PostError):
+        startup_post.read(LOG.replace(old, new))
+
+
+@pytest.mark.parametrize("short_osc, stage, osc", [(1, 2, 1), (0, 1, 1), (1, 1, 0), (0.5, 2, 0), (0, 3, 0)])
+def test_stage_that_does_not_follow_the_short_verdict_fails(short_osc, stage, osc):
+    text = (LOG.replace("short_osc = 1.0000000000e+00", f"short_osc = {short_osc}")
+            .replace("stage = 1", f"stage = {stage}").replace("\nosc = 1.000000000e+00", f"\nosc = {osc}"))
+    with pytest.raises(startup_post.PostError):
+        startup_post.read(text)
+
+
+def test_run_that_went_on_reads_its_own_verdict():
+    for osc in (0, 1):
+        text = (LOG.replace("short_osc = 1.0000000000e+00", "short_osc = 0").replace("stage = 1", "stage = 2")
+                .replace("\nosc = 1.000000000e+00", f"\nosc = {osc}"))
+        assert startup_post.read(text)["osc"] == osc
+
+
+def test_one_stage_log_is_read_only_when_asked_for():
+    text = "\n".join(line for line in LOG.split("\n") if not line.startswith(("short_", "stage ")))
+    assert startup_post.read(text, staged=False)["osc"] == 1
+    with pytest.raises(startup_post.PostError):
+        startup_post.read(text)
 
 
 def test_missing_log_exits_nonzero(tmp_path):

@@ -37,11 +37,8 @@ def findings(lines, word):
 
 
 @pytest.fixture(scope="module")
-def built():
-    """The built tile and its schematic, made by `make gds netlist` when absent."""
-    needed = [TILE, CORE] + [NETLIST / f"{name}.spice" for name in ("esilro", "esilro_core", "spiral_l1", "spiral_l2")]
-    if not all(path.is_file() for path in needed):
-        subprocess.run(["make", "-C", str(ROOT), "gds", "netlist"], check=True, timeout=600)
+def built(built):
+    """The built tile, with its schematic and core beside it."""
     return TILE
 
 

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -127,10 +128,26 @@ def test_prediction_from_a_missing_or_garbled_record_fails(tmp_path):
         vmin.prediction(tmp_path / "sizing.json", "tt", "tt", 27)
 
 
-def test_windows_line_is_read_in_seconds(built):
+def test_windows_line_is_read_in_seconds(built, sizing):
     found = vmin.windows((built / "bench/vmin.sp").read_text())
     assert found["kick_end_ns"] == pytest.approx(2.2e-9)
-    assert found["late_from_us"] == pytest.approx(0.96e-6)
+    # Steps of 100 target periods, the late window the last 20 and the settle tolerance scaled to it
+    period = 1e-6 / sizing["target"]["frequency_mhz"]
+    assert found["late_from_us"] == pytest.approx(80 * period, rel=1e-3)
+    assert found["prior_from_us"] == pytest.approx(60 * period, rel=1e-3)
+    assert found["settle"] == pytest.approx(0.05 * 20 * period / 0.24e-6, rel=1e-3)
+
+
+def test_step_runs_100_target_periods(built, sizing):
+    text = (built / "bench/vmin.sp").read_text()
+    stop = float(re.search(r"(?m)^\.tran \S+ (\S+)u", text)[1])
+    assert stop == pytest.approx(100 / sizing["target"]["frequency_mhz"], rel=1e-3)
+
+
+def test_garbled_windows_line_fails(built):
+    text = (built / "bench/vmin.sp").read_text().replace(" settle=", " settle=x")
+    with pytest.raises(vmin.VminError, match="cannot be read"):
+        vmin.windows(text)
 
 
 def test_deck_without_its_windows_line_fails(built):

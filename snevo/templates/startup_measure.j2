@@ -1,5 +1,4 @@
-.control
-run
+{% macro figures(late_from, prior_from, stop, settle) -%}
 let vdiff = v(g1) - v(g2)
 write vdiff.raw vdiff
 
@@ -54,4 +53,54 @@ echo "periods = {{ periods }}"
 echo "kick_end_ns = {{ kick_end_ns }}"
 echo "prior_from_us = {{ prior_from }}"
 echo "late_from_us = {{ late_from }}"
+{%- endmacro %}
+.control
+{% if short_stop is defined -%}
+* SHORT STAGE of {{ short_periods }} target periods, halted at a breakpoint
+stop when time > {{ short_stop }}u
+run
+meas tran short_g1_late_max max v(g1) from={{ short_late_from }}u to={{ short_stop }}u
+meas tran short_g1_late_min min v(g1) from={{ short_late_from }}u to={{ short_stop }}u
+meas tran short_g2_late_max max v(g2) from={{ short_late_from }}u to={{ short_stop }}u
+meas tran short_g2_late_min min v(g2) from={{ short_late_from }}u to={{ short_stop }}u
+meas tran short_g1_prior_max max v(g1) from={{ short_prior_from }}u to={{ short_late_from }}u
+meas tran short_g1_prior_min min v(g1) from={{ short_prior_from }}u to={{ short_late_from }}u
+meas tran short_g2_prior_max max v(g2) from={{ short_prior_from }}u to={{ short_late_from }}u
+meas tran short_g2_prior_min min v(g2) from={{ short_prior_from }}u to={{ short_late_from }}u
+
+* SHORT STAGE VERDICT
+* The settle tolerance is the long stage's scaled to these windows' length, so it is no looser per period.
+let short_late_g1 = short_g1_late_max - short_g1_late_min
+let short_late_g2 = short_g2_late_max - short_g2_late_min
+let short_late_sum = short_late_g1 + short_late_g2
+let short_prior_sum = (short_g1_prior_max - short_g1_prior_min) + (short_g2_prior_max - short_g2_prior_min)
+let short_swing_mv = 500 * short_late_g1
+if short_late_g2 < short_late_g1
+  let short_swing_mv = 500 * short_late_g2
+end
+let short_change_mv = 250 * abs(short_late_sum - short_prior_sum)
+let short_osc = 0
+if short_swing_mv > {{ floor_mv }}
+  if abs(short_late_sum - short_prior_sum) < {{ short_settle }} * short_late_sum
+    let short_osc = 1
+  end
+end
+print short_osc short_swing_mv short_change_mv
+
+if short_osc > 0
+* SETTLED ABOVE THE FLOOR, the run ends here
+echo "stage = 1"
+{{ figures(short_late_from, short_prior_from, short_stop, short_settle) }}
+else
+* LONG STAGE, the rest of the one-stage run
+delete all
+resume
+echo "stage = 2"
+{{ figures(late_from, prior_from, stop, settle) }}
+end
+{%- else -%}
+* ONE STAGE
+run
+{{ figures(late_from, prior_from, stop, settle) }}
+{%- endif %}
 .endc

@@ -13,7 +13,7 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 | `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml` |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/teg/report/crossings.md. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/teg/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make compare-benches` (the two-stage benches against their one-stage forms on the extracted core, outside CI), `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/teg/report/crossings.md. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/teg/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -45,6 +45,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | snevo/corners.py | the search's nine corners and the crossings study's cases, as process, res, cap, temperature and supply |
 | snevo/sample.py | pre-layout runs of screened candidates beyond the two that the search confirms, for the study of its targets |
 | snevo/batch.py | startup transients of one deck over a list of corners in parallel workers, with their table |
+| snevo/compare.py | the two-stage startup and vmin benches against their one-stage forms on the extracted core, outside CI |
 | snevo/spiral.py | a spiral's drawn path, L, R with current crowding and the kit's sheet values, plate C, shield R and self-resonance |
 | snevo/plate.py | the plate capacitance coefficients fitted to Magic's extraction, and the drawn spirals against the model |
 | snevo/tile.py | the tile's floorplan, and the model of its leads, VDD strap and VSS tree and of the spirals' mutual inductance from that drawn geometry |
@@ -59,7 +60,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | vmin | build/CHIP/bench/vmin.sp, run by snevo/vmin.py as a command | vmin_mv, predicted_mv, error_pct |
 | op | build/CHIP/bench/op.sp | stage_id_ua |
 
-`make netlist` writes the decks. snevo/growth.py fits the envelope growth rate of a kicked run to the peaks of its differential gate voltage, and both benches use it. The vmin bench bisects VDD from 10 to 200 mV on the sign of that rate, ten transients in one ngspice session a corner. `python -m snevo.vmin build/teg/bench/vmin.sp build/teg/sizing.json --corner tt` runs it outside the sign-off, and `--core` puts the extracted netlist in place of the schematic. `python -m snevo.bench build/teg/bench/startup.sp --corner tt --folder DIR` does the same for one startup run, and `--kick-ua` changes the kick for studies.
+`make netlist` writes the decks. The startup deck judges a short stage of 120 target periods first and ends there when the run has settled above the 50 mV floor. Every other run goes on to 1.2 us in the same ngspice session and is judged as a one-stage run (doc/esilro_teg.md, section Two-stage startup bench). snevo/growth.py fits the envelope growth rate of a kicked run to the peaks of its differential gate voltage, and both benches use it. The vmin bench bisects VDD from 10 to 200 mV on the sign of that rate, ten transients of 100 target periods in one ngspice session a corner. `python -m snevo.vmin build/teg/bench/vmin.sp build/teg/sizing.json --corner tt` runs it outside the sign-off, and `--core` puts the extracted netlist in place of the schematic. `python -m snevo.bench build/teg/bench/startup.sp --corner tt --folder DIR` does the same for one startup run, and `--kick-ua` changes the kick for studies.
 
 ## Layout
 
@@ -88,4 +89,4 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 
 ## Tests and CI
 
-`make test` runs the unit tests in tests/. Inputs that the project writes are in tests/cases/, files taken from elsewhere in tests/fixtures/, and the planted faults in tests/faults/. `.ci/run` installs what it uses, runs the tests, builds every layout and netlist from source and runs `signoff run` whole.
+`make test` runs the unit tests in tests/ over JOBS workers of pytest's xdist plugin (2 by default), each test in its own run folder. Inputs that the project writes are in tests/cases/, files taken from elsewhere in tests/fixtures/, and the planted faults in tests/faults/. `.ci/run` installs what it uses, runs the tests, builds every layout and netlist from source and runs `signoff run` whole.
