@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, and rows 23, 25, 26 and 28 to 33 came with the sizing search.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, and rows 34 and 37 of the review at the sixth landing came with the two-stage benches.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -179,3 +179,13 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - low
      - B5 keeps its corner list. ss at -40 C with high passives is one of the search's nine corners. The reducer's check still runs at ss, which is open.
      - tests/test_models.py holds the nine corners' model lines; the reducer's corner is not moved.
+   * - 34
+     - The sign-off outgrows CI's budget. B5's 120 mismatch runs of 1.2 us took 2330 s of CPU, while the core settles within 0.06 us.
+     - high
+     - The startup deck judges a short stage of 120 target periods first, with the settle tolerance scaled to its 40-period windows (2.78% against 5% over 72 periods), and ends a run that has settled above the floor there. Every other run resumes to 1.2 us in the same session and is judged as before. A short stage of 100 periods with windows of 20 read the swing at ff 0.56 mV under the one-stage bench, since the swing is a sampled maximum, so the stage was lengthened (doc/esilro_teg.md, section Two-stage startup bench).
+     - ``make compare-benches`` at the five corners, the 40 samples at ss, S1, S2, P1, P2 and the vmin sessions, with no osc verdict changed, the swing within 0.39 mV, the frequency within 0.05 MHz, t90 within 0.44% and Vdd(min) unchanged; tests/test_startup_bench.py and tests/test_startup_post.py; the two-core CI run in doc/ci_budget.md.
+   * - 37
+     - The revised budget does not add up. With the vmin session unchanged the thermoelectric chip still takes 29 to 35 minutes on two cores.
+     - high
+     - Each vmin step runs 100 target periods in place of 1.2 us, with the same eight halvings, so a session takes about 47 s of CPU in place of 172 s. The tests run over two xdist workers, each in its own folders, with the build made once under a lock.
+     - The same comparison, Vdd(min) unchanged at all five corners; tests/test_vmin.py; the two-core CI run in doc/ci_budget.md.

@@ -32,6 +32,12 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | eleven pre-layout startup runs of the searched sizing, one worker | `python -m snevo.batch build/teg/rank_63/bench/startup.sp -j 1 --out DIR` | 1a98594 | 87 s | 88 s |
 | the search's vmin session at ss, pre-layout, ten steps | `sizing.bisect` on build/teg/rank_63 | 1a98594 | 61 s | 61 s |
 | the whole CI job on two cores, with the search, five corners and rows of 13.3 um (464 tests in 345 s, sign-off spec 2158 s and faults 232 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME | f3c677c | 5641 s | 3107 s on 2 cores |
+| one extracted startup run at tt, two-stage bench, ending in the short stage | `python -m snevo.bench build/teg/bench/startup.sp --corner tt --core build/teg/extracted/esilro_core.spice --folder build/work/new_tt` | 5c39abe | 7.5 s | 7.0 s |
+| the vmin bench at tt on the extracted core, ten transients of 100 target periods | `python -m snevo.vmin build/teg/bench/vmin.sp build/teg/sizing.json --corner tt --core build/teg/extracted/esilro_core.spice --folder build/work/vmin_new_tt` | 5c39abe | 51 s | 50 s |
+| the bench comparison, 61 startup cases and five vmin sessions in both forms | `python -m snevo.compare build/teg/sizing.json --core build/teg/extracted/esilro_core.spice -j 6 --out build/teg/compare` | 5c39abe | 2077 s one-stage, 690 s two-stage | 473 s on 6 cores |
+| the unit tests, serial and over two xdist workers, on two cores | `taskset -c 6,7 python -m pytest -q tests`, then with `-n 2 --dist loadscope` | 5c39abe less its test of the comparison | 187 s, 192 s | 172 s, 98 s |
+| the Python environment, the search and the build, each on two cores in a fresh clone | `taskset -c 2,3 make CHIP=teg venv`, then `sizing JOBS=2` and `build JOBS=2` | 5c39abe | 22 s, 324 s, 14 s | 23 s, 199 s, 13 s |
+| the whole CI job on two cores, two-stage benches (508 tests in 93 s, sign-off spec 659 s and faults 149 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME | 5c39abe | 2117 s | 1150 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -40,25 +46,34 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 | item | runs | note |
 | --- | --- | --- |
 | B1 to B4, S3 | 5 | one startup run per corner, shared by the rows |
-| B5 | 120 | 40 mismatch samples at tt, ss and ff |
+| B5 | 120 | 40 mismatch samples at tt, ss and ff, each ending in the short stage |
 | S1 | 5 | 60 mV at each corner |
 | S2 | 10 | -40 C and 85 C at each corner |
 | P1, P2 | 2 | ss_high at -40 C, and ff_high at 85 C and 60 mV |
-| B6 | 50 | ten transients in one ngspice session per corner, 170 to 200 s of wall time a session in the two-core run |
+| B6 | 50 | ten transients of 100 target periods in one ngspice session per corner, 44 to 51 s of CPU a session |
 | faults | 15 | native_w_third and native_w_third_swing run their row at five corners after a rebuild of netlists, layout and extraction, and spiral_q_halved runs B1 at five corners after `make netlist`. The other entries run DRC, LVS, the own checks and `make check-tile` or `make check-spirals` on their builds, with no simulation |
 | sizing search | 18 and one vmin session | pre-layout, once before the tests, after the screen and the device sweeps at five process and temperature pairs |
 
-That is 157 extracted startup runs and 50 vmin steps a chip. At 19.4 s an extracted run, B5 alone takes about 2330 s of CPU, the vmin sessions about 920 s and the other startup runs about 720 s. ss_high and ff_high added 16 startup runs and 20 vmin steps to the 141 and 30 of the three locked corners.
+That is 157 extracted startup runs and 50 vmin steps a chip. ss_high and ff_high added 16 startup runs and 20 vmin steps to the 141 and 30 of the three locked corners.
+
+With the one-stage bench an extracted run took 19.4 s of CPU at tt, so B5 alone took about 2330 s, the vmin sessions about 920 s and the other startup runs about 720 s. With the two-stage bench a run that settles above the floor ends after 120 target periods, 7.1 s on average in the comparison (doc/esilro_teg.md, section Two-stage startup bench). Of the sign-off's runs, only those that do not start or stay under the floor go on to 1.2 us, and they cost what they did before (11 to 15 s). These are S1 at ss_high and ff_high, S2 at 85 C at ff and ff_high, and P2. B5 then takes about 850 s of CPU, the vmin sessions about 230 s and the other startup runs about 290 s.
 
 Rows of 13.3 um made the extracted core larger (252 transistors against 168 before the gate wiring was mended), and an extracted run at tt went from 14.8 s to 19.4 s of CPU. Rows of 10 um would have taken 30.5 s. The sign-off of the locked and crossing corners with rows of 10 um used about 6000 s of CPU (`signoff run` at 1a98594 on 8 cores, with other runs beside it), which would not have fit two cores. `make crossings` and `python -m snevo.sample` are not in CI.
 
 ## Projection
 
-On two cores the whole CI job with the thermoelectric chip took 3107 s, 52 minutes, at f3c677c, and the cores were busy 91% of the time. Set-up and the sizing search took about 6 minutes, the build under 1, the tests 6 and the sign-off 40.
+On two cores the whole CI job with the thermoelectric chip took 1150 s, 19 minutes, at 5c39abe, against 3107 s at f3c677c. From the files' times in the run, the set-up took under 1 minute, the sizing search about 4, the build, the own layout checks and the tests about 2, and the sign-off about 13 (spec 659 s, faults 149 s, DRC 49 s and pex 47 s of the sign-off's own figures). The search and the tests run before the sign-off, so the job is the sum of the parts.
 
-A second chip does not fit beside it. The PV core's own runs are not measured yet. If its sign-off and search cost as much as this chip's, two chips need about 100 minutes on two cores. If its extracted runs cost a quarter as much, as the plan's 200 um of width a stage against our 1600 um suggests, two chips still need about 70 minutes. The runs that take the time, first to last, are these.
+For the rest of the release we project from these parts, since the PV core, the multiplier and the ESCO variant are not built.
 
-- B5's 120 mismatch runs, about 2330 s of CPU a chip.
-- B6's vmin sessions, about 920 s a chip at five corners.
-- The sizing search, about 6 minutes of wall time on two cores with its device sweeps.
-- The tests, 345 s on two cores. The batch runner's tests, the growth and vmin tests and the fault builds' tests run ngspice and Magic.
+- The PV chip. Its short stage has the same 120 target periods and so the same count of steps, and its long runs have 600 periods in 1.2 us against 360. If its extracted core costs what this one does a step, its search, build, tests and sign-off take about 19 minutes, and the two chips about 38. If it costs a quarter, as the plan's 200 um of width a stage against our 1600 um suggests, the PV chip takes about 8 minutes and the two chips about 27.
+- The multiplier bench. 25 runs of 20 us a chip at a tenth of the target period a step. We timed one stand-in run outside the project (a four-stage Dickson of native devices driven by two sine sources at tt, 20 us with a step of 0.33 ns), which took 1.7 s of CPU. With the compiled Verilog-A model in place of the sources we expect a few seconds a run, under 2 minutes a chip on two cores. The characterisation runs of the model (about 15 short runs a chip) add about 1 minute a chip.
+- The ESCO variant. A second core on each chip with its own sign-off. At this core's cost it adds about 14 minutes a chip (sign-off and its fault builds, without a second search), and about 4 on a PV core of a quarter of the cost.
+
+Both ESILRO chips with the multiplier then take 31 to 44 minutes, and the ESCO variant on both chips brings the total to 49 to 72 minutes, over the 60 at the high end. The runs that take the time, first to last, are these.
+
+- B5's 120 mismatch runs, about 850 s of CPU a chip on the thermoelectric core.
+- The sizing search, about 4 minutes of wall time on two cores.
+- The vmin sessions, about 230 s of CPU a chip.
+- The fault builds and DRC, about 200 s of wall time a chip.
+- The tests, 93 s on two cores.

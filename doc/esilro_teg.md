@@ -225,9 +225,49 @@ The old bench took the growth constant from the crossings of two levels a factor
 
 The fitted growth constant at 20 uA reads about 1.5% long, since its window reaches the start of saturation. The extracted t90 at the sign-off's kick fell from 0.066, 0.067 and 0.067 us (tt, ss, ff, CI run of ac9365b) to 0.056, 0.062 and 0.063 us.
 
+## Two-stage startup bench
+
+The startup deck runs in one ngspice session with a breakpoint. The short stage halts at 120 target periods (0.4 us) and is judged as a one-stage run would be, on a late window of its last 40 periods against the 40 before. Its settle tolerance is the long stage's 5% scaled to its windows, 2.78% over 40 periods against 5% over 72, so it is no looser per period. A run whose smaller gate swings above the 50 mV floor and has settled there ends, and its figures come from those windows. Every other run deletes the breakpoint, resumes to 1.2 us and is judged on today's windows (0.72 to 0.96 us and 0.96 to 1.2 us). The log gives short_osc, short_swing_mv, short_change_mv and stage (1 or 2), and snevo/startup_post.py fails a log where they are missing, garbled or do not agree.
+
+The vmin bench runs each step for 100 target periods, its late window the last 20 and its prior window the 20 before. The saturation test of the growth fit takes the settle tolerance scaled the same way (1.39%).
+
+We first tried a short stage of 100 periods with windows of 20. At ff its swing read 0.56 mV under the one-stage bench. The swing is the largest sample of each gate in the window, and with a step of a twentieth of the target period the sampled peak lies up to about 0.9% under the true one. At ff the sampling phase drifts slowly, so the half peak-to-peak of G1 in 20-period windows read 227.7 to 228.0 mV with two windows of 228.4 and 228.5 mV in 1.2 us, and the one-stage bench's late window held one of them. Windows of 40 periods, in a short stage of 120, read within 0.4 mV at every case of the comparison below. That agreement rests partly on where the windows fall. A late window that misses the best-sampled peak reads up to about 0.6 mV low at ff, so a row within a millivolt of its limit could read differently on the two benches.
+
+### Comparison with the one-stage bench
+
+`make compare-benches` (snevo/compare.py) writes both forms of both benches from one sizing record and runs them on the extracted core with the tile. The cases are every sign-off run of the startup rows that the plan names: the five corners at 100 mV, the 40 mismatch samples at ss (the sign-off's seeds 1 to 40), S1 and S2 at each corner, P1 and P2, and the vmin session at each corner. The figures below come from `python -m snevo.compare build/teg/sizing.json --core build/teg/extracted/esilro_core.spice -j 6 --out build/teg/compare` with the code of commit 5c39abe.
+
+| figure | tolerance | largest difference, two stages less one | at |
+| --- | --- | --- | --- |
+| osc | identical | none differ | all 61 startup cases |
+| swing | 0.5 mV | -0.391 mV | ff |
+| frequency | 0.5 MHz | +0.044 MHz | ss, sample 21 |
+| t90 | 2% | +0.44% | ss_high at 85 C |
+| Vdd(min) | one step, 0.742 mV | 0 | every corner |
+| supply current | none set | -7.1 uA | ff |
+
+- 56 of the 61 startup cases end in the short stage. The five that go on are the four that do not start (ff at 85 C, ff_high at 60 mV and at 85 C, and P2) and ss_high at 60 mV, which holds a 22.3 mV oscillation under the floor.
+- The bisected Vdd(min) is the same to the last digit at all five corners (51.19, 53.42, 55.64, 58.61 and 61.58 mV).
+- The runs took 2077 s of CPU in one stage and 690 s in two, vmin sessions included. A run that ends in the short stage took 5.5 to 9.2 s of CPU (7.1 s on average) where its one-stage form took 16.4 to 28.1 s (20.6 s), a run that goes on took what it took before, and a vmin session took 44 to 51 s against 164 to 179 s.
+
+### Sign-off with the two-stage benches
+
+The two-core CI run at 5c39abe (`taskset -c 0,1 bash .ci/run` in a fresh clone) gives these extracted figures. The f3c677c column is that commit's CI run with the one-stage benches.
+
+| corner | swing, f3c677c | swing, 5c39abe | frequency | t90 | B6 |
+| --- | --- | --- | --- | --- | --- |
+| tt | 194.6 mV | 194.65 mV | 255.58 MHz | 0.0374 us | -20.1% |
+| ss | 172.5 mV | 172.51 mV | 253.52 MHz | 0.0373 us | -18.5% |
+| ff | 228.5 mV | 227.78 mV | 260.59 MHz | 0.0454 us | -22.9% |
+| ss_high | 153.6 mV | 153.61 mV | 249.13 MHz | 0.0427 us | -18.8% |
+| ff_high | 194.9 mV | 194.90 mV | 253.79 MHz | 0.0530 us | -24.4% |
+
+- Every row reads as before, with one exception. The sign-off's run at ff reads 0.7 mV under f3c677c's. It is not the short stage. We ran the sign-off's own deck of that run by hand with ngspice, in a copy of its run folder, with the breakpoint removed and the short stage made never to end, and it read 227.83 mV over 0.96 to 1.2 us against the short stage's 227.78 mV. We have not traced where the rest of the difference comes from. ff keeps 77.8 mV over B2, and ss_high, the tightest corner, reads the same to 0.01 mV.
+- B5 starts in all 40 samples at tt, ss and ff, and the stretch rows read as before (S1 missed at ss_high and ff_high, S2 missed at 85 C at ff and ff_high, P1 173.13 mV, P2 missed).
+
 ## Vdd(min)
 
-The vmin bench (snevo/vmin.py, the sign-off's command bench vmin) bisects VDD between 10 and 200 mV in one ngspice session a corner. It checks both ends first, then halves the bracket eight times, so it runs 10 transients and reads Vdd(min) to within 0.37 mV. A step oscillates when its fitted sigma is positive, or when its envelope has settled above three times the kick before four peaks could be fitted. The startup bench's 50 mV floor plays no part. Near Vdd(min) the plateau is so small that the growth window is empty, and there the fit runs from the first peak to half the plateau.
+The vmin bench (snevo/vmin.py, the sign-off's command bench vmin) bisects VDD between 10 and 200 mV in one ngspice session a corner. It checks both ends first, then halves the bracket eight times, so it runs 10 transients of 100 target periods and reads Vdd(min) to within 0.37 mV. A step oscillates when its fitted sigma is positive, or when its envelope has settled above three times the kick before four peaks could be fitted. The startup bench's 50 mV floor plays no part. Near Vdd(min) the plateau is so small that the growth window is empty, and there the fit runs from the first peak to half the plateau.
 
 The prediction is the sizing library's (C7) for the corner, from the sizing record. error_pct is 100 (predicted - vmin) / vmin, and B6 holds it within 40%. Both benches carry the tile's model. Extracted figures come from `signoff run signoff/esilro_teg.toml` at commit 035d561, pre-layout ones from `signoff sim signoff/esilro_teg.toml vmin --schematic` at 6b7053b.
 
