@@ -30,8 +30,8 @@ def values(text):
 def startup(deck_path, corner, vdd, folder, temp=None, seed=None, core=None, kick_ua=None, staged=True):
     """Figures of one startup run, the post script's included; kick_ua replaces the bench's kick for studies.
 
-    staged=False runs a one-stage deck, which only the bench comparison writes.
     corner is a process name at temp (27 C if none) or a Corner, which brings its own temperature, res and cap.
+    staged=False runs a one-stage deck, which only the bench comparison writes.
     """
     folder = Path(folder)
     # A deck holds its own vdd for the sign-off, which appends the corner's after it; so does this.

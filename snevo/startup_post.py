@@ -2,8 +2,9 @@
 
 The deck leaves the period crossings in may_fail, since a dead core has none. Here they are read and combined,
 and a figure whose inputs are missing is not printed at all. The deck judges a short stage first and ends there
-when the run has settled above the floor, so its log must hold the short stage's verdict and the stage it ended in. The growth rate and the 90% time come from the peaks
-in vdiff.raw, and a run that oscillates but whose growth rate cannot be fitted is an error.
+when the run has settled above the floor, so its log must hold the short stage's verdict and the stage it ended in.
+The growth rate and the 90% time come from the peaks in vdiff.raw, and a run that oscillates but whose growth rate
+cannot be fitted is an error.
 """
 
 import os

@@ -7,6 +7,7 @@ Run by the sign-off as the vmin bench's command, or alone with --corner for desi
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -37,9 +38,13 @@ def windows(deck_text):
         raise VminError(f"the vmin deck names no {', '.join(missing)} in its windows line; rebuild it with make netlist")
     scale = {"ns": 1e-9, "us": 1e-6}
     try:
-        return {name: float(found[name]) * scale.get(name[-2:], 1) for name in WINDOWS}
+        values = {name: float(found[name]) for name in WINDOWS}
     except ValueError as error:
         raise VminError(f"the vmin deck's windows line cannot be read: {error}") from None
+    if unusable := [name for name, value in values.items() if not math.isfinite(value) or value < 0]:
+        raise VminError(f"the vmin deck's windows line cannot be read: {', '.join(unusable)} is not a time or tolerance")
+    # The settle tolerance is a share and keeps its value
+    return {name: value * scale.get(name[-2:], 1) for name, value in values.items()}
 
 
 def bisect(oscillates, low=LOW_MV, high=HIGH_MV, steps=STEPS):

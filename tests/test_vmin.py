@@ -144,8 +144,9 @@ def test_step_runs_100_target_periods(built, sizing):
     assert stop == pytest.approx(100 / sizing["target"]["frequency_mhz"], rel=1e-3)
 
 
-def test_garbled_windows_line_fails(built):
-    text = (built / "bench/vmin.sp").read_text().replace(" settle=", " settle=x")
+@pytest.mark.parametrize("garbled", [" settle=x", " settle=nan", " settle=-"])
+def test_garbled_windows_line_fails(built, garbled):
+    text = (built / "bench/vmin.sp").read_text().replace(" settle=", garbled)
     with pytest.raises(vmin.VminError, match="cannot be read"):
         vmin.windows(text)
 

@@ -262,7 +262,7 @@ The two-core CI run at 5c39abe (`taskset -c 0,1 bash .ci/run` in a fresh clone) 
 | ss_high | 153.6 mV | 153.61 mV | 249.13 MHz | 0.0427 us | -18.8% |
 | ff_high | 194.9 mV | 194.90 mV | 253.79 MHz | 0.0530 us | -24.4% |
 
-- Every row reads as before, with one exception. The sign-off's run at ff reads 0.7 mV under f3c677c's. It is not the short stage. We ran the sign-off's own deck of that run by hand with ngspice, in a copy of its run folder, with the breakpoint removed and the short stage made never to end, and it read 227.83 mV over 0.96 to 1.2 us against the short stage's 227.78 mV. We have not traced where the rest of the difference comes from. ff keeps 77.8 mV over B2, and ss_high, the tightest corner, reads the same to 0.01 mV.
+- Every row reads as before, with one exception. The sign-off's run at ff reads 0.7 mV under f3c677c's. It is not the short stage. We ran the sign-off's own deck of that run with ngspice in a copy of its run folder, with the breakpoint removed and the short stage made never to end, and it read 227.83 mV over 0.96 to 1.2 us against the short stage's 227.78 mV. We have not traced where the rest of the difference comes from. ff keeps 77.8 mV over B2, and ss_high, the tightest corner, reads the same to 0.01 mV.
 - B5 starts in all 40 samples at tt, ss and ff, and the stretch rows read as before (S1 missed at ss_high and ff_high, S2 missed at 85 C at ff and ff_high, P1 173.13 mV, P2 missed).
 
 ## Vdd(min)
