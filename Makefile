@@ -25,12 +25,13 @@ sizing: $(BUILD)/sizing.json
 # The search over the nine corners, JOBS workers, its pre-layout transients in build/CHIP/rank_N/
 # snevo/spiral.py is left out on purpose. The netlist and layout steps compute the spiral models from the
 # record's geometry, so a change to the model, spiral_q_halved's among them, never remakes the sizing. The
-# modules that only confirm the choice (netlist, tile, batch, bench, record) are left out for the same reason.
+# modules that only confirm or draw the choice (netlist, tile, batch, bench, record) are left out for the same reason,
+# although the record takes its strap and drain leads' squares from the tile's plan.
 JOBS ?= 2
 $(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py snevo/corners.py | $(PYTHON)
 	$(PYTHON) -m snevo.sizing configs/$(CHIP).yaml $@ -j $(JOBS)
 
-# The crossings study on the extracted core, eleven cases of process, passives, temperature and supply
+# The crossings study on the extracted core, thirteen cases of process, passives, temperature and supply
 crossings: netlist extract | $(PYTHON)
 	$(PYTHON) -m snevo.batch $(BUILD)/bench/startup.sp --core $(BUILD)/extracted/esilro_core.spice -j $(JOBS) --out $(BUILD)/crossings --report $(BUILD)/report/crossings.md
 

@@ -55,6 +55,8 @@ SEARCH = (
 STUDY = SEARCH + (
     Corner("ss_cold", "ss", temp=-40),
     Corner("ff_hot_high_60mv", "ff", "high", "high", 85, 0.06),
+    Corner("tt_hot_high", "tt", "high", "high", 85),
+    Corner("ss_hot_high", "ss", "high", "high", 85),
 )
 BY_NAME = {corner.name: corner for corner in STUDY}
 

@@ -1,10 +1,11 @@
 """Slope factor n, specific current IS and VT0 of a native device at one corner by the gm/ID method of the ACM model,
-and its gms and gmd at any bias by the all-region ACM expressions.
+IS, VT0 and the drain-induced barrier lowering refitted along the ring's DC path, and gms and gmd at any bias by the
+all-region ACM expressions.
 
 One ngspice run per device, geometry and corner sweeps VGS at a small VDS (phi_t / 2, for the extraction) and at
-VDS = the supply (for the operating-point figures), then takes the finger's admittances at VGS = VDS = the supply
-by two small-signal runs, with the models as the sign-off loads them. Results are cached as JSON beside the deck
-and reused while the deck text is the same.
+VDS = the supply (for the operating-point figures), sweeps a finger with its gate on its drain (the ring's DC path,
+VG = VD), then takes the finger's admittances at VGS = VDS = the supply by two small-signal runs, with the models as
+the sign-off loads them. Results are cached as JSON beside the deck and reused while the deck text is the same.
 """
 
 import argparse
@@ -14,6 +15,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 from scipy.special import lambertw
 
 from . import models, theory
@@ -34,6 +36,15 @@ AC_FREQUENCY_HZ = 100e6
 # WEAK-INVERSION FIT, the second method for n
 FIT_LEVELS = (1e-4, 1e-2)
 FIT_POINTS = 5
+
+# THE RING'S DC PATH, gate on drain from one step up to the supply
+# The gm/ID method's IS and VT0 read ID 14 to 18% low and gm 17 to 27% low on this path at 27 C and 85 C, since the
+# native at L = 0.6 um loses about 8% of VDS from its barrier. So IS, VT0 and the lowering are fitted here, with n
+# kept from the method, over the part of the path that the predictions use.
+PATH_STEP_V = 0.0025
+PATH_FIT_FROM = 0.3  # of the supply
+PATH_FIT_EVALUATIONS = 200
+PATH_QUANTITIES = ("id", "gm", "gds")
 
 
 class DeviceError(models.ModelError):
@@ -59,6 +70,8 @@ class Parameters:
     specific_a: float
     vt0_v: float
     celsius: float = 27.0
+    # VT0 falls by dibl times VDS
+    dibl: float = 0.0
 
     @property
     def phi_t(self):
@@ -66,15 +79,16 @@ class Parameters:
 
     def levels(self, vg, vs, vd):
         """(u_f, u_r) at the source and drain, with voltages referred to the bulk."""
-        pinch = (vg - self.vt0_v) / self.n
+        pinch = (vg - self.vt0_v + self.dibl * (vd - vs)) / self.n
         return normalised_level((pinch - vs) / self.phi_t), normalised_level((pinch - vd) / self.phi_t)
 
     def currents(self, vg, vs, vd):
-        """(ID, gms, gmd) of one finger; gm is (gms - gmd) / n, as (A5) has it."""
+        """(ID, gms, gmd) of one finger; gm is (gms - gmd) / n, as (A5) has it, with the lowering in both."""
         forward, reverse = self.levels(vg, vs, vd)
         scale = 2 * self.specific_a / self.phi_t
         drain = self.specific_a * (forward * (forward + 2) - reverse * (reverse + 2))
-        return drain, scale * forward, scale * reverse
+        gm = scale * (forward - reverse) / self.n
+        return drain, scale * forward + self.dibl * gm, scale * reverse + self.dibl * gm
 
 
 def threshold_ratio(vds, phi_t):
@@ -117,20 +131,30 @@ def slope_factor_fit(sweep, specific_a, celsius=27.0):
 
 # SWEEP DECK AND ITS RAW FILES
 
-def probe(device):
-    return f"@m.xfinger.m{device}"
+def probe(device, instance="xfinger"):
+    return f"@m.{instance}.m{device}"
+
+
+def path_points(vdd):
+    return round(vdd / PATH_STEP_V)
 
 
 def deck(device, width_um, length_um, vds_small, vds_supply):
-    """The body of the sweep deck, after the model lines: two DC sweeps of VGS and a small-signal run from each
-    port at VGS = VDS = vds_supply, each written to a raw file."""
+    """The body of the sweep deck, after the model lines: two DC sweeps of VGS, one of the gate-on-drain finger and a
+    small-signal run from each port at VGS = VDS = vds_supply, each written to a raw file."""
     saved = " ".join(f"{probe(device)}[{name}]" for name in QUANTITIES)
+    saved_path = " ".join(f"{probe(device, 'xpath')}[{name}]" for name in ("gm", "gds"))
     sweep = f"dc vg {SWEEP_FROM_V} {SWEEP_TO_V} {SWEEP_STEP_V}"
+    path_sweep = f"dc vp {PATH_STEP_V:g} {path_points(vds_supply) * PATH_STEP_V:.6g} {PATH_STEP_V:g}"
     small_signal = f"ac lin 1 {AC_FREQUENCY_HZ:g} {AC_FREQUENCY_HZ:g}"
     return "\n".join([
         f"Vd d 0 {vds_small:.6g}", "Vg g 0 0",
         f"Xfinger d g 0 0 {device} w={width_um:g} l={length_um:g}",
-        ".control", f"save i(vd) i(vg) {saved}",
+        "Vp p 0 0",
+        f"Xpath p p 0 0 {device} w={width_um:g} l={length_um:g}",
+        ".control", f"save i(vp) {saved_path}",
+        path_sweep, "write path.raw",
+        f"save i(vd) i(vg) {saved}",
         sweep, "write small.raw",
         f"alter vd dc = {vds_supply:.6g}",
         sweep, "write supply.raw",
@@ -154,6 +178,57 @@ def read_sweep(path, device):
         bad = float(sweep["vg"][np.argmin(np.minimum(sweep["id"], sweep["gm"]))])
         raise DeviceError(f"{path}: ID or gm is not positive at VG = {bad:g} V")
     return sweep
+
+
+def read_path(path, device, vdd):
+    """{v, id, gm, gds} of the gate-on-drain sweep, every point finite and positive."""
+    wanted = {"v": "v(v-sweep)", "id": "i(vp)"} | {name: f"{probe(device, 'xpath')}[{name}]" for name in ("gm", "gds")}
+    sweep = {key: values.astype(float) for key, values in models.read_traces(path, wanted, "path sweep", DeviceError).items()}
+    sweep["id"] = -sweep["id"]
+    points = path_points(vdd)
+    if any(len(values) != points for values in sweep.values()):
+        raise DeviceError(f"{path} holds {len(sweep['v'])} points where the path sweep has {points}")
+    if not all(np.isfinite(values).all() for values in sweep.values()):
+        raise DeviceError(f"{path} holds a point that is not a number")
+    if any((sweep[name] <= 0).any() for name in PATH_QUANTITIES):
+        raise DeviceError(f"{path}: ID, gm or gds is not positive on the path")
+    return sweep
+
+
+def path_errors(parameters, sweep, vdd):
+    """log(ACM / kit) of ID, gm and gds at each path point from PATH_FIT_FROM of the supply up, three a point."""
+    errors = []
+    for voltage, drain, gm, gds in zip(sweep["v"], sweep["id"], sweep["gm"], sweep["gds"]):
+        if voltage < PATH_FIT_FROM * vdd - 1e-9:
+            continue
+        model_drain, gms, gmd = parameters.currents(voltage, 0.0, voltage)
+        model_gm = (gms - gmd) / parameters.n
+        if min(model_drain, model_gm, gmd) <= 0:
+            errors += [math.inf] * 3
+            continue
+        errors += [math.log(model_drain / drain), math.log(model_gm / gm), math.log(gmd / gds)]
+    return errors
+
+
+def fit_path(parameters, sweep, vdd):
+    """parameters with IS, VT0 and the lowering fitted to ID, gm and gds along the path, n kept; and the largest
+    error of each in %."""
+    def shifted(values):
+        specific, vt0, lowering = values
+        return dataclasses.replace(parameters, specific_a=specific * 1e-6, vt0_v=vt0, dibl=lowering)
+
+    start = (parameters.specific_a * 1e6, parameters.vt0_v, 0.05)
+    bounds = ((start[0] / 100, -0.5, -0.2), (start[0] * 100, 0.5, 0.5))
+    try:
+        found = least_squares(lambda values: path_errors(shifted(values), sweep, vdd), start, bounds=bounds,
+                              max_nfev=PATH_FIT_EVALUATIONS)
+    except ValueError as error:
+        raise DeviceError(f"the path fit cannot start: {error}") from None
+    if not found.success:
+        raise DeviceError(f"the path fit did not converge in {PATH_FIT_EVALUATIONS} evaluations: {found.message}")
+    fitted = shifted(found.x)
+    errors = np.abs(np.array(path_errors(fitted, sweep, vdd)).reshape(-1, 3)).max(axis=0)
+    return fitted, {name: 100 * (math.exp(value) - 1) for name, value in zip(PATH_QUANTITIES, errors)}
 
 
 def read_admittances(folder):
@@ -199,13 +274,17 @@ def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0)
     small, supply = read_sweep(folder / "small.raw", device), read_sweep(folder / "supply.raw", device)
     y11, y12, y21, y22 = read_admittances(folder)
     omega = 2 * math.pi * AC_FREQUENCY_HZ
-    parameters = extract(small, vds_small, celsius)
+    method = extract(small, vds_small, celsius)
+    parameters, errors = fit_path(method, read_path(folder / "path.raw", device, vdd), vdd)
     simulated = point(supply, vdd)
     drain, gms, gmd = parameters.currents(vdd, 0.0, vdd)
     result = {
         "device": device, "width_um": width_um, "length_um": length_um, "corner": corner, "vdd_v": vdd,
-        "celsius": celsius, "n": parameters.n, "specific_ua": parameters.specific_a * 1e6, "vt0_mv": parameters.vt0_v * 1e3,
-        "n_fit": slope_factor_fit(small, parameters.specific_a, celsius),
+        "celsius": celsius, "n": method.n, "specific_ua": method.specific_a * 1e6, "vt0_mv": method.vt0_v * 1e3,
+        "n_fit": slope_factor_fit(small, method.specific_a, celsius),
+        # Fitted along the ring's DC path, what the predictions use
+        "path_specific_ua": parameters.specific_a * 1e6, "path_vt0_mv": parameters.vt0_v * 1e3, "dibl": parameters.dibl,
+        "path_error_pct": errors,
         # Simulated at VGS = VDS = vdd; gms is -dID/dVS = gm + gds + gmbs with the bulk as reference
         "id_ua": simulated["id"] * 1e6, "gm_ms": simulated["gm"] * 1e3, "gds_ms": simulated["gds"] * 1e3,
         "gms_ms": (simulated["gm"] + simulated["gds"] + simulated["gmbs"]) * 1e3,
@@ -220,20 +299,23 @@ def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0)
 
 
 def parameters_of(result):
-    return Parameters(n=result["n"], specific_a=result["specific_ua"] * 1e-6, vt0_v=result["vt0_mv"] * 1e-3,
-                      celsius=result["celsius"])
+    """The ACM parameters that the predictions use, fitted along the ring's DC path."""
+    return Parameters(n=result["n"], specific_a=result["path_specific_ua"] * 1e-6, vt0_v=result["path_vt0_mv"] * 1e-3,
+                      celsius=result["celsius"], dibl=result["dibl"])
 
 
 # TABLE
 
-COLUMNS = ("n", "n by log ID fit", "IS per um", "VT0", "ID per um", "gm/ID", "gms/gmd", "ACM ID per um", "ACM gms/gmd",
-           "cgg per um")
+COLUMNS = ("n", "n by log ID fit", "IS per um", "VT0", "path IS per um", "path VT0", "DIBL", "ID per um", "gm/ID",
+           "gms/gmd", "ACM ID per um", "ACM gms/gmd", "cgg per um")
 
 
 def row(result):
     width = result["width_um"]
     return [f"{result['n']:.3f}", f"{result['n_fit']:.3f}", f"{result['specific_ua'] / width * 1e3:.1f} nA",
-            f"{result['vt0_mv']:.1f} mV", f"{result['id_ua'] / width:.3f} uA", f"{result['gm_ms'] / result['id_ua'] * 1e3:.2f}/V",
+            f"{result['vt0_mv']:.1f} mV", f"{result['path_specific_ua'] / width * 1e3:.1f} nA",
+            f"{result['path_vt0_mv']:.1f} mV", f"{result['dibl']:.3f}",
+            f"{result['id_ua'] / width:.3f} uA", f"{result['gm_ms'] / result['id_ua'] * 1e3:.2f}/V",
             f"{result['gms_ms'] / result['gds_ms']:.2f}", f"{result['acm_id_ua'] / width:.3f} uA",
             f"{result['acm_gms_ms'] / result['acm_gmd_ms']:.2f}", f"{result['cgg_ff'] / width:.3f} fF"]
 

@@ -35,7 +35,7 @@ def step_up_of(chip, candidate, fingers_at):
     target_hz = chip["frequency"]["target_mhz"] * 1e6
     l1, l2 = (sizing.spiral_at(geometry, corner, target_hz) for geometry in (candidate.l1, candidate.l2))
     stage = sizing.stage_of(chip, fingers_at[(corner.process, corner.temp)], candidate.fingers, candidate.mim_units,
-                            l1, l2, corner.cap)
+                            l1, l2, corner.cap, sizing.leads_at({"stack": sizing.SCREEN_LEAD_SQUARES}, corner))
     return step_up(stage, stage.omega_c4(chip["supply"]["nominal_v"]))
 
 
@@ -76,7 +76,7 @@ def table(chosen, found, names):
     lines = ["# Sample of screened candidates", "",
              "Pre-layout startup runs, swing in mV and frequency in MHz, `failed` where a run failed.", "",
              "| rank | source voltage mV | sizes | " + " | ".join(names) + " |", "|---" * (len(names) + 3) + "|"]
-    for rank, (voltage, candidate, _, _) in chosen:
+    for rank, (voltage, candidate, *_) in chosen:
         spirals = [f"{name} {one.outer_um:g}/{one.turns}/{one.width_um:g}"
                    for name, one in (("L1", candidate.l1), ("L2", candidate.l2))]
         sizes = (f"{candidate.fingers} x {candidate.finger_width_um:g} x {candidate.length_um:g}, "
@@ -128,7 +128,7 @@ def main(argv=None):
 
     # RECORDS AND NETLISTS
     jobs = []
-    for rank, (_, candidate, _, _) in chosen:
+    for rank, (_, candidate, *_) in chosen:
         folder = build / "sample" / f"rank_{rank}"
         folder.mkdir(parents=True, exist_ok=True)
         record = sizing.build_record(chip, candidate, build / "device")

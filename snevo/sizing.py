@@ -44,7 +44,14 @@ ROOM_C = 27.0
 
 # Corners at which Vdd(min) is taken, as the specification's B6 names them
 VMIN_CORNERS = ("tt", "ss", "ff")
-FALLBACKS = 1
+# Drawable candidates confirmed after the best of each group, those predicted to start at all nine corners and those
+# at the 27 C corners only. A confirmation ends mostly in the short stage, about 60 s of CPU for nine runs.
+FALLBACKS = 2
+
+# The screen's strap and drain leads, one stage's, in squares of the met4 and met5 stack. The tile's plans gave 0.17 to
+# 0.24 ohm typical at 27 C over cores of 40 to 80 fingers and L1 of 300 to 600 um, so the screen takes 14 squares,
+# 0.24 ohm, and the record takes the drawn plan's own.
+SCREEN_LEAD_SQUARES = 14.0
 
 # MIM capacitance per um2 by the kit's cap corner (sw_cap_mim_ca)
 MIM_AREA_F_PER_UM2 = {"typical": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
@@ -175,13 +182,36 @@ def mim_farads(units, cap="typical"):
     return units * MIM_UNIT_UM ** 2 * MIM_AREA_F_PER_UM2[cap]
 
 
-def stage_of(chip, finger, fingers, mim_units, l1, l2, cap):
-    """One stage at a corner, from one finger's figures and the spiral models there."""
+def stage_of(chip, finger, fingers, mim_units, l1, l2, cap, leads_ohm):
+    """One stage at a corner, from one finger's figures, the spiral models and the leads' resistance there.
+
+    The spiral model holds one series R, with the crowding term in it, at DC as well, so the drop takes L1's R as the
+    benches do."""
     gate_f = fingers * finger["cgg_ff"] * 1e-15
     node_f = gate_f + mim_farads(mim_units, cap) + l2.capacitance_f / 2 + chip["gate_load"]["capacitance_pf"] * 1e-12
     drain_f = (l1.capacitance_f + l2.capacitance_f) / 2
     return predict.Stage(device.parameters_of(finger), fingers, l1, l2, node_f, drain_f,
-                         fingers * finger["cgd_ff"] * 1e-15, 1e-3 / chip["gate_load"]["resistance_kohm"])
+                         fingers * finger["cgd_ff"] * 1e-15, 1e-3 / chip["gate_load"]["resistance_kohm"],
+                         l1.resistance_ohm + leads_ohm)
+
+
+def leads_at(squares, corner):
+    """Ohms of leads given as {layers: squares} at the corner's res and temperature."""
+    from . import tile
+
+    return sum(count * tile.sheet_of(layers, SHEETS[corner.res], corner.temp) for layers, count in squares.items())
+
+
+def drawn_leads(candidate):
+    """{layers: squares} of one stage's strap and drain leads in the candidate's tile, the mean of both stages."""
+    from . import tile
+
+    found = {}
+    leads = {lead.name: lead for lead in tile.model(tile.plan_for(candidate.record()))[0]}
+    for name in ("vdd_l1a", "d1_l1a", "vdd_l1b", "d2_l1b"):
+        for layers, count in leads[name].squares.items():
+            found[layers] = found.get(layers, 0.0) + count / 2
+    return found
 
 
 def vdd_min(stage, high):
@@ -190,9 +220,8 @@ def vdd_min(stage, high):
 
 
 def supply_current(stage, vdd):
-    """Both stages' current at VG = VD = vdd, in A."""
-    drain, _, _ = stage.finger.currents(vdd, 0.0, vdd)
-    return 2 * stage.fingers * drain
+    """Both stages' current at the operating point, in A."""
+    return 2 * stage.current(vdd)
 
 
 def source_voltage(vmin_v, current_a, resistance_ohm):
@@ -209,15 +238,16 @@ def band(chip):
 
 
 def screen_device(job):
-    """Every candidate of one device geometry that the prediction starts at all nine corners inside the band, as
-    (source voltage in V, Candidate, worst tt/ss/ff corner, Vdd(min) there); and the count screened."""
+    """Every candidate of one device geometry that the predictions start at the 27 C corners inside the band, as
+    (source voltage in V, Candidate, worst tt/ss/ff corner, Vdd(min) there, corners predicted dead); and the count
+    screened."""
     chip, key, fingers_at, options, models_at = job
     name, length, width = key
     vdd = chip["supply"]["nominal_v"]
     resistance = chip["source"]["resistance_ohm"]
     low, high = band(chip)
-    # Hardest corners first, so that most candidates fail at the first
-    order = sorted(corners.SEARCH, key=lambda corner: (corner.temp > -1, corner.process != "ss", corner.res != "high"))
+    # The 27 C corners first, hardest first, so that most candidates fail at the first
+    order = sorted(corners.SEARCH, key=lambda corner: (corner.temp != ROOM_C, corner.process != "ss", corner.res != "high"))
     passed, count, refused = [], 0, 0
     for count_fingers, units, (one, l1), (other, l2) in itertools.product(FINGER_COUNTS, MIM_UNITS, enumerate(options),
                                                                           enumerate(options)):
@@ -236,28 +266,38 @@ def screen_device(job):
     return passed, count, refused
 
 
+def starts(stage, vdd, limits):
+    """Whether (C7) starts the stage at vdd and its network pole grows inside the band. (C7) leaves out the drain's
+    capacitance and cgd, and at ff, 85 C it can pass a ring whose network pole decays."""
+    if stage.margin_c7(vdd) <= 0:
+        return False
+    pole = stage.pole(vdd)
+    low, high = limits
+    return pole.real > 0 and low <= pole.imag / (2e6 * math.pi) <= high
+
+
 def judge(chip, candidate, fingers_at, models_of, order, vdd, limits, resistance):
-    """(source voltage, candidate, worst corner, Vdd(min) there) of a candidate that the prediction starts at every
-    corner inside the band, else None."""
-    stages = {}
+    """(source voltage, candidate, worst corner, Vdd(min) there, corners predicted dead) of a candidate that the
+    predictions start at every 27 C corner, else None. The dead corners are those at -40 C and 85 C where they do not."""
+    stages, dead = {}, []
     for corner in order:
         l1, l2 = models_of(corner)
         stage = stage_of(chip, fingers_at[(corner.process, corner.temp)], candidate.fingers, candidate.mim_units, l1,
-                         l2, corner.cap)
-        if stage.margin_c7(vdd) <= 0:
-            return None
+                         l2, corner.cap, leads_at({"stack": SCREEN_LEAD_SQUARES}, corner))
+        if not starts(stage, vdd, limits):
+            if corner.temp == ROOM_C:
+                return None
+            dead.append(corner.name)
         stages[corner.name] = stage
-    low, high = limits
-    if not all(low <= stage.pole(vdd).imag / (2e6 * math.pi) <= high for stage in stages.values()):
-        return None
     supplies = {corner: vdd_min(stages[corner], vdd) for corner in VMIN_CORNERS}
     worst = theory.worst(supplies)
     current = supply_current(stages[worst], supplies[worst])
-    return source_voltage(supplies[worst], current, resistance), candidate, worst, supplies[worst]
+    return source_voltage(supplies[worst], current, resistance), candidate, worst, supplies[worst], tuple(dead)
 
 
 def screen(chip, folder, jobs=1):
-    """Candidates that pass the screen, best first, and the counts screened and passed."""
+    """Candidates that pass the screen, those predicted to start at all nine corners first, each group best first;
+    and the counts screened and passed."""
     target_hz = chip["frequency"]["target_mhz"] * 1e6
     options = spiral_options(chip, target_hz)
     models_at = {(index, corner.name): spiral_at(geometry, corner, target_hz)
@@ -265,9 +305,10 @@ def screen(chip, folder, jobs=1):
     devices, excluded = characterise_all(chip, folder, jobs)
     work = [(chip, key, fingers_at, options, models_at) for key, fingers_at in devices.items()]
     results = parallel(screen_device, work, jobs)
-    passed = sorted((entry for found, _, _ in results for entry in found), key=lambda entry: (entry[0], entry[1].fingers))
+    passed = sorted((entry for found, _, _ in results for entry in found),
+                    key=lambda entry: (bool(entry[4]), entry[0], entry[1].fingers))
     return passed, {"screened": sum(count for _, count, _ in results), "refused": sum(refused for *_, refused in results),
-                    "passed": len(passed), "spirals": len(options),
+                    "passed": sum(not entry[4] for entry in passed), "passed_at_27_c": len(passed), "spirals": len(options),
                     "devices": len(devices), "excluded": excluded}
 
 
@@ -281,24 +322,27 @@ def fingers_of(chip, candidate, folder):
             for process, temp in process_temperatures()}
 
 
-def stages_of(chip, candidate, fingers_at, frequency_hz, fingers=None, resistance_scale=1.0):
-    """{corner name: Stage} at the nine corners; fingers and resistance_scale stand in for the planted faults."""
+def stages_of(chip, candidate, fingers_at, frequency_hz, leads, fingers=None, resistance_scale=1.0):
+    """{corner name: Stage} at the nine corners, with leads as {layers: squares}; fingers and resistance_scale stand
+    in for the planted faults."""
     found = {}
     for corner in corners.SEARCH:
         l1, l2 = (spiral_at(geometry, corner, frequency_hz) for geometry in (candidate.l1, candidate.l2))
         l1, l2 = (dataclasses.replace(one, resistance_ohm=one.resistance_ohm * resistance_scale) for one in (l1, l2))
         found[corner.name] = stage_of(chip, fingers_at[(corner.process, corner.temp)], fingers or candidate.fingers,
-                                      candidate.mim_units, l1, l2, corner.cap)
+                                      candidate.mim_units, l1, l2, corner.cap, leads_at(leads, corner))
     return found
 
 
 def predicted(chip, stages):
-    """Per corner: (C7) Vdd(min) with Idd there, and frequency and Idd at the nominal supply."""
+    """Per corner: the operating point and (C7) Vdd(min) with Idd there, and frequency and Idd at the nominal
+    supply."""
     vdd = chip["supply"]["nominal_v"]
     found = {}
     for name, stage in stages.items():
         lowest = predict.lowest_supply(stage.margin_c7)
-        found[name] = {"vdd_min_c7_mv": predict.millivolts(lowest),
+        found[name] = stage.operating_point(vdd) | {"supply_ohm": stage.supply_ohm,
+                       "vdd_min_c7_mv": predict.millivolts(lowest),
                        "idd_at_vdd_min_ua": supply_current(stage, lowest) * 1e6 if math.isfinite(lowest) else None,
                        "frequency_c4_mhz": stage.omega_c4(vdd) / (2e6 * math.pi),
                        "frequency_pole_mhz": stage.pole(vdd).imag / (2e6 * math.pi),
@@ -306,11 +350,12 @@ def predicted(chip, stages):
     return found
 
 
-def fault_predictions(chip, candidate, fingers_at, frequency_hz):
+def fault_predictions(chip, candidate, fingers_at, frequency_hz, leads):
     """(C7) Vdd(min) in mV at each corner under each planted fault that changes the design's sizes or models."""
     faults = {"native_w_third": {"fingers": 2 * round(candidate.fingers / 6)}, "spiral_q_halved": {"resistance_scale": 2.0}}
     return {name: {corner: entry["vdd_min_c7_mv"]
-                   for corner, entry in predicted(chip, stages_of(chip, candidate, fingers_at, frequency_hz, **change)).items()}
+                   for corner, entry in predicted(chip, stages_of(chip, candidate, fingers_at, frequency_hz, leads,
+                                                                  **change)).items()}
             for name, change in faults.items()}
 
 
@@ -321,9 +366,10 @@ def build_record(chip, candidate, folder):
     vdd = chip["supply"]["nominal_v"]
     target_hz = chip["frequency"]["target_mhz"] * 1e6
     fingers_at = fingers_of(chip, candidate, folder)
-    first = predicted(chip, stages_of(chip, candidate, fingers_at, target_hz))
+    leads = drawn_leads(candidate)
+    first = predicted(chip, stages_of(chip, candidate, fingers_at, target_hz, leads))
     crowding_hz = max(entry["frequency_c4_mhz"] for entry in first.values()) * 1e6
-    stages = stages_of(chip, candidate, fingers_at, crowding_hz)
+    stages = stages_of(chip, candidate, fingers_at, crowding_hz, leads)
     nine = predicted(chip, stages)
     record = {"chip": chip["chip"], "provisional": False} | candidate.record()
     record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": list(config.band_mhz(chip)),
@@ -348,7 +394,7 @@ def build_record(chip, candidate, folder):
                 for name, entry in record["corners"].items()}
     worst = theory.worst(supplies)
     record["prediction"] = {"worst_corner": worst, "vdd_min_c7_mv": record["corners"][worst]["vdd_min_c7_mv"],
-                            "crowding_mhz": crowding_hz / 1e6}
+                            "crowding_mhz": crowding_hz / 1e6, "lead_squares": leads}
     record["step_ns"] = 1e3 / chip["frequency"]["target_mhz"] / 20
 
     # The nine corners, the start-up source voltage and the planted faults
@@ -356,7 +402,7 @@ def build_record(chip, candidate, folder):
     current = nine[worst]["idd_at_vdd_min_ua"] * 1e-6
     record["search"] = {"corners": nine, "source_resistance_ohm": resistance,
                         "source_voltage_mv": source_voltage(nine[worst]["vdd_min_c7_mv"] * 1e-3, current, resistance) * 1e3,
-                        "faults": fault_predictions(chip, candidate, fingers_at, crowding_hz)}
+                        "faults": fault_predictions(chip, candidate, fingers_at, crowding_hz, leads)}
     return record
 
 
@@ -444,34 +490,42 @@ def undrawable(candidate):
 
 
 def search(chip, folder, jobs=1):
-    """Screen, confirm the best and at most FALLBACKS more, and return the chosen record."""
+    """Screen, confirm the best candidate predicted to start at all nine corners and at most FALLBACKS more; where
+    none meets the targets, do the same among those predicted to start at the 27 C corners only; and return the
+    chosen record."""
     folder = Path(folder)
     passed, counts = screen(chip, folder / "device", jobs)
     if not passed:
-        raise SizingError(f"no candidate of {counts['screened']} starts at all nine corners inside the band by the "
+        raise SizingError(f"no candidate of {counts['screened']} starts at the 27 C corners inside the band by the "
                           f"prediction")
     confirmed, undrawn = [], []
-    for rank, (_, candidate, _, _) in enumerate(passed, 1):
-        if len(confirmed) > FALLBACKS:
-            break
-        # A candidate whose leads do not fit its pads cannot be drawn as a tile, and does not count as a fallback
-        if why := undrawable(candidate):
-            undrawn.append({"rank": rank, "reason": why})
-            continue
-        print(f"confirming rank {rank}: {candidate}", flush=True)
-        confirmed.append(confirm(chip, candidate, folder / f"rank_{rank}", jobs, folder / "device") | {"rank": rank})
-        confirmed[-1]["missed"] = shortfalls(chip, confirmed[-1]["figures"])
-        if not confirmed[-1]["missed"]:
-            break
+    for group in (False, True):
+        tried = 0
+        for rank, (_, candidate, _, _, dead) in enumerate(passed, 1):
+            if bool(dead) != group or tried > FALLBACKS or (confirmed and not confirmed[-1]["missed"]):
+                continue
+            # A candidate whose leads do not fit its pads cannot be drawn as a tile, and does not count as a fallback
+            if why := undrawable(candidate):
+                undrawn.append({"rank": rank, "reason": why})
+                continue
+            print(f"confirming rank {rank}: {candidate}", flush=True)
+            confirmed.append(confirm(chip, candidate, folder / f"rank_{rank}", jobs, folder / "device")
+                             | {"rank": rank, "dead": list(dead)})
+            confirmed[-1]["missed"] = shortfalls(chip, confirmed[-1]["figures"])
+            tried += 1
     chosen, missed = pick(confirmed, chip)
     record = chosen["record"]
     record["search"] |= {
         "counts": counts, "rank": chosen["rank"], "transients": chosen["figures"], "undrawn": undrawn,
+        "predicted_dead": chosen["dead"],
         "shortfalls": [{"target": target, "corner": corner, "figure": text} for target, corner, text, _ in missed],
         "confirmed": [{"rank": entry["rank"], "source_voltage_mv": entry["source_voltage_mv"],
-                       "shortfalls": len(entry["missed"])} for entry in confirmed],
-        "ranked": [{"source_voltage_mv": voltage * 1e3, "worst_corner": worst, "vdd_min_c7_mv": lowest * 1e3}
-                   | dataclasses.asdict(candidate) for voltage, candidate, worst, lowest in passed[:5]]}
+                       "shortfalls": len(entry["missed"]), "predicted_dead": entry["dead"],
+                       "starts": [name for name, figures in entry["figures"].items() if figures.get("osc")]}
+                      for entry in confirmed],
+        "ranked": [{"source_voltage_mv": voltage * 1e3, "worst_corner": worst, "vdd_min_c7_mv": lowest * 1e3,
+                    "predicted_dead": list(dead)} | dataclasses.asdict(candidate)
+                   for voltage, candidate, worst, lowest, dead in passed[:5]]}
     record["search"]["vmin"] = bisect(folder / f"rank_{chosen['rank']}", record)
     return record
 
@@ -489,7 +543,11 @@ def report(record):
     search = record["search"]
     counts = search["counts"]
     lines = [f"sizing of {record['chip']}: {counts['screened']} candidates screened over {counts['devices']} device "
-             f"geometries and {counts['spirals']} spirals, {counts['passed']} passed, rank {search['rank']} chosen"]
+             f"geometries and {counts['spirals']} spirals, {counts['passed']} predicted to start at all nine corners and "
+             f"{counts['passed_at_27_c']} at the 27 C corners, rank {search['rank']} chosen"]
+    if search["predicted_dead"]:
+        lines.append(f"  no confirmed candidate predicted to start at all nine corners met the targets; the chosen one is "
+                     f"predicted dead at {', '.join(search['predicted_dead'])}")
     lines.append(f"  {record['device']}, {record['fingers']} fingers of {record['finger_width_um']:g} um x "
                  f"{record['length_um']:g} um per stage, {record['dummies']} dummy at each end, MIM {record['mim']['units']} x "
                  f"{record['mim']['width_um']:g} x {record['mim']['length_um']:g} um")
@@ -505,6 +563,10 @@ def report(record):
                      f"{entry['frequency_pole_mhz']:6.1f} MHz {entry['idd_ua']:7.0f} uA | "
                      f"{_cell(run.get('swing_mv')):>6} {_cell(run.get('freq_mhz')):>8} {_cell(run.get('t90_us'), '.4f'):>8} "
                      f"{_cell(run.get('idd_ua'), '.0f'):>8} {_cell(run.get('osc'), '.0f'):>4}")
+    lines.append("  operating point at 100 mV, gate and drain, stage current, drop:")
+    for name, entry in search["corners"].items():
+        lines.append(f"    {name:13} {entry['gate_drain_mv']:6.2f} mV {entry['stage_current_ua']:6.0f} uA "
+                     f"{entry['drop_mv']:6.2f} mV through {entry['supply_ohm']:.3f} ohm")
     vmin = search["vmin"]
     lines.append(f"  Vdd(min) at {vmin['corner']}: {vmin['vdd_min_mv']:.2f} mV bisected, {vmin['predicted_mv']:.2f} mV by (C7)")
     lines.append(f"  start-up source voltage {search['source_voltage_mv']:.2f} mV by (C7) with "

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from snevo import sizing as sizing_module, spiral
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/teg"
 
@@ -32,6 +34,24 @@ def built():
 @pytest.fixture(scope="session")
 def sizing(built):
     return json.loads((built / "sizing.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def device_folder(built, tmp_path_factory):
+    """The search's cached finger runs, copied."""
+    # Copy only the caches. One that the models have made stale then runs again in this worker's folder and not in
+    # build/teg/device
+    folder = tmp_path_factory.mktemp("device")
+    for cache in (built / "device").glob("*/device.json"):
+        (folder / cache.parent.name).mkdir()
+        shutil.copy2(cache, folder / cache.parent.name / cache.name)
+    return folder
+
+
+def chosen_candidate(sizing):
+    """The record's sizes as a Candidate."""
+    return sizing_module.Candidate(sizing["device"], sizing["length_um"], sizing["finger_width_um"], sizing["fingers"],
+                                   sizing["mim"]["units"], *(spiral.Geometry(**sizing["spirals"][name]) for name in ("l1", "l2")))
 
 
 def need(tool):

@@ -221,3 +221,86 @@ def test_cache_is_reused_and_renewed(tmp_path, monkeypatch):
         patched.setattr(models, "run_deck", refuse)
         assert device.characterise(DEVICE, 40.0, 0.65, "tt", 0.1, tmp_path) == first
     assert device.characterise(DEVICE, 40.0, 0.65, "tt", 0.09, tmp_path)["vdd_v"] == 0.09
+
+
+# DRAIN-INDUCED LOWERING
+
+LOWERED = device.Parameters(n=1.15, specific_a=6e-6, vt0_v=0.02, dibl=0.08)
+
+
+def test_lowered_transconductances_against_differences():
+    """gm, gms and gmd of the ACM model with the lowering against central differences of its own ID."""
+    vg, vs, vd, step = 0.08, 0.0, 0.07, 1e-7
+    drain, gms, gmd = LOWERED.currents(vg, vs, vd)
+
+    def current(*bias):
+        return LOWERED.currents(*bias)[0]
+
+    gm = (current(vg + step, vs, vd) - current(vg - step, vs, vd)) / (2 * step)
+    assert gm == pytest.approx((gms - gmd) / LOWERED.n, rel=1e-5)
+    assert gmd == pytest.approx((current(vg, vs, vd + step) - current(vg, vs, vd - step)) / (2 * step), rel=1e-5)
+    assert gms == pytest.approx(-(current(vg, vs + step, vd) - current(vg, vs - step, vd)) / (2 * step), rel=1e-5)
+
+
+def test_lowering_raises_the_current_as_a_lower_vt0_would():
+    plain = device.Parameters(n=1.15, specific_a=6e-6, vt0_v=0.02 - 0.08 * 0.07)
+    assert LOWERED.currents(0.08, 0.0, 0.07)[0] == pytest.approx(plain.currents(0.08, 0.0, 0.07)[0], rel=1e-12)
+
+
+# THE RING'S DC PATH
+
+def path_sweep(parameters, vdd=0.1):
+    """The gate-on-drain sweep that the ACM model itself gives."""
+    voltage = np.arange(1, device.path_points(vdd) + 1) * device.PATH_STEP_V
+    points = [parameters.currents(one, 0.0, one) for one in voltage]
+    return {"v": voltage, "id": np.array([one[0] for one in points]),
+            "gm": np.array([(one[1] - one[2]) / parameters.n for one in points]), "gds": np.array([one[2] for one in points])}
+
+
+def test_path_fit_recovers_known_parameters():
+    start = device.Parameters(n=LOWERED.n, specific_a=4e-6, vt0_v=0.0)
+    found, errors = device.fit_path(start, path_sweep(LOWERED), 0.1)
+    assert found.n == LOWERED.n
+    assert found.specific_a == pytest.approx(LOWERED.specific_a, rel=1e-4)
+    assert found.vt0_v == pytest.approx(LOWERED.vt0_v, abs=1e-5)
+    assert found.dibl == pytest.approx(LOWERED.dibl, abs=1e-4)
+    assert max(errors.values()) < 0.01
+
+
+def write_path(path, sweep):
+    names = ["v(v-sweep)", "i(vp)"] + [f"{device.probe(DEVICE, 'xpath')}[{name}]" for name in ("gm", "gds")]
+    columns = [sweep["v"], -sweep["id"], sweep["gm"], sweep["gds"]]
+    lines = ["Title: * synthetic", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(sweep['v'])}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k in range(len(sweep["v"])):
+        lines.append(f" {k}\t{columns[0][k]:.15e}")
+        lines += [f"\t{column[k]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_path_sweep_read_back(tmp_path):
+    sweep = path_sweep(LOWERED)
+    found = device.read_path(write_path(tmp_path / "path.raw", sweep), DEVICE, 0.1)
+    assert found["id"] == pytest.approx(sweep["id"], rel=1e-12)
+
+
+def test_path_sweep_missing_short_or_negative_fails(tmp_path):
+    with pytest.raises(device.DeviceError, match="no path sweep"):
+        device.read_path(tmp_path / "path.raw", DEVICE, 0.1)
+    short = {key: values[:-1] for key, values in path_sweep(LOWERED).items()}
+    with pytest.raises(device.DeviceError, match="points"):
+        device.read_path(write_path(tmp_path / "short.raw", short), DEVICE, 0.1)
+    negative = path_sweep(LOWERED)
+    negative["gds"][5] = -1e-6
+    with pytest.raises(device.DeviceError, match="not positive"):
+        device.read_path(write_path(tmp_path / "negative.raw", negative), DEVICE, 0.1)
+
+
+def test_path_fit_against_the_kit_on_the_path(finger):
+    """The fitted model within 8% of the kit's ID, gm and gds along the path at tt, where the gm/ID method's
+    parameters read ID about 15% low."""
+    assert max(finger["path_error_pct"].values()) < 8
+    assert finger["acm_id_ua"] == pytest.approx(finger["id_ua"], rel=0.03)

@@ -1,11 +1,13 @@
+import dataclasses
 import math
 import re
 
 import pytest
 from scipy.optimize import brentq
 
-from conftest import need
-from snevo import bench, device, models, netlist, predict, spiral, theory
+from conftest import chosen_candidate, need
+from snevo import bench, config, corners, device, models, netlist, pole, predict, spiral, theory
+from snevo import sizing as sizing_module
 
 FINGER = device.Parameters(n=1.2, specific_a=5e-6, vt0_v=0.01)
 SHAPE = spiral.Geometry(outer_um=400, turns=4, width_um=20, spacing_um=2)
@@ -92,23 +94,99 @@ def test_no_start_on_the_grid_is_infinite():
     assert predict.millivolts(0.0456) == pytest.approx(45.6)
 
 
-# THE SIZING'S POLE AGAINST THE SCHEMATIC
+# OPERATING POINT
 
-def test_pole_against_the_schematic_linearised_by_ngspice(built, sizing, tmp_path):
-    """A second simulation: ngspice's pole-zero analysis of the startup bench, kick removed, at tt and 100 mV.
+def test_no_drop_leaves_the_supply_on_gate_and_drain():
+    assert STAGE.bias(0.1) == 0.1
+    assert STAGE.operating_point(0.1)["drop_mv"] == 0
 
-    The sizing's network has the spirals on the core's ports, so the bench is rendered without the tile's leads.
-    """
+
+@pytest.mark.parametrize("start", [0.0, 0.1], ids=["from below", "from above"])
+def test_a_large_drop_converges_from_both_sides(start):
+    """200 ohm takes most of the supply. The point solves V + R I(V) = VDD, and a plain bisection finds the same."""
+    stage = dataclasses.replace(STAGE, supply_ohm=200.0)
+    voltage = stage.bias(0.1, start)
+
+    def miss(value):
+        return value + 200.0 * 40 * FINGER.currents(value, 0.0, value)[0] - 0.1
+
+    assert miss(voltage) == pytest.approx(0, abs=predict.OPERATING_TOLERANCE_V)
+    assert voltage == pytest.approx(brentq(miss, 0.0, 0.1, xtol=1e-12), abs=1e-8)
+    assert 0.001 < voltage < 0.04
+
+
+def test_a_point_under_the_floor_fails():
+    stage = dataclasses.replace(STAGE, supply_ohm=1e7)
+    with pytest.raises(theory.TheoryError, match="floor"):
+        stage.operating_point(0.1)
+
+
+def test_the_drop_lowers_the_transconductances():
+    """At the point both gms and gmd are those of the ACM model at VG = VD = V, less than at the supply."""
+    stage = dataclasses.replace(STAGE, supply_ohm=5.0)
+    voltage = stage.bias(0.1)
+    _, source, drain = FINGER.currents(voltage, 0.0, voltage)
+    assert stage.transconductances(0.1) == pytest.approx((40 * source, 40 * drain), rel=1e-12)
+    assert stage.transconductances(0.1)[0] < STAGE.transconductances(0.1)[0]
+
+
+# THE SIZING'S PREDICTION AGAINST THE SCHEMATIC
+
+def record_stages(sizing, device_folder, leads):
+    """The sizing's stages at the nine corners, with leads as {layers: squares}."""
+    chip = config.load("configs/teg.yaml")
+    candidate = chosen_candidate(sizing)
+    fingers_at = sizing_module.fingers_of(chip, candidate, device_folder)
+    return sizing_module.stages_of(chip, candidate, fingers_at, sizing["prediction"]["crowding_mhz"] * 1e6, leads)
+
+
+@pytest.mark.parametrize("name", ["tt", "ff_hot_high"])
+def test_operating_point_against_ngspice(built, sizing, device_folder, tmp_path, name):
+    """A second simulation: ngspice's .op of the startup bench with the tile's leads, kick removed, within 1 mV on
+    each gate and drain."""
+    need("ngspice")
+    deck = bench.body(built / "bench/startup.sp").split("* KICK")[0]
+    text = models.run(deck + "\n.control\nop\nprint v(d1) v(d2) v(g1) v(g2)\n.endc", corners.BY_NAME[name], 0.1, tmp_path)
+    found = {node: float(value) for node, value in re.findall(r"(?m)^v\((\w+)\) = (\S+)$", text)}
+    assert set(found) == {"d1", "d2", "g1", "g2"}
+    predicted = record_stages(sizing, device_folder, sizing["prediction"]["lead_squares"])[name].bias(0.1)
+    for node, value in found.items():
+        assert value == pytest.approx(predicted, abs=1e-3), node
+
+
+@pytest.fixture(scope="module")
+def schematic_poles(built, sizing, tmp_path_factory):
+    """{corner: (pole-zero pole or None, impedance-fit pole)} of the startup bench without the tile's leads, kick
+    removed, at 100 mV."""
     need("ngspice")
     folder = built.relative_to(bench.ROOT)
+    work = tmp_path_factory.mktemp("poles")
     deck = netlist.bench_deck("startup.sp.j2", sizing, "test", folder / "netlist/esilro_core.spice",
                               folder / "netlist/spiral_models.spice", None)
-    deck = bench.body(netlist.write(tmp_path / "startup.sp", deck)).split("* KICK")[0]
-    text = models.run(deck + "\nIprobe 0 g1 dc 0\n.control\npz g1 0 g1 0 cur pol\nprint all\n.endc", "tt", 0.1, tmp_path)
-    poles = [complex(float(real), float(imaginary))
-             for real, imaginary in re.findall(r"(?m)^pole\(\d+\) = (\S+),(\S+)$", text)]
-    growing = [pole for pole in poles if pole.real > 0 and pole.imag > 0]
-    assert len(growing) == 1, poles
-    entry = sizing["corners"]["tt"]
-    assert growing[0].imag / (2e6 * math.pi) == pytest.approx(entry["frequency_pole_mhz"], rel=0.03)
-    assert growing[0].real * 1e-6 == pytest.approx(entry["growth_pole_per_us"], rel=0.15)
+    body = bench.body(netlist.write(work / "startup.sp", deck)).split("* KICK")[0]
+    centre = sizing["target"]["frequency_mhz"] * 1e6
+    band = (centre * pole.BAND[0], centre * pole.BAND[1])
+    return {corner.name: (pole.zero_pole(body, corner, 0.1, work / corner.name / "zero", band),
+                          pole.impedance_pole(body, corner, 0.1, work / corner.name / "impedance", centre))
+            for corner in corners.SEARCH}
+
+
+@pytest.mark.parametrize("name", [corner.name for corner in corners.SEARCH])
+def test_network_pole_against_the_schematic_linearised_by_ngspice(sizing, device_folder, schematic_poles, name):
+    """A second simulation at each of the nine corners: the network pole with the operating point in place, against
+    ngspice's linearisation of the schematic at its own operating point, within 3% in frequency and with the growth
+    rate within 2% of the pole's size, so that its sign holds near the axis.
+
+    The sizing's network has the spirals on the core's ports, so the bench is rendered without the tile's leads and
+    the stage takes L1's drop alone. ngspice's pole-zero search sometimes ends at its trial limit before it prints a
+    pole in band, and there the impedance fit alone stands.
+    """
+    predicted = record_stages(sizing, device_folder, {})[name].pole(0.1)
+    zero, fitted = schematic_poles[name]
+    for found in (zero, fitted):
+        if found is None:
+            continue
+        assert predicted.imag == pytest.approx(found.imag, rel=0.03)
+        assert predicted.real == pytest.approx(found.real, abs=0.02 * abs(found))
+    if zero is not None:
+        assert fitted == pytest.approx(zero, rel=0.005)

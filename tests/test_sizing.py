@@ -1,9 +1,9 @@
 import json
 import math
-import shutil
 
 import pytest
 
+from conftest import chosen_candidate
 from snevo import config, corners, device, record, spiral
 from snevo import sizing as sizing_module
 
@@ -49,35 +49,18 @@ def test_record_errors(tmp_path):
             record.load(tmp_path / "broken.json")
 
 
-def chosen(sizing):
-    """The record's sizes as a Candidate."""
-    return sizing_module.Candidate(sizing["device"], sizing["length_um"], sizing["finger_width_um"], sizing["fingers"],
-                                   sizing["mim"]["units"], *(spiral.Geometry(**sizing["spirals"][name]) for name in ("l1", "l2")))
-
-
-@pytest.fixture(scope="module")
-def device_folder(built, tmp_path_factory):
-    """The search's cached finger runs, copied."""
-    # Copy only the caches. One that the models have made stale then runs again in this worker's folder and not in
-    # build/teg/device
-    folder = tmp_path_factory.mktemp("device")
-    for cache in (built / "device").glob("*/device.json"):
-        (folder / cache.parent.name).mkdir()
-        shutil.copy2(cache, folder / cache.parent.name / cache.name)
-    return folder
-
-
 @pytest.mark.parametrize("margin, fails", [(1.0, True), (-1.0, False)])
 def test_band_edge_just_past_and_just_inside(sizing, device_folder, margin, fails):
     """The chosen candidate against a band whose lower edge sits 1 MHz above or below its lowest pole frequency."""
     chip = config.load(CHIP)
-    candidate = chosen(sizing)
+    candidate = chosen_candidate(sizing)
     target_hz = chip["frequency"]["target_mhz"] * 1e6
     fingers_at = sizing_module.fingers_of(chip, candidate, device_folder)
     models_at = {(name, corner.name): sizing_module.spiral_at(getattr(candidate, name), corner, target_hz)
                  for name in ("l1", "l2") for corner in corners.SEARCH}
     lowest = min(stage.pole(0.1).imag / (2e6 * math.pi)
-                 for stage in sizing_module.stages_of(chip, candidate, fingers_at, target_hz).values())
+                 for stage in sizing_module.stages_of(chip, candidate, fingers_at, target_hz,
+                                                     {"stack": sizing_module.SCREEN_LEAD_SQUARES}).values())
     found = sizing_module.judge(chip, candidate, fingers_at,
                                 lambda corner: (models_at[("l1", corner.name)], models_at[("l2", corner.name)]),
                                 corners.SEARCH, 0.1, (lowest + margin, 1e4), 5.0)
@@ -182,19 +165,103 @@ def test_failed_run_is_a_shortfall():
         sizing_module.pick([], chip)
 
 
-def test_source_voltage_by_hand(sizing):
-    """Vdd(min) at the worst of tt, ss and ff, plus both stages' current there through the source's 5 ohm."""
+def test_source_voltage_by_hand(sizing, device_folder):
+    """Vdd(min) at the worst of tt, ss and ff, plus both stages' current at the operating point there through the
+    source's 5 ohm."""
     search = sizing["search"]
     worst = sizing["prediction"]["worst_corner"]
     volts = search["corners"][worst]["vdd_min_c7_mv"] * 1e-3
+    finger = sizing_module.fingers_of(config.load(CHIP), chosen_candidate(sizing), device_folder)[(worst, 27.0)]
+    resistance = search["corners"][worst]["supply_ohm"]
 
-    # ACM by hand: i = u (u + 2) at the source and the drain, with VP = (VG - VT0) / n and VG = VD = Vdd(min)
-    corner = sizing["corners"][worst]
+    # ACM by hand: i = u (u + 2) at the source and the drain, with VP = (VG - VT0 + sigma VD) / n at VG = VD = V
     phi_t = 1.380649e-23 * (273.15 + 27) / 1.602176634e-19
-    pinch = (volts - corner["vt0_mv"] * 1e-3) / corner["n"]
-    forward, reverse = (device.normalised_level(x / phi_t) for x in (pinch, pinch - volts))
-    finger = corner["specific_ua"] * 1e-6 * (forward * (forward + 2) - reverse * (reverse + 2))
-    hand_mv = (volts + 2 * sizing["fingers"] * finger * 5.0) * 1e3
+
+    def stage_current(voltage):
+        pinch = (voltage - finger["path_vt0_mv"] * 1e-3 + finger["dibl"] * voltage) / finger["n"]
+        forward, reverse = (device.normalised_level(x / phi_t) for x in (pinch, pinch - voltage))
+        return sizing["fingers"] * finger["path_specific_ua"] * 1e-6 * (forward * (forward + 2) - reverse * (reverse + 2))
+
+    # Operating point by plain halving
+    low, high = 0.0, volts
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if middle + resistance * stage_current(middle) < volts else (low, middle)
+    hand_mv = (volts + 2 * stage_current(low) * 5.0) * 1e3
 
     assert search["source_resistance_ohm"] == 5.0
     assert search["source_voltage_mv"] == pytest.approx(hand_mv, rel=1e-4)
+
+
+# THE SCREEN AT FF, 85 C WITH HIGH PASSIVES
+
+@pytest.mark.parametrize("name, kept", [("dead_at_ff_hot_high", False), ("starts_at_ff_hot_high", True)])
+def test_screen_against_the_transient_at_the_hot_corner(device_folder, name, kept):
+    """Two candidates of the ranking before the operating point, one that the pre-layout transient shows dead at
+    ff_hot_high and one that it shows starting there. Both start at the 27 C corners, and only the first is predicted
+    dead at ff_hot_high."""
+    entry = json.loads(open("tests/cases/screen_candidates.json").read())[name]
+    candidate = sizing_module.Candidate(entry["device"], entry["length_um"], entry["finger_width_um"], entry["fingers"],
+                                        entry["mim_units"], spiral.Geometry(**entry["l1"]), spiral.Geometry(**entry["l2"]))
+    chip = config.load(CHIP)
+    target_hz = chip["frequency"]["target_mhz"] * 1e6
+    fingers_at = sizing_module.fingers_of(chip, candidate, device_folder)
+    models_at = {(name, corner.name): sizing_module.spiral_at(getattr(candidate, name), corner, target_hz)
+                 for name in ("l1", "l2") for corner in corners.SEARCH}
+    found = sizing_module.judge(chip, candidate, fingers_at,
+                                lambda corner: (models_at[("l1", corner.name)], models_at[("l2", corner.name)]),
+                                corners.SEARCH, 0.1, sizing_module.band(chip), chip["source"]["resistance_ohm"])
+    assert found is not None
+    assert ("ff_hot_high" not in found[4]) == kept
+    hot = sizing_module.stages_of(chip, candidate, fingers_at, target_hz,
+                                  {"stack": sizing_module.SCREEN_LEAD_SQUARES})["ff_hot_high"]
+    assert (hot.pole(0.1).real > 0) == kept
+
+
+# THE SEARCH'S CONFIRMATIONS
+
+def run_search(monkeypatch, tmp_path, dead, meets):
+    """The search over made-up screened entries, dead giving each rank's corners predicted dead and meets the ranks
+    whose transients meet every target; returns the ranks confirmed and the chosen rank."""
+    chip = config.load(CHIP)
+    geometry = spiral.Geometry(500.0, 4, 20.0, 2.0)
+    passed = [(0.05 + rank * 1e-3, sizing_module.Candidate("device", 0.6, 40.0, rank, 0, geometry, geometry), "ss", 0.045,
+               dead[rank - 1]) for rank in range(1, len(dead) + 1)]
+    confirmed = []
+
+    def confirm(chip, candidate, folder, jobs, device_folder):
+        confirmed.append(candidate.fingers)
+        figures = meeting_figures()
+        if candidate.fingers not in meets:
+            figures["ss_high"]["swing_mv"] = 150.0 + candidate.fingers / 100
+        record = {"search": {}, "prediction": {"worst_corner": "ss", "vdd_min_c7_mv": 45.0}}
+        return {"record": record, "figures": figures, "source_voltage_mv": 50.0 + candidate.fingers}
+
+    monkeypatch.setattr(sizing_module, "screen", lambda chip, folder, jobs: (passed, {"screened": len(passed)}))
+    monkeypatch.setattr(sizing_module, "undrawable", lambda candidate: "")
+    monkeypatch.setattr(sizing_module, "confirm", confirm)
+    monkeypatch.setattr(sizing_module, "bisect", lambda folder, record: {})
+    record = sizing_module.search(chip, tmp_path)
+    return confirmed, record["search"]["rank"]
+
+
+def test_second_group_is_confirmed_where_the_first_misses(monkeypatch, tmp_path):
+    dead = [()] * 4 + [("ff_hot_high",)] * 4
+    confirmed, rank = run_search(monkeypatch, tmp_path, dead, meets=set())
+    assert confirmed == [1, 2, 3, 5, 6, 7]
+    # Every one misses by the swing at ss_high alone, least for the largest finger count
+    assert rank == 7
+
+
+@pytest.mark.parametrize("meets, confirmed_ranks", [({2}, [1, 2]), ({6}, [1, 2, 3, 5, 6])])
+def test_confirmation_stops_at_the_first_that_meets(monkeypatch, tmp_path, meets, confirmed_ranks):
+    dead = [()] * 4 + [("ff_hot_high",)] * 4
+    confirmed, rank = run_search(monkeypatch, tmp_path, dead, meets)
+    assert confirmed == confirmed_ranks
+    assert rank == max(meets)
+
+
+def test_second_group_alone_is_confirmed_in_its_order(monkeypatch, tmp_path):
+    dead = [("ss_cold_high",), ("ff_hot_high",), ()]
+    confirmed, _ = run_search(monkeypatch, tmp_path, dead, meets=set())
+    assert confirmed == [3, 1, 2]
