@@ -189,3 +189,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - high
      - Each vmin step runs 100 target periods in place of 1.2 us, with the same eight halvings, so a session takes about 47 s of CPU in place of 172 s. The tests run over two xdist workers, each in its own folders, with the build made once under a lock.
      - The same comparison, Vdd(min) unchanged at all five corners; tests/test_vmin.py; the two-core CI run in doc/ci_budget.md.
+   * - 41
+     - The prediction takes the bias at VG = VD = VDD. The (C7) screen predicted a start at ff, 85 C with high passives, where the chosen candidate's transient does not start, and the prediction read 10 to 15 mV under the bisection at the locked corners.
+     - high
+     - Every prediction takes the ring's DC operating point, VG = VD = VDD - I R with L1's series R and the drawn strap and drain leads at the corner's res and temperature (doc/device.md, section Operating point). The pole once moved 5% with the drop because the gm/ID method's ACM model read gm about 20% low at the true point, so the device model is now refitted along the ring's DC path with a barrier-lowering term. The screen also asks the network's pole to grow, keeps candidates predicted dead only at -40 C or 85 C as a second group, and confirms up to three of each group (doc/sizing.md, section Search). The chip keeps its core, since no confirmed candidate starts at ff, 85 C.
+     - tests/test_predict.py, the operating point against ngspice's .op at tt and ff_hot_high within 1 mV and the network pole against ngspice's pole-zero analysis and impedance fit at all nine corners; tests/test_sizing.py, the screen on two earlier candidates; B6 before and after in doc/esilro_teg.md.

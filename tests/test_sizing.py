@@ -195,11 +195,15 @@ def test_source_voltage_by_hand(sizing, device_folder):
 
 # THE SCREEN AT FF, 85 C WITH HIGH PASSIVES
 
-@pytest.mark.parametrize("name, kept", [("dead_at_ff_hot_high", False), ("starts_at_ff_hot_high", True)])
+@pytest.mark.parametrize("name, kept", [
+    ("dead_at_ff_hot_high", False), ("starts_at_ff_hot_high", True),
+    pytest.param("dead_but_predicted_to_start", False, marks=pytest.mark.xfail(
+        strict=True, reason="listed in signoff/pending as snevo:screen:ff_hot_high")),
+])
 def test_screen_against_the_transient_at_the_hot_corner(device_folder, name, kept):
-    """Two candidates of the ranking before the operating point, one that the pre-layout transient shows dead at
-    ff_hot_high and one that it shows starting there. Both start at the 27 C corners, and only the first is predicted
-    dead at ff_hot_high."""
+    """Candidates whose pre-layout transients at ff_hot_high are known: two of the ranking before the operating point,
+    one dead there and one starting, and one that the search confirmed with it, dead there. All start at the 27 C
+    corners, and the screen must have each dead one predicted dead at ff_hot_high."""
     entry = json.loads(open("tests/cases/screen_candidates.json").read())[name]
     candidate = sizing_module.Candidate(entry["device"], entry["length_um"], entry["finger_width_um"], entry["fingers"],
                                         entry["mim_units"], spiral.Geometry(**entry["l1"]), spiral.Geometry(**entry["l2"]))

@@ -38,6 +38,8 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the unit tests, serial and over two xdist workers, on two cores | `taskset -c 6,7 python -m pytest -q tests`, then with `-n 2 --dist loadscope` | 5c39abe less its test of the comparison | 187 s, 192 s | 172 s, 98 s |
 | the Python environment, the search and the build, each on two cores in a fresh clone | `taskset -c 2,3 make CHIP=teg venv`, then `sizing JOBS=2` and `build JOBS=2` | 5c39abe | 22 s, 324 s, 14 s | 23 s, 199 s, 13 s |
 | the whole CI job on two cores, two-stage benches (508 tests in 93 s, sign-off spec 659 s and faults 149 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME | 5c39abe | 2117 s | 1150 s on 2 cores |
+| the sizing search's screen with the operating point, device runs cached, one worker | `sizing.screen` called with one worker, `taskset -c 7` | d93a275 | 202 s | 202 s |
+| the whole CI job on two cores, with the operating point and up to six confirmations (563 tests in 109 s, sign-off spec 800 s and faults 183 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | d93a275 | 2740 s | 1488 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -52,7 +54,7 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 | P1, P2 | 2 | ss_high at -40 C, and ff_high at 85 C and 60 mV |
 | B6 | 50 | ten transients of 100 target periods in one ngspice session per corner, 44 to 51 s of CPU a session |
 | faults | 15 | native_w_third and native_w_third_swing run their row at five corners after a rebuild of netlists, layout and extraction, and spiral_q_halved runs B1 at five corners after `make netlist`. The other entries run DRC, LVS, the own checks and `make check-tile` or `make check-spirals` on their builds, with no simulation |
-| sizing search | 18 and one vmin session | pre-layout, once before the tests, after the screen and the device sweeps at five process and temperature pairs |
+| sizing search | 54 and one vmin session | pre-layout, once before the tests, after the screen and the device sweeps at five process and temperature pairs. It confirms up to three candidates of each of its two groups, nine runs each, and the thermoelectric chip's search confirms all six |
 
 That is 157 extracted startup runs and 50 vmin steps a chip. ss_high and ff_high added 16 startup runs and 20 vmin steps to the 141 and 30 of the three locked corners.
 
@@ -61,6 +63,8 @@ With the one-stage bench an extracted run took 19.4 s of CPU at tt, so B5 alone 
 Rows of 13.3 um made the extracted core larger (252 transistors against 168 before the gate wiring was mended), and an extracted run at tt went from 14.8 s to 19.4 s of CPU. Rows of 10 um would have taken 30.5 s. The sign-off of the locked and crossing corners with rows of 10 um used about 6000 s of CPU (`signoff run` at 1a98594 on 8 cores, with other runs beside it), which would not have fit two cores. `make crossings` and `python -m snevo.sample` are not in CI.
 
 ## Projection
+
+On two cores the whole CI job with the thermoelectric chip took 1488 s, 25 minutes, at d93a275, and 1150 s at 5c39abe. At d93a275 the search took about 5.5 minutes from the device sweeps to the record, since it now confirms six candidates and its screen takes 202 s of CPU against 173 s. The sign-off took about 16 minutes. Other runs of ours shared the machine with that job and may have run on its two cores, so its sign-off figures (spec 800 s against 659 s) may read high. The rest of this section was written from the run at 5c39abe.
 
 On two cores the whole CI job with the thermoelectric chip took 1150 s, 19 minutes, at 5c39abe, against 3107 s at f3c677c. From the files' times in the run, the set-up took under 1 minute, the sizing search about 4, the build, the own layout checks and the tests about 2, and the sign-off about 13 (spec 659 s, faults 149 s, DRC 49 s and pex 47 s of the sign-off's own figures). The search and the tests run before the sign-off, so the job is the sum of the parts.
 
@@ -73,7 +77,7 @@ For the rest of the release we project from these parts, since the PV core, the 
 Both ESILRO chips with the multiplier then take 31 to 44 minutes, and the ESCO variant on both chips brings the total to 49 to 72 minutes, over the 60 at the high end. The runs that take the time, first to last, are these.
 
 - B5's 120 mismatch runs, about 850 s of CPU a chip on the thermoelectric core.
-- The sizing search, about 4 minutes of wall time on two cores.
+- The sizing search, about 4 minutes of wall time on two cores at 5c39abe and 5.5 at d93a275.
 - The vmin sessions, about 230 s of CPU a chip.
 - The fault builds and DRC, about 200 s of wall time a chip.
 - The tests, 93 s on two cores.

@@ -1,10 +1,10 @@
 # Native devices and the Vdd(min) prediction
 
-The sizing rests on the triode analysis of "On the Minimum Supply Voltage for MOSFET Oscillators" (sections II to IV, appendices A to D). snevo/theory.py holds its closed forms. snevo/device.py measures the three ACM parameters of a native finger at each corner. snevo/predict.py puts both together into the predicted Vdd(min) of a sizing, which the sizing record carries per corner and which B6 holds against the vmin bench's bisection (doc/esilro_teg.md, section Vdd(min)).
+The sizing rests on the triode analysis of "On the Minimum Supply Voltage for MOSFET Oscillators" (sections II to IV, appendices A to D). snevo/theory.py holds its closed forms. snevo/device.py measures the ACM parameters of a native finger at each corner and refits them along the ring's DC path. snevo/predict.py puts both together into the predicted Vdd(min) of a sizing, which the sizing record carries per corner and which B6 holds against the vmin bench's bisection (doc/esilro_teg.md, section Vdd(min)).
 
 ## Device parameters
 
-One ngspice run per device, finger and corner sweeps VGS from -0.8 V to 0.5 V in 5 mV steps, once at VDS = phi_t / 2 and once at VDS = the supply, with the model lines that `signoff` loads (snevo/models.py). We start at -0.8 V because the 03v3 native at L = 0.5 um still gains gm/ID at -0.5 V.
+One ngspice run per device, finger and corner sweeps VGS from -0.8 V to 0.5 V in 5 mV steps, once at VDS = phi_t / 2 and once at VDS = the supply, and sweeps a second finger with its gate on its drain from 2.5 mV to the supply in 2.5 mV steps, with the model lines that `signoff` loads (snevo/models.py). We start at -0.8 V because the 03v3 native at L = 0.5 um still gains gm/ID at -0.5 V.
 
 From the small-VDS sweep, by the gm/ID method of the ACM model:
 
@@ -13,6 +13,26 @@ From the small-VDS sweep, by the gm/ID method of the ACM model:
 - IS from ID at VT0, divided by 3 - 2.12.
 
 gms and gmd then follow at any bias from the all-region expressions, gms = (2 IS / phi_t)(sqrt(1 + if) - 1) and the same with ir for gmd, with the inversion levels from the unified charge-control model and VP = (VG - VT0) / n. In deep weak inversion they give gms/gmd = exp(VDS / phi_t), which is (A6).
+
+### On the ring's DC path
+
+In the ring each gate sits on the other stage's drain through L2, so both sit at one voltage, VDD less the drop through L1 and the leads (snevo/predict.py). Along that path, VG = VD from 30 to 100 mV, the gm/ID method's parameters read the kit's ID 14 to 18% low, gm 17 to 27% low and gds up to 50% low at 27 C and 85 C. The native at L = 0.6 um loses about 8% of VDS from its barrier, which the ACM form without a DIBL term cannot follow.
+
+So the model takes VP = (VG - VT0 + sigma VDS) / n. Keeping n from the method, a least-squares fit of log ID, log gm and log gds on the path from 0.3 times the supply up sets IS, VT0 and sigma, at most 200 evaluations. With the lowering in VP, gms and gmd each gain sigma gm, so gm = (gms - gmd) / n of (A5) still holds, and a unit test holds all three to central differences of the model's own ID. The record's n, IS and VT0 stay the method's, and the path's IS, VT0 and sigma sit beside them. Every prediction uses the path's.
+
+The chosen finger, 40 x 0.6 um, from the sizing's cache (`make sizing` with the code of commit d93a275). IS is per um. The last three columns are the fit's largest error on the path.
+
+| process | temperature | n | IS, method | VT0, method | IS, path | VT0, path | sigma | ID | gm | gds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 C | 1.137 | 135.5 nA | 10.3 mV | 169.9 nA | 24.6 mV | 0.083 | 0.9% | 5.9% | 3.2% |
+| ss | 27 C | 1.137 | 130.2 nA | 37.2 mV | 145.4 nA | 44.3 mV | 0.081 | 2.5% | 7.1% | 5.2% |
+| ff | 27 C | 1.137 | 141.1 nA | -16.6 mV | 189.3 nA | 2.5 mV | 0.084 | 0.3% | 3.5% | 1.7% |
+| ff | 85 C | 1.137 | 189.1 nA | -58.7 mV | 228.2 nA | -44.5 mV | 0.082 | 0.8% | 2.0% | 0.6% |
+| ss | -40 C | 1.138 | 76.2 nA | 85.3 mV | 50.2 nA | 72.8 mV | 0.135 | 16.5% | 13.4% | 13.5% |
+
+At ss and -40 C the path runs from deep weak inversion, where the kit's lowering no longer scales with VDS, and the fit stays 13 to 17% off. That corner draws the least current of the set, 0.6 mA a stage at 100 mV, so its drop is 3 mV and the error in it a fraction of a millivolt.
+
+### Operating point of the kit
 
 The sweep at VDS = the supply gives the kit's own operating point at VGS = VDS = 100 mV, which the tables print beside the ACM figures. As a second method for n, a least-squares line through log ID between 1e-4 and 1e-2 of IS gives the slope factor.
 
@@ -51,20 +71,32 @@ nfet_05v0_nvt, the option:
 What the tables show:
 
 - The two methods for n agree within 4% on every row.
-- At L = 0.65 um the ACM model reads ID 12 to 17% low and gms/gmd within 21% at 100 mV. Between 10 and 70 mV, where the predictions land, a VG = VD sweep of the same finger (run once, not committed) gives the ACM gms/gmd within 3% of the kit's at tt and within 8% at ss and ff.
+- At L = 0.65 um the gm/ID method's ACM model reads ID 12 to 17% low and gms/gmd within 21% at 100 mV. The path fit above replaced it in the predictions.
 - At L = 0.5 um the 03v3 native gives 6.6 times the current of L = 0.65 um, and the ACM model reads gms/gmd 1.75 to 2.0 times the kit's. That length is short-channel, and the ACM form has no DIBL term, so a prediction there is optimistic. The sizing search must weigh that.
 - The 05v0 native is in weak inversion at 100 mV, with gm/ID at about 80% of its weak-inversion value, but carries 15 times less current per um than the 03v3 native at L = 0.65 um. Its ACM gms/gmd is 1.5 to 1.8 times the kit's.
 
 ## Vdd(min) prediction
 
-For one corner, snevo/predict.py solves (C7) for the supply: gms and gmd of the stage from the ACM model at VG = VD = VDD, the frequency by (C4), L1's series loss as the parallel conductance G_P1, and L2's series resistance as R_S2. We add the losses that the spiral model and the chip file carry. The half plates' shield resistance gives a parallel loss at the drain (into G_P1) and at the gate. The gate's parallel losses, the plate's and the multiplier load's 20 kohm, enter R_S2 in series form, G / (omega C)^2. C is the gate node's capacitance, the same as in the sizing: the fingers' gate capacitance from the admittance at the supply, the MIM bank, L2's half plate and the load's 0.5 pF. The supply search runs from 1 mV to 500 mV in 2 mV steps and refines the lowest crossing.
+For one corner, snevo/predict.py solves (C7) for the supply: gms and gmd of the stage from the ACM model at the ring's DC operating point (below), the frequency by (C4), L1's series loss as the parallel conductance G_P1, and L2's series resistance as R_S2. We add the losses that the spiral model and the chip file carry. The half plates' shield resistance gives a parallel loss at the drain (into G_P1) and at the gate. The gate's parallel losses, the plate's and the multiplier load's 20 kohm, enter R_S2 in series form, G / (omega C)^2. C is the gate node's capacitance, the same as in the sizing: the fingers' gate capacitance from the admittance at the supply, the MIM bank, L2's half plate and the load's 0.5 pF. The supply search runs from 1 mV to 500 mV in 2 mV steps and refines the lowest crossing.
 
 Beside it the record carries:
 
 - (13) and (C9), the lossless weak-inversion limit, which are the same number by two routes.
 - The ring's small-signal network, as a second calculation. It is the differential half circuit of the two-stage ring with everything that Fig. 4 leaves out: the drain node's capacitance (the spiral plates), each gate's capacitance to its own drain (cgd), L1's series loss in place of its parallel image, and the gate's parallel losses where they are. Its pole gives a growth rate and a frequency at any supply, and its Vdd(min) is where the growth rate turns positive. A unit test runs the same linear network in ngspice and matches the pole's frequency within 1% and its growth rate within 3%.
 
-A second unit test runs ngspice's pole-zero analysis on the schematic startup bench (kick removed) at tt and 100 mV and holds the sizing's pole to it. ngspice finds 207.5 MHz growing at 229 per us, and the network, with the ACM device, 210.8 MHz at 242 per us.
+### Operating point
+
+Both gates and drains sit at V = VDD - I(V) R, with I the stage's current of the ACM model at VG = VD = V and R the DC resistance from the supply to a drain. R is L1's series R as the spiral model holds it, plus the tile's strap and drain leads, both at the corner's res and temperature. The spiral model has one series R with the crowding term in it, at DC as well, so the drop takes that R as the benches do. It is about 15% above the drawn metal's DC resistance, and the benches' drop is high by as much.
+
+The solver is Newton's method inside the bracket [0, VDD], with a halving where a step would leave it, so it converges from above and from below. It stops when V + I R misses VDD by at most 1 nV, and fails after 60 iterations. A point under 1 mV fails with an error that names R. The record's leads are the drawn plan's (snevo/tile.py, the mean of the two stages). The screen cannot plan a tile for each of its candidates, so it takes 14 squares of the met4 and met5 stack, 0.24 ohm at typical sheets and 27 C, the most that the plans of cores of 40 to 80 fingers with L1 of 300 to 600 um gave.
+
+Unit tests hold the point to ngspice's .op of the startup bench with the tile's leads at tt and at ff, 85 C with high passives, within 1 mV on each gate and drain.
+
+### Why the drop once moved the pole
+
+An earlier attempt put the drop into the prediction and took it out again, because the pole at tt moved 5% away from ngspice's pole-zero analysis. ngspice's operating point carries the drop too. On the chosen core at tt, with the gm/ID method's parameters, the network's pole read 229.5 MHz at VG = VD = 100 mV against ngspice's 229.0 MHz, and 242.7 MHz at ngspice's own point of 85.7 mV. Given the kit's gm and gds at that point instead of the ACM model's, the same network reads 230.1 MHz, and it lies 0.4 to 0.9% above ngspice at eight of the nine corners. The network was right. The device model read gm about 20% low at the true point, and at 100 mV it read about the kit's gm at 86 mV, so the two errors cancelled. The path fit mends the cause.
+
+ngspice's pole-zero search on the ring always ends at its trial limit. At eight corners it prints the ring's pole first, and at ff, 85 C with high passives it prints none. snevo/pole.py therefore also fits a two-pole rational function to the differential gate impedance of an AC run from 0.6 to 1.4 times the target, which agrees with the pole-zero analysis within 0.5% where both give a pole. A unit test holds the sizing's network pole to both at all nine corners, on the startup bench without the tile's leads, within 3% in frequency and with the growth rate within 2% of the pole's size.
 
 For the first sizing, with the first core's spirals, from `make sizing` at commit 6175963:
 
@@ -88,6 +120,7 @@ At its own Vdd(min) the network turns the phase by pi at 237, 243 and 231 MHz at
 
 ## Not modelled
 
-- The ACM model has a constant n and no short-channel terms (DIBL, velocity saturation, series resistance).
+- The ACM model has a constant n and one short-channel term, the barrier lowering, fitted on the ring's path. It has no velocity saturation or series resistance.
+- The network leaves out the leads' inductance, their capacitance and the spirals' mutual coupling. On the bench with the tile's leads ngspice puts the pole 4 to 5% lower and its growth rate 8 to 18 per us lower than on the bench without them (the fallback candidate of the search, rank 200, at tt, ss_high and ff_hot_high).
 - Both stage models are linear and small-signal. The swing, the supply current and the settled frequency need the startup runs.
 - The prediction takes the gate capacitance at the nominal supply, not at Vdd(min).

@@ -12,7 +12,7 @@ esilro_core is the active part of the two-stage enhanced-swing inductive-load ri
 
 ## Sizing
 
-The sizes come from the search (`make sizing`, doc/sizing.md), which takes the nearest candidate since none meets every target.
+The sizes come from the search (`make sizing`, doc/sizing.md), which takes the nearest candidate since none meets every target. With the ring's operating point in the prediction the search chose the same core again, as the nearest of the candidates predicted dead only at ff, 85 C with high passives.
 
 | item | value |
 | --- | --- |
@@ -24,19 +24,31 @@ The sizes come from the search (`make sizing`, doc/sizing.md), which takes the n
 | gate load | 0.5 pF and 20 kohm on each gate, the most that the chip file allows |
 | cell | 91.16 um x 59.59 um |
 
-`signoff run signoff/esilro_teg.toml` in the two-core CI run of commit f3c677c gave, extracted with the tile at 100 mV, at the five corners of the configuration:
+`signoff run signoff/esilro_teg.toml` with the code of commit d93a275 gave, extracted with the tile at 100 mV, at the five corners of the configuration:
 
 | corner | swing (B2, over 150 mV) | frequency (B3, to the nearer edge) | t90 | Idd | Vdd(min) bisected | by (C7) | B6 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 194.6 mV (+44.6) | 255.6 MHz (60.6) | 0.037 us | 3712 uA | 51.19 mV | 40.90 mV | -20.1% |
-| ss | 172.5 mV (+22.5) | 253.5 MHz (58.5) | 0.037 us | 2973 uA | 53.42 mV | 43.55 mV | -18.5% |
-| ff | 228.5 mV (+78.5) | 260.6 MHz (65.6) | 0.045 us | 4452 uA | 55.64 mV | 42.91 mV | -22.9% |
-| ss_high | 153.6 mV (+3.6) | 249.1 MHz (54.1) | 0.043 us | 3040 uA | 58.61 mV | 47.62 mV | -18.8% |
-| ff_high | 194.9 mV (+44.9) | 253.8 MHz (58.8) | 0.053 us | 4598 uA | 61.58 mV | 46.55 mV | -24.4% |
+| tt | 194.8 mV (+44.8) | 255.6 MHz (60.6) | 0.037 us | 3710 uA | 51.19 mV | 41.83 mV | -18.3% |
+| ss | 172.7 mV (+22.7) | 253.6 MHz (58.6) | 0.037 us | 2966 uA | 53.42 mV | 45.41 mV | -15.0% |
+| ff | 228.0 mV (+78.0) | 260.6 MHz (65.6) | 0.045 us | 4446 uA | 55.64 mV | 44.37 mV | -20.3% |
+| ss_high | 153.7 mV (+3.7) | 249.2 MHz (54.2) | 0.043 us | 3046 uA | 58.61 mV | 50.15 mV | -14.4% |
+| ff_high | 195.0 mV (+45.0) | 253.8 MHz (58.8) | 0.053 us | 4601 uA | 61.58 mV | 49.28 mV | -20.0% |
 
-- The tightest row is B2 at ss_high, 3.6 mV over 150 mV. Before the gate wiring was mended (section Gate resistance) it read 147.6 mV there.
-- B1 is met at every corner, and B5 starts in all 40 samples at tt, ss and ff. B4 is under 0.06 us against 2 us, and B3 keeps 54 MHz or more to its band's edges. B6 stays inside +/-40% with 15.6% to spare at ff_high.
-- Stretch rows. S1 (60 mV) is met at tt, ss and ff and missed at ss_high and ff_high. S2 is met at -40 C everywhere and missed at 85 C at ff and ff_high, where the starting point met it at ff. P1, the swing at ss with high passives and -40 C, is met with 173.1 mV. P2 is missed. S4 is met with 5432 um2.
+B6 before and after the operating point, on the same core. The bisection gives the same supplies, and the prediction rises by 0.9 to 2.7 mV.
+
+| corner | (C7) before | B6 before | (C7) after | B6 after |
+| --- | --- | --- | --- | --- |
+| tt | 40.90 mV | -20.1% | 41.83 mV | -18.3% |
+| ss | 43.55 mV | -18.5% | 45.41 mV | -15.0% |
+| ff | 42.91 mV | -22.9% | 44.37 mV | -20.3% |
+| ss_high | 47.62 mV | -18.8% | 50.15 mV | -14.4% |
+| ff_high | 46.55 mV | -24.4% | 49.28 mV | -20.0% |
+
+The before columns are the CI run of af8ec98, whose bisection the run above repeats exactly and whose swings within 0.25 mV. Near Vdd(min) the stage draws 0.5 to 1.3 mA, so the drop there is 3 to 9 mV and moves the predicted Vdd(min) by less. The rest of the gap is the extracted core's wiring, which the sizing does not see. Pre-layout the bisection at ss reads 49.71 mV against 45.41 mV, -8.7% (doc/sizing.md).
+
+- The tightest row is B2 at ss_high, 3.7 mV over 150 mV. Before the gate wiring was mended (section Gate resistance) it read 147.6 mV there.
+- B1 is met at every corner, and B5 starts in all 40 samples at tt, ss and ff. B4 is under 0.06 us against 2 us, and B3 keeps 54 MHz or more to its band's edges. B6 stays inside +/-40% with 19.7% to spare at ff.
+- Stretch rows. S1 (60 mV) is met at tt, ss and ff and missed at ss_high and ff_high. S2 is met at -40 C everywhere and missed at 85 C at ff and ff_high, where the starting point met it at ff. P1, the swing at ss with high passives and -40 C, is met with 173.2 mV. P2 is missed. S4 is met with 5432 um2.
 
 ### Gate resistance
 
@@ -202,6 +214,28 @@ With the core's gate wiring mended (section Gate resistance), the same command a
 - The mended gate wiring adds 5.4 to 14.0 mV at every case that starts, and ss with high passives meets B2 with 3.6 mV to spare. ss and ff with high passives at 27 C are corners of the chip's configuration.
 - ff at 85 C with high passives does not start, at 100 mV or at 60 mV, before or after. signoff/pending lists it.
 - With the spiral models following temperature, ss at -40 C with high passives swings 165.2 mV. The plan's 125.4 mV came with models that kept their 27 C resistance, which at -40 C is about 24% too high.
+
+With the operating point in the prediction the search chose the same core, and the crossings gain tt and ss at 85 C with high passives. `make crossings JOBS=8` with the code of commit d93a275 gives:
+
+| case | swing | frequency | t90 | Idd |
+| --- | --- | --- | --- | --- |
+| tt | 194.8 mV | 255.6 MHz | 0.037 us | 3710 uA |
+| ss | 172.7 mV | 253.6 MHz | 0.037 us | 2966 uA |
+| ff | 228.0 mV | 260.6 MHz | 0.045 us | 4446 uA |
+| ss, res and cap high | 153.7 mV | 249.2 MHz | 0.043 us | 3046 uA |
+| ss, res and cap low | 196.3 mV | 258.6 MHz | 0.034 us | 2871 uA |
+| ff, res and cap high | 195.0 mV | 253.8 MHz | 0.053 us | 4601 uA |
+| ff, res and cap low | 268.8 mV | 267.5 MHz | 0.040 us | 4291 uA |
+| ss, -40 C, res and cap high | 173.2 mV | 259.1 MHz | 0.070 us | 1879 uA |
+| ss, -40 C | 185.4 mV | 261.0 MHz | 0.061 us | 1825 uA |
+| ff, 85 C, res and cap high | no start | | | 7753 uA |
+| ff, 85 C, res and cap high, 60 mV | no start | | | 4279 uA |
+| tt, 85 C, res and cap high | 115.4 mV | 243.1 MHz | 0.638 us | 5413 uA |
+| ss, 85 C, res and cap high | 115.3 mV | 244.4 MHz | 0.121 us | 4411 uA |
+
+- The eleven earlier cases agree with the f3c677c table within 0.2 mV, since only the crowding term moved (321.1 MHz against 322.3 MHz).
+- At 85 C with high passives the core still starts at tt and ss, with 115 mV of swing. At tt it grows slowly, and t90 is 0.64 us of the 1 us target. At ff it does not start, so the crossing stays listed in signoff/pending.
+- The start-up source voltage of the chosen core is 50.53 mV by (C7) with the chip file's 5 ohm, against 48.66 mV before the operating point. At Vdd(min) at ss the prediction's supply current is 1025 uA.
 
 ## Growth rate and t90
 

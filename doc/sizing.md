@@ -6,7 +6,8 @@ snevo/sizing.py writes the sizing record that the netlists, the layout and the b
 
 Beside the sizes it holds the (C7) and network predictions at tt, ss and ff at 27 C, which the vmin bench reads, and a search section with the nine corners below.
 
-- Per corner, the (C7) Vdd(min), the supply current there, the network pole's frequency and the current at 100 mV.
+- Per corner, the ring's DC operating point at 100 mV (gate and drain voltage, stage current, the drop and the resistance that takes it), the (C7) Vdd(min), the supply current there, the network pole's frequency and the current at 100 mV.
+- The squares of the strap and drain leads of the drawn tile that the operating point takes.
 - The start-up source voltage, Vdd(min) + Idd(Vdd(min)) x R, with Vdd(min) at the worst of tt, ss and ff and R the harvester's source resistance from the chip file.
 - The (C7) Vdd(min) at every corner under the planted faults native_w_third and spiral_q_halved.
 
@@ -27,34 +28,58 @@ The search works over nine corners at 100 mV (snevo/corners.py). The model lines
 ## Search
 
 - The device list comes from the chip file. The lengths run in five steps from the least that the kit's bins hold for the fingers up to twice that, the finger widths are 20, 30 and 40 um, and the finger count runs from 16 to 80 a stage in steps of 8. The MIM bank is 0, 1, 2 or 4 squares of 10 um.
-- Each device geometry is characterised (n, IS, VT0 and the finger's capacitances) at the five process and temperature pairs of the set. A geometry that the gm/ID method cannot read at one of them leaves the search and the record names it. The 03v3 native at 0.5 um is one, since at ff and 85 C its gm/ID still rises at -0.8 V.
+- Each device geometry is characterised (n, IS, VT0, the path fit of IS, VT0 and the barrier lowering, and the finger's capacitances) at the five process and temperature pairs of the set (doc/device.md). A geometry that the gm/ID method cannot read at one of them leaves the search and the record names it. The 03v3 native at 0.5 um is one, since at ff and 85 C its gm/ID still rises at -0.8 V.
 - Spirals run from 300 um to the chip's largest outer size in steps of 50 um, with 2 to 14 turns and widths from the chip's least up to 28 um at 2 um spacing. Wider traces put fcrit well under the oscillation, where the first-order crowding term no longer holds (doc/spiral.md). Each must resonate above twice the target, and one spiral is kept a bin of 20% in inductance, the one with the highest Q at the target.
-- A candidate passes the screen when (C7) predicts a start at 100 mV at all nine corners and the network pole lies in the band narrowed by 10% on each side. The passing candidates are ranked on the start-up source voltage.
-- The best is confirmed with one pre-layout startup run at each corner, with its own netlists and the tile's lead model, and must swing at least 185 mV, stay in the narrowed band, reach t90 within 1 us and start everywhere. Where it misses, the next one is confirmed, once. A candidate whose L1 lead is wider than its drain pad cannot be drawn as a tile, is skipped and does not count. Where neither meets the targets, the nearer one is taken, with shortfalls at 27 C weighed three times those at -40 C and 85 C. One vmin session bisects the chosen one at its predicted worst corner.
+- Every prediction takes the ring's DC operating point at the corner (doc/device.md, section Operating point). A candidate starts at a corner when (C7) predicts a start at 100 mV and the network pole grows there, inside the band narrowed by 10% on each side. (C7) leaves out the drain's capacitance and cgd, and at ff, 85 C with high passives it passes the core that the transient shows dead, while the network's pole decays there as ngspice's does.
+- A candidate predicted dead at any 27 C corner is screened out. The others form two groups, those predicted to start at all nine corners and those dead at -40 C or 85 C, each ranked on the start-up source voltage.
+- The best drawable candidate of the first group is confirmed with one pre-layout startup run at each corner, with its own netlists and the tile's lead model, and must swing at least 185 mV, stay in the narrowed band, reach t90 within 1 us and start everywhere. Where it misses, the next ones are confirmed, two at most. Where none meets the targets, the second group is confirmed the same way. A candidate whose L1 lead is wider than its drain pad cannot be drawn as a tile, is skipped and does not count. Where no confirmed candidate meets the targets, the nearest is taken, with shortfalls at 27 C weighed three times those at -40 C and 85 C, and the record names the corners where the prediction has it dead. One vmin session bisects the chosen one at its predicted worst corner.
 
 ## Result
 
-`make search JOBS=6` with the code of commit d7da8fd (now `make sizing`, which gives the same choice) screened 514,188 candidates over 27 device geometries and 23 spirals, and 10,669 passed. The first 62 of them cannot be drawn as a tile. They have no MIM bank, so their gate pads are under 5 um tall, and the gate leads' full width would touch the L1 leads beside the core (section Tile below). Rank 63 is the first that can: 40 fingers of 40 um at 0.6 um with one MIM square, L1 600 um with 4 turns of 28 um (13.5 nH) and L2 550 um with 10 turns of 20 um (35.0 nH). Its pre-layout transients, against the prediction:
+`make sizing JOBS=6` with the code of commit d93a275 screened 514,188 candidates over 27 device geometries and 23 spirals. 1,060 are predicted to start at all nine corners and 19,226 at the 27 C corners. Of the first group the first 198 cannot be drawn as a tile, and ranks 199, 200 and 201 were confirmed. None of them starts at ff_hot_high, and they swing 148.7 to 150.9 mV at ss_high. So the search went on to the second group, whose ranks 1183, 1230 and 1263 were confirmed, and took rank 1263 as the nearest. It is the core that the chip had before, 40 fingers of 40 um at 0.6 um with one MIM square, L1 600 um with 4 turns of 28 um (13.5 nH) and L2 550 um with 10 turns of 20 um (35.0 nH). The crowding term now sits at 321.1 MHz, against 322.3 MHz before.
 
-| corner | (C7) Vdd(min) | swing | frequency | t90 | Idd |
-| --- | --- | --- | --- | --- | --- |
-| tt | 40.9 mV | 213.4 mV | 267.8 MHz | 0.032 us | 3638 uA |
-| ss | 43.5 mV | 190.4 mV | 265.6 MHz | 0.032 us | 2934 uA |
-| ff | 42.9 mV | 250.8 mV | 273.4 MHz | 0.039 us | 4369 uA |
-| ss_high | 47.6 mV | 171.3 mV | 261.1 MHz | 0.036 us | 3016 uA |
-| ss_low | 39.1 mV | 214.2 mV | 270.8 MHz | 0.029 us | 2821 uA |
-| ff_high | 46.6 mV | 214.4 mV | 266.5 MHz | 0.043 us | 4498 uA |
-| ff_low | 39.1 mV | 292.9 mV | 280.6 MHz | 0.035 us | 4210 uA |
-| ss_cold_high | 69.2 mV | 190.9 mV | 270.7 MHz | 0.057 us | 1888 uA |
-| ff_hot_high | 69.3 mV | no start | | | 7957 uA |
+Its operating point, prediction and pre-layout transients:
 
-- It misses the swing target at ss_high by 13.7 mV and does not start at ff_hot_high. The fallback, rank 65 (32 fingers of 40 um, L1 650 um with 4 turns), misses as well, and rank 63 is the nearer.
-- Bisected at ss it gives 49.71 mV against 43.55 mV by (C7). Its start-up source voltage is 48.66 mV by (C7), against 51.30 mV for the starting point.
-- The screen does not predict swing, so the ranking cannot see the 185 mV target, and (C7) predicts a start at ff_hot_high where the transient shows none. (C7) takes the bias at VG = VD = VDD. At ff and 85 C the stage draws several mA, and L1's DC resistance takes tens of mV from the drains. We tried putting that drop into the prediction. It moved the network pole at tt 5% away from ngspice's pole-zero analysis of the schematic (tests/test_predict.py), so we left it out.
+| corner | gate and drain | stage current | drop | (C7) Vdd(min) | swing | frequency | t90 | Idd |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 85.29 mV | 2513 uA | 14.71 mV | 41.8 mV | 213.4 mV | 267.9 MHz | 0.032 us | 3639 uA |
+| ss | 89.70 mV | 1760 uA | 10.30 mV | 45.4 mV | 190.5 mV | 265.7 MHz | 0.032 us | 2933 uA |
+| ff | 80.28 mV | 3369 uA | 19.72 mV | 44.4 mV | 251.4 mV | 273.5 MHz | 0.039 us | 4371 uA |
+| ss_high | 88.68 mV | 1724 uA | 11.32 mV | 50.2 mV | 171.3 mV | 261.3 MHz | 0.036 us | 3012 uA |
+| ss_low | 90.83 mV | 1801 uA | 9.17 mV | 40.4 mV | 214.3 mV | 270.8 MHz | 0.029 us | 2819 uA |
+| ff_high | 78.59 mV | 3261 uA | 21.41 mV | 49.3 mV | 214.5 mV | 266.6 MHz | 0.043 us | 4499 uA |
+| ff_low | 82.21 mV | 3494 uA | 17.79 mV | 39.4 mV | 292.8 mV | 280.7 MHz | 0.035 us | 4208 uA |
+| ss_cold_high | 96.78 mV | 602 uA | 3.22 mV | 70.7 mV | 190.8 mV | 270.7 MHz | 0.057 us | 1887 uA |
+| ff_hot_high | 69.54 mV | 3982 uA | 30.46 mV | 95.3 mV | no start | | | 7958 uA |
+
+- The stage current is the ACM model's at the operating point. At ff_hot_high, where the ring holds still, the transient's supply current is 7958 uA and twice the predicted stage current is 7964 uA.
+- It misses the swing target at ss_high by 13.7 mV and does not start at ff_hot_high. The network's pole decays there, and so the record names ff_hot_high as predicted dead. (C7) alone still reads 95.3 mV there.
+- Bisected at ss it gives 49.71 mV against 45.41 mV by (C7), -8.7%. Before the operating point (C7) read 43.55 mV there, -12.4%. Its start-up source voltage is 50.53 mV by (C7).
+- No drawable candidate that the search confirmed starts at ff_hot_high. Rank 7401 of the ranking before the operating point does (106.0 mV there, section Attempts below) and passes the new screen in the first group, with 166.1 mV at ss_high. signoff/pending keeps the crossing.
+
+### The screen against the transients
+
+Each cell gives whether (C7) predicts a start at 100 mV, whether the network pole grows there, and whether the pre-layout transient starts, with its swing. The screen's stages take the spiral models at the target frequency and the leads' 14 squares, as the screen does. The transients are those of the search's confirmations above.
+
+| corner | rank 199 | rank 200 | rank 201 | rank 1183 | rank 1230 | rank 1263 |
+|---|---|---|---|---|---|---|
+| tt | yes / yes / yes, 175.7 mV | yes / yes / yes, 181.3 mV | yes / yes / yes, 195.0 mV | yes / yes / yes, 206.6 mV | yes / yes / yes, 211.4 mV | yes / yes / yes, 213.4 mV |
+| ss | yes / yes / yes, 163.3 mV | yes / yes / yes, 166.4 mV | yes / yes / yes, 164.5 mV | yes / yes / yes, 157.0 mV | yes / yes / yes, 177.8 mV | yes / yes / yes, 190.5 mV |
+| ff | yes / yes / yes, 197.5 mV | yes / yes / yes, 206.8 mV | yes / yes / yes, 238.6 mV | yes / yes / yes, 244.0 mV | yes / yes / yes, 255.4 mV | yes / yes / yes, 251.4 mV |
+| ss_high | yes / yes / yes, 149.1 mV | yes / yes / yes, 150.9 mV | yes / yes / yes, 148.7 mV | yes / yes / yes, 143.4 mV | yes / yes / yes, 160.6 mV | yes / yes / yes, 171.3 mV |
+| ss_low | yes / yes / yes, 179.9 mV | yes / yes / yes, 182.0 mV | yes / yes / yes, 183.5 mV | yes / yes / yes, 173.8 mV | yes / yes / yes, 199.1 mV | yes / yes / yes, 214.3 mV |
+| ff_high | yes / yes / yes, 176.9 mV | yes / yes / yes, 181.7 mV | yes / yes / yes, 207.4 mV | yes / yes / yes, 217.7 mV | yes / yes / yes, 222.5 mV | yes / yes / yes, 214.5 mV |
+| ff_low | yes / yes / yes, 224.8 mV | yes / yes / yes, 238.7 mV | yes / yes / yes, 271.3 mV | yes / yes / yes, 269.9 mV | yes / yes / yes, 291.7 mV | yes / yes / yes, 292.8 mV |
+| ss_cold_high | yes / yes / yes, 163.6 mV | yes / yes / yes, 166.8 mV | yes / yes / yes, 158.1 mV | yes / yes / yes, 151.0 mV | yes / yes / yes, 172.3 mV | yes / yes / yes, 190.8 mV |
+| ff_hot_high | yes / yes / no | yes / yes / no | yes / yes / no | yes / no / no | yes / no / no | yes / no / no |
+
+- At the eight other corners every prediction of a start holds.
+- At ff_hot_high the network is right for the three candidates of the second group and wrong for the three of the first, which it has growing slowly. Two things it leaves out take growth away there. The record's crowding term sits at the candidate's own (C4) frequency, 357 MHz for rank 200, where the screen's sits at the target, and that alone turns rank 200's pole from growing at 3.2 per us to decaying at -5.8 per us. The leads' inductance and capacitance and the spirals' coupling take another 12 per us on the bench with the tile (ngspice's impedance fit, -7.9 per us without the leads and -19.7 per us with them). signoff/pending lists the miss, and tests/test_sizing.py holds rank 200 as a failing case.
+- Rank 7401 of the earlier ranking starts there in the transient, and the screen keeps it (tests/test_sizing.py, with the old choice, which it drops, from tests/cases/screen_candidates.json).
 
 ## Attempts at the swing target
 
-No candidate that the search confirmed swings 185 mV at ss_high, so we ran more of the screened candidates, pre-layout, in the same way as the search confirms them. `python -m snevo.sample` draws them from the screen's ranking, skips those whose tile cannot be drawn, writes each one's record and netlists and runs the startup bench at the corners given. The second and third attempts below ran at commit 69fe04e with `-j 4`.
+These attempts ran before the operating point was in the prediction, so their ranks are those of the earlier ranking. No candidate that the search confirmed swings 185 mV at ss_high, so we ran more of the screened candidates, pre-layout, in the same way as the search confirms them. `python -m snevo.sample` draws them from the screen's ranking, skips those whose tile cannot be drawn, writes each one's record and netlists and runs the startup bench at the corners given. The second and third attempts below ran at commit 69fe04e with `-j 4`.
 
 | attempt | candidates | largest swing at ss_high | start at ff_hot_high |
 | --- | --- | --- | --- |
@@ -75,4 +100,4 @@ The first search, before the tile plan checked it, took the candidate with no MI
 
 ## Run time
 
-On one core, with the device runs cached, the screen took 173 s of CPU (`/usr/bin/time` on a `python -c` call of `sizing.screen` with one worker, at commit 1a98594). A pre-layout startup run takes 7.9 s, from 86.8 s of CPU for the eleven cases of snevo/corners.py on rank 63's deck (`python -m snevo.batch build/teg/rank_63/bench/startup.sp -j 1`). The search's 18 startup runs thus take about 142 s, and its vmin session at ss took 61 s for ten steps. The screen takes about 0.85 times the transients' time, 173 s against 203 s. With the device runs to make as well, which a fresh build does once, the whole `make sizing JOBS=6` took about 7 minutes of wall time. In CI the search runs once, before the tests, with one worker a core.
+On one core, with the device runs cached, the screen took 173 s of CPU (`/usr/bin/time` on a `python -c` call of `sizing.screen` with one worker, at commit 1a98594), and 202 s with the operating point at d93a275. The operating point costs a few Newton steps a bias, and judging the -40 C and 85 C corners of a candidate that fails there no longer ends its screening. A pre-layout startup run takes 7.9 s, from 86.8 s of CPU for the eleven cases of snevo/corners.py on rank 63's deck (`python -m snevo.batch build/teg/rank_63/bench/startup.sp -j 1`). The search's 18 startup runs thus take about 142 s, and its vmin session at ss took 61 s for ten steps. The screen takes about 0.85 times the transients' time, 173 s against 203 s. With the device runs to make as well, which a fresh build does once, the whole `make sizing JOBS=6` took about 7 minutes of wall time. Those figures are from the one-stage bench at 1a98594. The search now confirms up to six candidates, 54 runs on the two-stage bench, and in the two-core CI run of d93a275 it took about 5.5 minutes from the device sweeps to the record (doc/ci_budget.md). In CI the search runs once, before the tests, with one worker a core.
