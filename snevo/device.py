@@ -165,15 +165,21 @@ def deck(device, width_um, length_um, vds_small, vds_supply):
         ".endc"])
 
 
+def read_checked(path, wanted, points, what):
+    """{key: values} of a DC sweep's raw file, ID into the device, every trace of points finite values."""
+    sweep = {key: values.astype(float) for key, values in models.read_traces(path, wanted, what, DeviceError).items()}
+    sweep["id"] = -sweep["id"]
+    if any(len(values) != points for values in sweep.values()):
+        raise DeviceError(f"{path} holds {len(next(iter(sweep.values())))} points where the {what} has {points}")
+    if not all(np.isfinite(values).all() for values in sweep.values()):
+        raise DeviceError(f"{path} holds a point that is not a number")
+    return sweep
+
+
 def read_sweep(path, device):
     """{vg, id, gm, gds, gmbs} of one raw file, every point finite, ID and gm positive."""
     wanted = {"vg": "v(v-sweep)", "id": "i(vd)"} | {name: f"{probe(device)}[{name}]" for name in QUANTITIES}
-    sweep = {key: values.astype(float) for key, values in models.read_traces(path, wanted, "sweep", DeviceError).items()}
-    sweep["id"] = -sweep["id"]
-    if any(len(values) != POINTS for values in sweep.values()):
-        raise DeviceError(f"{path} holds {len(sweep['vg'])} points where the sweep has {POINTS}")
-    if not all(np.isfinite(values).all() for values in sweep.values()):
-        raise DeviceError(f"{path} holds a point that is not a number")
+    sweep = read_checked(path, wanted, POINTS, "sweep")
     if (sweep["id"] <= 0).any() or (sweep["gm"] <= 0).any():
         bad = float(sweep["vg"][np.argmin(np.minimum(sweep["id"], sweep["gm"]))])
         raise DeviceError(f"{path}: ID or gm is not positive at VG = {bad:g} V")
@@ -183,13 +189,7 @@ def read_sweep(path, device):
 def read_path(path, device, vdd):
     """{v, id, gm, gds} of the gate-on-drain sweep, every point finite and positive."""
     wanted = {"v": "v(v-sweep)", "id": "i(vp)"} | {name: f"{probe(device, 'xpath')}[{name}]" for name in ("gm", "gds")}
-    sweep = {key: values.astype(float) for key, values in models.read_traces(path, wanted, "path sweep", DeviceError).items()}
-    sweep["id"] = -sweep["id"]
-    points = path_points(vdd)
-    if any(len(values) != points for values in sweep.values()):
-        raise DeviceError(f"{path} holds {len(sweep['v'])} points where the path sweep has {points}")
-    if not all(np.isfinite(values).all() for values in sweep.values()):
-        raise DeviceError(f"{path} holds a point that is not a number")
+    sweep = read_checked(path, wanted, path_points(vdd), "path sweep")
     if any((sweep[name] <= 0).any() for name in PATH_QUANTITIES):
         raise DeviceError(f"{path}: ID, gm or gds is not positive on the path")
     return sweep

@@ -35,7 +35,7 @@ def step_up_of(chip, candidate, fingers_at):
     target_hz = chip["frequency"]["target_mhz"] * 1e6
     l1, l2 = (sizing.spiral_at(geometry, corner, target_hz) for geometry in (candidate.l1, candidate.l2))
     stage = sizing.stage_of(chip, fingers_at[(corner.process, corner.temp)], candidate.fingers, candidate.mim_units,
-                            l1, l2, corner.cap, sizing.leads_at({"stack": sizing.SCREEN_LEAD_SQUARES}, corner))
+                            l1, l2, corner.cap, sizing.screen_leads_ohm(corner))
     return step_up(stage, stage.omega_c4(chip["supply"]["nominal_v"]))
 
 

@@ -202,6 +202,11 @@ def leads_at(squares, corner):
     return sum(count * tile.sheet_of(layers, SHEETS[corner.res], corner.temp) for layers, count in squares.items())
 
 
+def screen_leads_ohm(corner):
+    """Ohms of the screen's SCREEN_LEAD_SQUARES at the corner."""
+    return leads_at({"stack": SCREEN_LEAD_SQUARES}, corner)
+
+
 def drawn_leads(candidate):
     """{layers: squares} of one stage's strap and drain leads in the candidate's tile, the mean of both stages."""
     from . import tile
@@ -283,7 +288,7 @@ def judge(chip, candidate, fingers_at, models_of, order, vdd, limits, resistance
     for corner in order:
         l1, l2 = models_of(corner)
         stage = stage_of(chip, fingers_at[(corner.process, corner.temp)], candidate.fingers, candidate.mim_units, l1,
-                         l2, corner.cap, leads_at({"stack": SCREEN_LEAD_SQUARES}, corner))
+                         l2, corner.cap, screen_leads_ohm(corner))
         if not starts(stage, vdd, limits):
             if corner.temp == ROOM_C:
                 return None
