@@ -179,12 +179,14 @@ def compare(sizing_path, gds_folder, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("what", choices=["calibrate", "compare"])
-    parser.add_argument("--sizing", default="build/teg/sizing.json")
-    parser.add_argument("--gds", default="build/teg/gds")
+    parser.add_argument("--sizing", help="a chip's build/CHIP/sizing.json, for compare")
+    parser.add_argument("--gds", help="the same chip's build/CHIP/gds, for compare")
     parser.add_argument("--folder", default="build/plate")
     args = parser.parse_args(argv)
     if args.what == "calibrate":
         calibrate(args.folder)
+    elif not (args.sizing and args.gds):
+        parser.error("compare needs --sizing and --gds")
     else:
         compare(args.sizing, args.gds, args.folder)
 

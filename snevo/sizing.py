@@ -148,8 +148,9 @@ def spiral_options(chip, target_hz):
         if key not in best or (quality, -outer) > best[key][0]:
             best[key] = ((quality, -outer), geometry)
     if not best:
-        raise SizingError(f"no spiral within {limits['max_outer_um']:g} um resonates above {RESONANCE_RATIO:g} times "
-                          f"the target of {target_hz / 1e6:g} MHz")
+        raise SizingError(f"no spiral within the chip file's limits (spirals: max_outer_um = {limits['max_outer_um']:g} um, "
+                          f"min_width_um = {limits['min_width_um']:g} um) resonates above {RESONANCE_RATIO:g} times the "
+                          f"target of {target_hz / 1e6:g} MHz, so none can reach the band")
     return [geometry for _, geometry in sorted(best.values(), key=lambda entry: spiral.inductance(entry[1]))]
 
 

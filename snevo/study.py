@@ -133,7 +133,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cases", nargs="*", help="case names; all when none is given")
     parser.add_argument("--corners", default="tt,ss,ff")
-    parser.add_argument("--sizing", default="build/teg/sizing.json")
+    parser.add_argument("--sizing", required=True, help="a chip's build/CHIP/sizing.json")
     parser.add_argument("--core", help="an extracted esilro_core netlist in place of each case's schematic")
     parser.add_argument("--spirals", type=pair, action="append", default=[],
                         help="a case with other spirals, L1/L2 as outer,turns,width,spacing each; repeat for more")

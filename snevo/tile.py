@@ -180,8 +180,11 @@ def plan(sizing, pins):
         raise TileError("the core's drain and VSS pads must each be one rectangle")
     if w1 > d1[3] - d1[1] - 2 * ENTRY_MARGIN:
         raise TileError(f"an L1 lead of {w1} nm does not fit the drain pad's side of {d1[3] - d1[1]} nm")
-    # The drops over the core narrow to the drain pad where it is narrower than the L2 leads
-    drop = min(w2, d1[2] - d1[0] - 2 * ENTRY_MARGIN, d2[2] - d2[0] - 2 * ENTRY_MARGIN)
+    # The drops over the core narrow to the drain pad where it is narrower than the L2 leads. Each drop also crosses
+    # its gate pad's height, where the gate lead enters from outside, so it keeps SPACE from that lead's end.
+    gate_ends = {"D1": g1[0] + ENTRY, "D2": g2[2] - ENTRY}
+    room = min(d1[2] - ENTRY_MARGIN - gate_ends["D1"] - SPACE, gate_ends["D2"] - SPACE - d2[0] - ENTRY_MARGIN)
+    drop = min(w2, d1[2] - d1[0] - 2 * ENTRY_MARGIN, d2[2] - d2[0] - 2 * ENTRY_MARGIN, room)
     drop -= drop % 10
     if drop < 2 * nm(spiral.MET5_SPACE, "met5 spacing") or w2 + SPACE > d1[3] - d1[1]:
         raise TileError(f"an L2 lead cannot land on the drain pad of {d1[2] - d1[0]} nm by {d1[3] - d1[1]} nm")
@@ -224,7 +227,8 @@ def plan(sizing, pins):
     entry = min(w2, g1[3] - g1[1] - 2 * ENTRY_MARGIN, g2[3] - g2[1] - 2 * ENTRY_MARGIN)
     entry -= entry % 10
     drains = {"l2a": "D1", "l2b": "D2"}
-    drops = {instance: (pins[name][0][0] + pins[name][0][2]) // 2 for instance, name in drains.items()}
+    drops = {"D1": max((d1[0] + d1[2]) // 2, gate_ends["D1"] + SPACE + drop // 2),
+             "D2": min((d2[0] + d2[2]) // 2, gate_ends["D2"] - SPACE - drop // 2)}
     leads, landings = [], []
 
     def lead(name, net, far, segments):
@@ -263,10 +267,10 @@ def plan(sizing, pins):
 
     # Crossed drain leads, along a track and down over the core on met5. Each track is met4 alone where a lead crosses
     # it: the lower one where the upper one's drop passes, the upper one where G1's lead passes.
-    tracks = {"l2a": (track_b, ("l2a", "P"), drops["l2b"]), "l2b": (track_a, ("l2b", "N"), port[("l2b", "P")][0])}
+    tracks = {"l2a": (track_b, ("l2a", "P"), drops[drains["l2b"]]), "l2b": (track_a, ("l2b", "N"), port[("l2b", "P")][0])}
     for instance, (track, start, crossing) in tracks.items():
         drain = pins[drains[instance]][0]
-        x, land = drops[instance], drain[3] - ENTRY - w2
+        x, land = drops[drains[instance]], drain[3] - ENTRY - w2
         px, py = port[start]
         down = [((x, land), w2, MET5, (), None)]
         if drop < w2:

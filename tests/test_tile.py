@@ -303,6 +303,46 @@ def test_core_with_thin_gate_pads_is_refused():
         tile.plan_for(thin)
 
 
+@pytest.fixture(scope="module")
+def small_core(hand):
+    """The hand record with a core of 16 fingers and no MIM bank and a 12 um L2, whose gate pads end near the drops."""
+    small = hand | {"fingers": 16, "mim": hand["mim"] | {"units": 0}}
+    small["spirals"] = hand["spirals"] | {"l2": {"outer_um": 400.0, "turns": 8, "width_um": 12.0, "spacing_um": 2.0}}
+    return small
+
+
+@pytest.mark.parametrize("drain, gate", [("d1_l2a", "g1_l2b"), ("d2_l2b", "g2_l2a")])
+def test_drain_drop_keeps_space_from_the_gate_lead(small_core, drain, gate):
+    """Each drop crosses its gate pad's height. Centred on its drain pad it touched the gate lead's end on met5."""
+    plan = tile.plan_for(small_core)
+    drop, end = lead(plan, drain).pieces[-1].area, lead(plan, gate).pieces[-1].area
+    assert max(drop[0] - end[2], end[0] - drop[2]) >= tile.SPACE
+    pad = plan.pins["D1" if drain == "d1_l2a" else "D2"][0]
+    assert pad[0] < drop[0] and drop[2] < pad[2]
+
+
+def narrowed_gates(pins, by):
+    """The core's pins with each gate pad's outer edge moved toward the middle by nm."""
+    moved = dict(pins)
+    moved["G1"] = [(x0 + by, y0, x1, y1) for x0, y0, x1, y1 in pins["G1"]]
+    moved["G2"] = [(x0, y0, x1 - by, y1) for x0, y0, x1, y1 in pins["G2"]]
+    return moved
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (10, True)])
+def test_drop_beside_the_gate_lead_just_fits_and_just_fails(small_core, extra, fails):
+    """Gate pads narrowed until the room left for each drop is twice the met5 spacing, and 10 nm past that."""
+    pins = core_layout.pins(small_core)
+    d1, g1 = pins["D1"][0], tile.side_pad(pins["G1"], True)
+    room = d1[2] - tile.ENTRY_MARGIN - (g1[0] + tile.ENTRY) - tile.SPACE
+    moved = narrowed_gates(pins, room - 2 * round(spiral.MET5_SPACE * 1000) + extra)
+    if fails:
+        with pytest.raises(tile.TileError, match="cannot land on the drain pad"):
+            tile.plan(small_core, moved)
+    else:
+        tile.plan(small_core, moved)
+
+
 def test_mirrored_pairs_couple_positively(plan, sizing):
     """Mirror images wind in opposite senses, so with the dots at P each pair's k is positive, and the tile wires one of
     each pair N to P so that k adds in the differential mode."""

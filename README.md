@@ -2,7 +2,7 @@
 
 Snevo is a cold-start oscillator for thermoelectric and indoor-PV harvester chips on SKY130, and the Python tool that sizes it. The circuit is the two-stage enhanced-swing inductive-load ring oscillator (ESILRO) of "On the Minimum Supply Voltage for MOSFET Oscillators" (section III), built from native NMOS devices and on-chip spirals. It starts from a 100 mV supply and drives the gates of a charge-pump multiplier.
 
-The tool turns a frozen chip file (configs/CHIP.yaml) into a sizing record, netlists, layout and benches. This release covers the thermoelectric chip's tile, esilro, which a chip places: the core cell esilro_core, two spiral_l1 and two spiral_l2 cells, the leads between them, the VDD strap and the VSS tree to the spirals' shields.
+The tool turns a frozen chip file (configs/CHIP.yaml) into a sizing record, netlists, layout and benches, with no code that names a chip. This release covers the tile, esilro, of two chips, the thermoelectric harvester's (configs/teg.yaml) and the indoor PV harvester's (configs/pv.yaml). A chip places the tile, which holds the core cell esilro_core, two spiral_l1 and two spiral_l2 cells, the leads between them, the VDD strap and the VSS tree to the spirals' shields.
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml` |
+| `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml`; `make CHIP=pv` does the same for the PV chip |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make compare-benches` (the two-stage benches against their one-stage forms on the extracted core, outside CI), `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/teg/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/teg/report/crossings.md. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/teg/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/teg/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make compare-benches` (the two-stage benches against their one-stage forms on the extracted core, outside CI), `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/CHIP/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/CHIP/report/crossings.md. Every target takes CHIP=teg by default and CHIP=pv for the PV chip. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/CHIP/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/CHIP/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -31,9 +31,9 @@ esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, 
 
 ## Sizing
 
-`make sizing` searches the design space from configs/teg.yaml alone (doc/sizing.md). The search's grid of lengths, finger widths and counts, MIM units and spiral geometries is in snevo/sizing.py. The (C4) frequency reads 8 to 12% above the settled one, since (C4) leaves out the gate-drain and drain capacitance (doc/device.md, section Frequency), so the search screens the band with the network's pole.
+`make sizing` searches the design space from the chip file alone (doc/sizing.md). The search's grid of lengths, finger widths and counts, MIM units and spiral geometries is in snevo/sizing.py. The (C4) frequency reads 8 to 12% above the settled one, since (C4) leaves out the gate-drain and drain capacitance (doc/device.md, section Frequency), so the search screens the band with the network's pole.
 
-The most that the multiplier may load each gate with (configs/teg.yaml, gate_load) is the chip team's figure, and the benches hold the core to it.
+The most that the multiplier may load each gate with (gate_load in the chip file) is the chip team's figure, and the benches hold the core to it.
 
 ## Sizing library
 
@@ -82,6 +82,7 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 | document | holds |
 | --- | --- |
 | doc/esilro_teg.md | the thermoelectric core's sizing, its tile, its start-up figures and Vdd(min), pre-layout and extracted, and the growth-rate fit |
+| doc/esilro_pv.md | the PV core's sizing, its extracted figures with their margins, its crossings and what it misses |
 | doc/device.md | the native devices' ACM parameters per corner, and the predicted Vdd(min) of the current sizing |
 | doc/spiral.md | the spiral cells, their model and figures, the capacitance against Magic, and the geometries tried |
 | doc/design_review.rst | the project's table of the faults found in the plan, with the fix and the test or run for each |
@@ -89,4 +90,4 @@ The most that the multiplier may load each gate with (configs/teg.yaml, gate_loa
 
 ## Tests and CI
 
-`make test` runs the unit tests in tests/ over JOBS workers of pytest's xdist plugin (2 by default), each test in its own run folder. Inputs that the project writes are in tests/cases/, files taken from elsewhere in tests/fixtures/, and the planted faults in tests/faults/. `.ci/run` installs what it uses, runs the tests, builds every layout and netlist from source and runs `signoff run` whole.
+`make test` runs the unit tests in tests/ over JOBS workers of pytest's xdist plugin (2 by default), each test in its own run folder. Inputs that the project writes are in tests/cases/, files taken from elsewhere in tests/fixtures/, and the planted faults in tests/faults/. `.ci/run` installs what it uses, runs the tests, builds every layout and netlist of both chips from source, fails where the build touched a file outside build/, and runs `signoff run` whole on each chip's configuration, the thermoelectric chip first.
