@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, and rows 34 and 37 of the review at the sixth landing came with the two-stage benches.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, rows 34 and 37 of the review at the sixth landing came with the two-stage benches, and rows 30 and 31 were closed with the PV chip.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -162,13 +162,13 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
    * - 30
      - CI budget understated.
      - high
-     - One fallback at most and one vmin session. The two-core measurement with both chips comes with the PV chip.
-     - doc/sizing.md, section Run time.
+     - Up to three confirmations in each of the search's two groups and one vmin session. The whole CI job with both chips took 39.8 minutes on two cores at c84d328.
+     - doc/sizing.md, section Run time; doc/ci_budget.md, section Both chips on two cores.
    * - 31
      - The PV spiral limit conflicts with the self-resonance target.
      - high
-     - Open, comes with the PV chip. The search reports a target that no candidate meets with its shortfall and takes the nearest.
-     - tests/test_sizing.py, the nearest candidate and its shortfalls.
+     - The search keeps only the spirals that the model puts above twice the target, and reports a target that no candidate meets with its shortfall. On the PV chip its choice has L1 at 1098 MHz and L2 at 1023 MHz by the model, so the 1 GHz target is met. A chip file whose target no spiral within its limits can reach fails with an error that names its spiral limits. The PV core misses B2 for want of swing, not of self-resonance (doc/esilro_pv.md).
+     - the PV sizing report (build/pv/report/sizing.txt); tests/test_sizing.py, the self-resonance rule just past and just inside; tests/test_chips.py, a band that no spiral can reach.
    * - 32
      - CI cannot bisect every candidate for the objective.
      - high

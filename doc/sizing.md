@@ -92,11 +92,11 @@ These attempts ran before the operating point was in the prediction, so their ra
 - One candidate of the 101 starts at ff_hot_high, rank 7401 (32 fingers of 40 um, one MIM square, L1 550 um with 3 turns), with 106.0 mV of swing there and 166.1 mV at ss_high. It needs 67.1 mV of source voltage.
 - The swing at ss_high stays 6 to 38 mV under the swing at ss with typical passives among the second attempt's candidates, so no fixed allowance for high passives would predict it.
 
-The pre-layout target of 185 mV at ss_high is out of reach for the drawable candidates that the screen passes, and signoff/pending lists it with the best figure reached. The chip keeps the search's choice. After extraction with the tile it meets B2 at ss_high, since the core's gate wiring now costs less (doc/esilro_teg.md, section Gate resistance).
+The pre-layout target of 185 mV at ss_high is out of reach for the drawable candidates that the screen passes, and signoff/pending lists it with the best figure reached. On the PV chip the target is missed by more, and doc/esilro_pv.md (section Swing) gives three attempts there, with 158.1 mV at ss the best pre-layout figure. The chip keeps the search's choice. After extraction with the tile it meets B2 at ss_high, since the core's gate wiring now costs less (doc/esilro_teg.md, section Gate resistance).
 
 ## Tile
 
-The first search, before the tile plan checked it, took the candidate with no MIM (72 fingers of 30 um, L1 550 um with 3 turns, L2 650 um with 5 turns). Drawn in a scratch build, `make check-tile` found D1 shorted to G1 and D2 to G2, and signoff's DRC found via4 and met5 spacing errors. The L2 lead runs 28 um wide down to the gate's height beside the core, and there it overlapped the L1 lead into the drain's side. snevo/tile.py now refuses such a core, and the search skips it without counting it as a fallback. Extracted, that core swung 149.5 mV at ss with high passives and 165.5 mV at ss (`make crossings` on the scratch build).
+The first search, before the tile plan checked it, took the candidate with no MIM (72 fingers of 30 um, L1 550 um with 3 turns, L2 650 um with 5 turns). Drawn in a scratch build, `make check-tile` found D1 shorted to G1 and D2 to G2, and signoff's DRC found via4 and met5 spacing errors. The L2 lead runs 28 um wide down to the gate's height beside the core, and there it overlapped the L1 lead into the drain's side. snevo/tile.py now refuses such a core, and the search skips it without counting it as a fallback. On the PV chip's first search the drops of the L2 leads touched the gate leads' ends over a core of 16 fingers. The tile now keeps them apart and refuses a core where it cannot (doc/esilro_pv.md, section The tile on a small core). Extracted, that core swung 149.5 mV at ss with high passives and 165.5 mV at ss (`make crossings` on the scratch build).
 
 ## Run time
 
