@@ -17,17 +17,23 @@ NEEDED = ["sizing.json", "bench/startup.sp", "netlist/esilro.spice", "netlist/es
           "gds/spiral_l2.gds", "gds/esilro.gds", "extracted/esilro_core.spice", "extracted/esilro_core.magic.spice"]
 
 
-@pytest.fixture(scope="session")
-def built():
-    """The thermoelectric chip's build, as `make netlist gds extract` writes it."""
-    # Every test that reads build/teg comes through here. Each xdist worker holds the lock over both the look and the
-    # make, so a second worker waits for the first one's build and never remakes files that the first is reading.
+def build_once(needed, *arguments):
+    """Run make with the arguments unless every needed file exists, under the tests' build lock."""
+    # Each xdist worker holds the lock over both the look and the make, so a second worker waits for the first one's
+    # build and never remakes files that the first is reading.
     lock = ROOT / "build/tests.lock"
     lock.parent.mkdir(exist_ok=True)
     with lock.open("w") as held:
         fcntl.flock(held, fcntl.LOCK_EX)
-        if not all((BUILD / name).is_file() for name in NEEDED):
-            subprocess.run(["make", "-C", str(ROOT), "netlist", "gds", "extract"], check=True)
+        if not all(path.is_file() for path in needed):
+            subprocess.run(["make", "-C", str(ROOT), *arguments], check=True)
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The thermoelectric chip's build, as `make netlist gds extract` writes it."""
+    # Every test that reads build/teg comes through here
+    build_once([BUILD / name for name in NEEDED], "netlist", "gds", "extract")
     return BUILD
 
 

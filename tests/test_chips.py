@@ -1,4 +1,3 @@
-import fcntl
 import hashlib
 import os
 import re
@@ -9,7 +8,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from conftest import ROOT
+from conftest import ROOT, build_once
 from snevo import sizing as sizing_module
 
 CHIPS = sorted(path.stem for path in (ROOT / "configs").glob("*.yaml"))
@@ -127,12 +126,7 @@ def test_a_shared_module_changes_both_builds(tmp_path):
 def pv_sizing():
     """The photovoltaic chip's sizing record, made by its search where the build holds none."""
     record = ROOT / "build/pv/sizing.json"
-    lock = ROOT / "build/tests.lock"
-    lock.parent.mkdir(exist_ok=True)
-    with lock.open("w") as held:
-        fcntl.flock(held, fcntl.LOCK_EX)
-        if not record.is_file():
-            subprocess.run(["make", "-C", str(ROOT), "CHIP=pv", "sizing"], check=True)
+    build_once([record], "CHIP=pv", "sizing")
     return record
 
 
