@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all build sizing crossings compare-benches netlist gds extract check-layout check-spirals check-tile signoff test venv clean
+.PHONY: all build sizing crossings compare-benches netlist gds extract check-layout check-spirals check-tile views signoff datasheet test venv clean
 
 all: signoff
 
@@ -64,11 +64,26 @@ check-spirals: gds
 
 # Each spiral and the core as a black box, their cell types and the nets at their pins against the tile's schematic
 check-tile: gds netlist
-	$(PYTHON_EXE) -m snevo.layout.tile_check $(BUILD)/gds/esilro.gds --cell esilro --netlist $(BUILD)/netlist --core $(BUILD)/gds/esilro_core.gds
+	$(PYTHON_EXE) -m snevo.layout.tile_check $(BUILD)/gds/esilro.gds --cell esilro --netlist $(BUILD)/netlist --core $(BUILD)/gds/esilro_core.gds --plan $(BUILD)/gds/esilro_plan.json
 
-# SIGN-OFF
-signoff: build check-layout check-spirals check-tile
+# LEF of the tile and of the core by Magic, each port a pin on its label's own metal and the rest obstruction,
+# with Magic's output in build/CHIP/views/CELL.log
+views: gds
+	mkdir -p $(BUILD)/views
+	for cell in esilro esilro_core; do \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc views/lef.tcl \
+			$(BUILD)/gds/$$cell.gds $(BUILD)/views $$cell < /dev/null > $(BUILD)/views/$$cell.log \
+			|| { cat $(BUILD)/views/$$cell.log; exit 1; }; \
+	done
+
+# SIGN-OFF, then the datasheet from its files
+signoff: build check-layout check-spirals check-tile views
 	signoff run signoff/esilro_$(CHIP).toml
+	$(MAKE) --no-print-directory CHIP=$(CHIP) datasheet
+
+# The datasheet from the files of the last sign-off, which it never reruns, with the crossings when they are made
+datasheet: | $(PYTHON)
+	$(PYTHON) -m snevo.datasheet $(BUILD)/sizing.json build/signoff/esilro_$(CHIP) --out $(BUILD)/datasheet.md $(if $(wildcard $(BUILD)/report/crossings.md),--crossings $(BUILD)/report/crossings.md)
 
 # TESTS
 # JOBS xdist workers, each module on one worker so that a module's costly fixture, such as the batch's

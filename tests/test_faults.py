@@ -10,6 +10,7 @@ NO_RESIZING = {"native_w_third": ("netlist", "build/teg/netlist/esilro_core.spic
                "spiral_q_halved": ("netlist", "build/teg/netlist/spiral_models.spice"),
                "tile_l2_uncrossed": ("gds", "build/teg/gds/esilro.gds"),
                "tile_l1_l2_swapped": ("gds", "build/teg/gds/esilro.gds"),
+               "tile_g1_label_on_g2": ("gds", "build/teg/gds/esilro.gds"),
                "shield_loop_closed": ("gds", "build/teg/gds/spiral_l1.gds"),
                "via4_side_removed": ("gds", "build/teg/gds/spiral_l2.gds"),
                "spiral_ports_swapped": ("gds", "build/teg/gds/spiral_l1.gds")}

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -7,6 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from conftest import build_once
 from snevo import record
 from snevo.layout import layers as L
 
@@ -16,14 +18,15 @@ BUILD = ROOT / "build" / "teg"
 TILE = BUILD / "gds" / "esilro.gds"
 CORE = BUILD / "gds" / "esilro_core.gds"
 NETLIST = BUILD / "netlist"
+PLAN = BUILD / "gds" / "esilro_plan.json"
 
 
-def run(gds, cell="esilro", netlist=NETLIST):
+def run(gds, cell="esilro", netlist=NETLIST, plan=PLAN):
     """The check under the KLayout Python: exit code and output lines."""
     env = dict(os.environ)
     env["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), env.get("PYTHONPATH")]))
     result = subprocess.run([PYTHON_EXE, "-m", "snevo.layout.tile_check", str(gds), "--cell", cell,
-                             "--netlist", str(netlist), "--core", str(CORE)],
+                             "--netlist", str(netlist), "--core", str(CORE), "--plan", str(plan)],
                             cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
     return result.returncode, result.stdout.splitlines(), result.stdout + result.stderr
 
@@ -38,7 +41,9 @@ def findings(lines, word):
 
 @pytest.fixture(scope="module")
 def built(built):
-    """The built tile, with its schematic and core beside it."""
+    """The built tile, with its schematic, core and plan record beside it."""
+    # A build from before the plan record has the tile's GDS without it
+    build_once([TILE, PLAN], "gds")
     return TILE
 
 
@@ -82,7 +87,7 @@ def write(library, tmp_path):
 
 
 def rebuilt(fault, tmp_path):
-    """The tile drawn by a copy of snevo/ with the fault's patch applied."""
+    """The tile drawn by a copy of snevo/ with the fault's patch applied, its plan record beside it."""
     shutil.copytree(ROOT / "snevo", tmp_path / "snevo")
     patch = (ROOT / f"tests/faults/{fault}.patch").read_text()
     subprocess.run(["patch", "-p1", "--quiet"], cwd=tmp_path, input=patch, text=True, check=True)
@@ -107,7 +112,8 @@ def test_built_tile_passes(built):
 # FAULTS
 
 def test_l2_uncrossed_fails(built, tmp_path):
-    code, lines, output = run(rebuilt("tile_l2_uncrossed", tmp_path))
+    gds = rebuilt("tile_l2_uncrossed", tmp_path)
+    code, lines, output = run(gds, plan=gds.with_name(PLAN.name))
     assert failed(code, lines), output
 
     # Each L2 is found on its own stage's drain, D1 and D2 exchanged
@@ -123,7 +129,8 @@ def test_l2_uncrossed_fails(built, tmp_path):
 
 
 def test_l1_l2_swapped_fails(built, tmp_path):
-    code, lines, output = run(rebuilt("tile_l1_l2_swapped", tmp_path))
+    gds = rebuilt("tile_l1_l2_swapped", tmp_path)
+    code, lines, output = run(gds, plan=gds.with_name(PLAN.name))
     assert failed(code, lines), output
     spirals = schematic()
     for name in ("xl2a", "xl1b"):
@@ -166,6 +173,129 @@ def test_met4_onto_winding_fails(built, tmp_path):
     assert body[0].startswith(f"body: a met4 shape of the top level overlaps the met4 body of {at}, within "), output
 
 
+# PORT LABELS AGAINST THE PLAN
+
+def plan_shapes(net, metal):
+    """The net's rectangles on one metal from the built plan record, in um."""
+    nets = json.loads(PLAN.read_text())["nets"]
+    return [[value / 1000 for value in shape[1:]] for shape in nets[net]["shapes"] if shape[0] == metal]
+
+
+def widest(net, metal):
+    """The net's largest rectangle on one metal, in um."""
+    return max(plan_shapes(net, metal), key=lambda area: (area[2] - area[0]) * (area[3] - area[1]))
+
+
+def middle(area):
+    return ((area[0] + area[2]) / 2, (area[1] + area[3]) / 2)
+
+
+def port_label(cells, text):
+    (found,) = [one for one in cells["esilro"].labels if one.text == text]
+    return found
+
+
+def at(point, metal):
+    return f"label at ({point[0]:.3f}, {point[1]:.3f}) um on {metal}"
+
+
+def moved(built, tmp_path, text, point, layer=L.MET5):
+    """A copy of the tile with the port's label at point on layer, and that label's words in a finding."""
+    library, cells = copy(built)
+    label = port_label(cells, text)
+    label.origin = point
+    label.layer = layer[0]
+    return write(library, tmp_path), at(label.origin, {L.MET2: "met2", L.MET4: "met4", L.MET5: "met5"}[layer])
+
+
+def side(area, beyond=0.0):
+    """The middle of a rectangle's long left or lower side, beyond um outward."""
+    if area[3] - area[1] > area[2] - area[0]:
+        return (area[0] - beyond, middle(area)[1])
+    return (middle(area)[0], area[1] - beyond)
+
+
+def test_label_along_its_own_lead_passes(built, tmp_path):
+    # On the lead's edge, the last point that is still on it
+    gds, _ = moved(built, tmp_path, "G1", side(widest("G1", "met5")))
+    code, lines, output = run(gds)
+    assert code == 0 and lines[-1] == "tile check: PASS", output
+
+
+def test_label_just_off_its_own_lead_fails(built, tmp_path):
+    gds, where = moved(built, tmp_path, "G1", side(widest("G1", "met5"), 0.005))
+    code, lines, output = run(gds)
+    assert failed(code, lines), output
+    assert findings(lines, "port") == [f"port G1: {where} lies on no metal of the plan, not on G1's lead"], output
+
+
+def test_g1_label_on_g2_lead_fails(built, tmp_path):
+    gds, where = moved(built, tmp_path, "G1", middle(widest("G2", "met5")))
+    code, lines, output = run(gds)
+    assert failed(code, lines), output
+    assert findings(lines, "port") == [f"port G1: {where} lies on the lead of G2, not on G1's"], output
+
+
+def test_g1_label_on_g2_patch_fails(built, tmp_path):
+    gds = rebuilt("tile_g1_label_on_g2", tmp_path)
+    code, lines, output = run(gds, plan=gds.with_name(PLAN.name))
+    assert failed(code, lines), output
+    library, cells = copy(gds)
+    where = at(port_label(cells, "G2").origin, "met5")
+    assert findings(lines, "port") == [f"port G1: {where} lies on the lead of G2, not on G1's"], output
+
+
+@pytest.mark.parametrize("gate", ["G1", "G2"])
+def test_vdd_label_on_gate_lead_fails(built, tmp_path, gate):
+    library, cells = copy(built)
+    gds, where = moved(built, tmp_path, "VDD", tuple(port_label(cells, gate).origin))
+    code, lines, output = run(gds)
+    assert failed(code, lines), output
+    assert findings(lines, "port") == [f"port VDD: {where} lies on the lead of {gate}, not on VDD's"], output
+
+
+def test_label_on_wrong_metal_fails(built, tmp_path):
+    library, cells = copy(built)
+    gds, where = moved(built, tmp_path, "G1", tuple(port_label(cells, "G1").origin), L.MET4)
+    code, lines, output = run(gds)
+    assert failed(code, lines), output
+    assert findings(lines, "port") == [f"port G1: {where} is not on met5, the metal that the plan gives its label"], output
+
+
+def test_missing_label_fails(built, tmp_path):
+    library, cells = copy(built)
+    cells["esilro"].remove(port_label(cells, "G2"))
+    code, lines, output = run(write(library, tmp_path))
+    assert failed(code, lines), output
+    assert findings(lines, "port") == ["port G2: the top cell has no G2 label"], output
+
+
+def test_duplicate_label_fails(built, tmp_path):
+    library, cells = copy(built)
+    first = port_label(cells, "VSS")
+    second = middle(widest("VSS", "met2"))
+    assert tuple(first.origin) != second
+    cells["esilro"].add(gdstk.Label("VSS", second, layer=L.MET2[0], texttype=L.TEXT_DATATYPE))
+
+    code, lines, output = run(write(library, tmp_path))
+    assert failed(code, lines), output
+    (found,) = findings(lines, "port")
+    assert found.startswith("port VSS: the top cell has 2 VSS labels, at "), output
+    assert at(first.origin, "met2")[len("label at "):] in found and at(second, "met2")[len("label at "):] in found, output
+
+
+def test_plan_lead_not_drawn_fails(built, tmp_path):
+    plan = json.loads(PLAN.read_text())
+    shape = next(one for one in plan["nets"]["G1"]["shapes"] if one[0] == "met5")
+    shape[2] += 1000
+    shape[4] += 1000
+    (tmp_path / PLAN.name).write_text(json.dumps(plan))
+
+    code, lines, output = run(built, plan=tmp_path / PLAN.name)
+    assert failed(code, lines), output
+    assert findings(lines, "plan: the met5 of G1's lead within "), output
+
+
 def test_core_shape_removed_fails(built, tmp_path):
     library, cells = copy(built)
     core = cells["esilro_core"]
@@ -186,6 +316,30 @@ def test_unparsed_schematic_line_fails(built, tmp_path):
     code, lines, output = run(built, netlist=netlist)
     assert failed(code, lines), output
     assert re.search(r"line \d+ is not understood: R1 VDD VSS 1k", output), output
+
+
+def test_missing_plan_fails(built, tmp_path):
+    code, lines, output = run(built, plan=tmp_path / "absent.json")
+    assert failed(code, lines), output
+    assert "no plan record at" in output
+
+
+def test_garbled_plan_fails(built, tmp_path):
+    plan = tmp_path / PLAN.name
+    plan.write_text(PLAN.read_text()[:100])
+    code, lines, output = run(built, plan=plan)
+    assert failed(code, lines), output
+    assert "is not a plan record" in output
+
+
+def test_plan_without_port_fails(built, tmp_path):
+    record = json.loads(PLAN.read_text())
+    del record["nets"]["G2"]
+    plan = tmp_path / PLAN.name
+    plan.write_text(json.dumps(record))
+    code, lines, output = run(built, plan=plan)
+    assert failed(code, lines), output
+    assert "gives no metal or no label metal for the port G2" in output
 
 
 def test_missing_file_fails(tmp_path):

@@ -2,6 +2,7 @@
 and the VDD strap on met4 and met5, and the VSS tree to the spirals' shields on met2 and met3."""
 
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -102,15 +103,36 @@ def build(sizing):
     return library
 
 
+def port_plan(plan):
+    """The top level's own metal of each net in nm, from the leads' pieces and the VSS tree, and the metal of each
+    port's label, for make check-tile."""
+    # Take the labels' metals but never their places, so that a label moved in the plan is judged against the leads
+    # that it should sit on
+    nets = {}
+    for lead in plan.leads:
+        net = nets.setdefault(lead.net.upper(), {"drawn": "strap" if lead.net == "vdd" else "lead", "shapes": []})
+        net["shapes"] += [[metal, *piece.area] for piece in lead.pieces for metal in tile.METALS[piece.layers]]
+    nets["VSS"] = {"drawn": "tree", "shapes": [[metal, *area] for area, metals in plan.tree for metal in metals]}
+    return {"nets": nets, "label_metals": {text: metal for text, metal, _, _ in plan.labels}}
+
+
+def plan_path(out):
+    """The port plan beside the tile's GDS."""
+    out = Path(out)
+    return out.with_name(f"{out.stem}_plan.json")
+
+
 def write(sizing_path, out):
     sizing = record.load(sizing_path)
     try:
         library = build(sizing)
+        ports = port_plan(tile.plan_for(sizing))
     except tile.TileError as error:
         raise LayoutError(str(error)) from None
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
+    plan_path(out).write_text(json.dumps(ports) + "\n")
     return out
 
 

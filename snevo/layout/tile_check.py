@@ -2,11 +2,13 @@
 and the nets that the tile's leads, strap and tree make between their pins compared with the tile's schematic.
 
 Magic extracts a spiral as a wire, so a flat LVS of the tile merges VDD, D1, D2, G1 and G2 into one net. This check
-runs under the KLayout Python ($PYTHON_EXE), as the other layout checks do, and prints one line per finding.
+runs under the KLayout Python ($PYTHON_EXE), as the other layout checks do, and prints one line per finding. It also
+holds each port's label to the lead, strap or tree that the tile's plan gives that port.
 """
 
 import argparse
 import dataclasses
+import json
 import sys
 from pathlib import Path
 
@@ -463,13 +465,99 @@ def name(nets, placed, core_net, texts, probe, dbu):
     return named, findings
 
 
+# PORT LABELS AGAINST THE PLAN
+# Through the spirals' windings VDD, G1 and G2 are one net of metal, so a label on the wrong one of their leads names
+# a net that a trace through the metal cannot tell apart. The plan record holds each net's metal in the top level,
+# drawn from the leads' pieces and the VSS tree, and the metal of each port's label.
+
+def plan_record(path, dbu):
+    """{net: (drawn, {metal: Region})} and {port: label metal} from the layout step's plan record, in dbu."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no plan record at {path}")
+    try:
+        record = json.loads(path.read_text())
+    except ValueError as error:
+        raise CheckError(f"{path} is not a plan record: {error}") from None
+    metals = [name for name in SPECS if name not in CUTS]
+    if not isinstance(record, dict) or not isinstance(record.get("nets"), dict) \
+            or not isinstance(record.get("label_metals"), dict):
+        raise CheckError(f"{path} holds no nets and label metals")
+    scale = 1e-3 / dbu
+    nets = {}
+    for net, entry in record["nets"].items():
+        shapes = entry.get("shapes") if isinstance(entry, dict) else None
+        if not isinstance(shapes, list) or not shapes or not isinstance(entry.get("drawn"), str):
+            raise CheckError(f"{path} gives the net {net} no shapes")
+        regions = {}
+        for shape in shapes:
+            if not (isinstance(shape, list) and len(shape) == 5 and shape[0] in metals
+                    and all(isinstance(value, int) and not isinstance(value, bool) for value in shape[1:])):
+                raise CheckError(f"{path} has a shape of {net} that is not understood: {shape}")
+            corners = [round(value * scale) for value in shape[1:]]
+            if any(abs(value * scale - corner) > 1e-6 for value, corner in zip(shape[1:], corners)):
+                raise CheckError(f"{path} has a shape of {net} off the layout's grid of {dbu} um: {shape}")
+            regions.setdefault(shape[0], kdb.Region()).insert(kdb.Box(*corners))
+        nets[net] = (entry["drawn"], {metal: region.merged() for metal, region in regions.items()})
+    for port, metal in record["label_metals"].items():
+        if metal not in metals:
+            raise CheckError(f"{path} gives the label of {port} the metal {metal}, which is not a metal of the tile")
+    return nets, record["label_metals"]
+
+
+def plan_findings(layout, top, nets, dbu):
+    """Findings for metal of the plan that the top level does not draw."""
+    findings = []
+    for net, (drawn, regions) in nets.items():
+        for metal, region in regions.items():
+            index = layout.find_layer(*SPECS[metal])
+            missing = region - (kdb.Region(top.shapes(index)) if index is not None else kdb.Region())
+            if not missing.is_empty():
+                findings.append(f"plan: the {metal} of {net}'s {drawn} within {_box(missing.bbox(), dbu)} um is not "
+                                f"drawn in the top level")
+    return findings
+
+
+def port_findings(ports, texts, nets, label_metals, dbu):
+    """Each port labelled once, on the metal the plan gives, on its own net's metal in the plan and no other's."""
+    findings = []
+    for port in ports:
+        if port not in nets or port not in label_metals:
+            raise CheckError(f"the plan record gives no metal or no label metal for the port {port}")
+        found = [(metal, point) for text, metal, point in texts if text == port]
+        if not found:
+            findings.append(f"port {port}: the top cell has no {port} label")
+        elif len(found) > 1:
+            places = _words([f"{_point(point, dbu)} um on {metal}" for metal, point in found])
+            findings.append(f"port {port}: the top cell has {len(found)} {port} labels, at {places}, not one")
+
+        # Layer, then the nets whose metal holds the label
+        for metal, point in found:
+            where = f"label at {_point(point, dbu)} um on {metal}"
+            if metal != label_metals[port]:
+                findings.append(f"port {port}: {where} is not on {label_metals[port]}, the metal that the plan gives "
+                                f"its label")
+            owners = [net for net, (_, regions) in nets.items() if metal in regions
+                      and any(polygon.inside(point) for polygon in regions[metal].each())]
+            others = [f"the {nets[net][0]} of {net}" for net in owners if net != port]
+            own = f"{port}'s {nets[port][0]}"
+            if not owners:
+                findings.append(f"port {port}: {where} lies on no metal of the plan, not on {own}")
+            elif port not in owners:
+                findings.append(f"port {port}: {where} lies on {_words(others)}, not on {port}'s")
+            elif others:
+                findings.append(f"port {port}: {where} lies on {_words(others)} as well as on {own}")
+    return findings
+
+
 # CHECK
 
-def check(path, cell_name, netlist, core_path):
+def check(path, cell_name, netlist, core_path, plan_path):
     """Findings on the tile, and on a pass the matched instances, one line each."""
     layout, top = read(path, cell_name)
     dbu = layout.dbu
     netlist, core_path = Path(netlist), Path(core_path)
+    plan_nets, label_metals = plan_record(plan_path, dbu)
 
     # Schematic
     ports, instances = schematic(netlist, cell_name)
@@ -522,11 +610,11 @@ def check(path, cell_name, netlist, core_path):
     def alone(index, port):
         return len(groups[nets.find(("pin", index, port))]) == 1
 
-    # Ports of the tile, each labelled once on a net that reaches a pin
+    # Ports of the tile, each labelled once on its own lead in the plan and on a net that reaches a pin
+    findings += plan_findings(layout, top, plan_nets, dbu)
+    findings += port_findings(ports, texts, plan_nets, label_metals, dbu)
     for port in ports:
         found = [(metal, point) for text, metal, point in texts if text == port]
-        if len(found) != 1:
-            findings.append(f"port: the top cell has {len(found)} {port} labels, not one")
         for metal, point in found:
             cluster = probe(metal, point)
             if cluster is not None and not any(node[0] == "pin" for node in groups[nets.find(("tile", cluster))]):
@@ -579,10 +667,11 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--netlist", required=True, help="folder of esilro.spice and its cells' subcircuits")
     parser.add_argument("--core", required=True, help="GDS of the signed-off esilro_core")
+    parser.add_argument("--plan", required=True, help="the tile's plan record that the layout step writes beside its GDS")
     args = parser.parse_args(argv)
 
     def judge(gds, cell):
-        findings, matches = check(gds, cell, args.netlist, args.core)
+        findings, matches = check(gds, cell, args.netlist, args.core, args.plan)
         if not findings:
             for line in matches:
                 print(line)

@@ -13,7 +13,7 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 | `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml`; `make CHIP=pv` does the same for the PV chip |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make compare-benches` (the two-stage benches against their one-stage forms on the extracted core, outside CI), `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/CHIP/gds/), `make extract`, `make check-layout`, `make check-spirals` and `make check-tile`. `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/CHIP/report/crossings.md. Every target takes CHIP=teg by default and CHIP=pv for the PV chip. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/CHIP/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/CHIP/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make compare-benches` (the two-stage benches against their one-stage forms on the extracted core, outside CI), `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/CHIP/gds/, with the tile's port plan esilro_plan.json for make check-tile), `make extract`, `make check-layout`, `make check-spirals`, `make check-tile`, `make views` (the LEF abstracts build/CHIP/views/esilro.lef and esilro_core.lef, by Magic from the built GDS) and `make datasheet` (build/CHIP/datasheet.md from the files of the last `signoff run`, which it never reruns). `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/CHIP/report/crossings.md. Every target takes CHIP=teg by default and CHIP=pv for the PV chip. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/CHIP/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/CHIP/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -75,7 +75,17 @@ The most that the multiplier may load each gate with (gate_load in the chip file
 | snevo/layout/spiral.py | spiral_l1 and spiral_l2, each on met5 over met4 with a met3 underpass and a patterned shield |
 | snevo/layout/spiral_check.py | the own check that stands in for the spirals' LVS: P and N joined by one path of the spiral's metal, no turn on the next, the shield apart from both and open round the winding, via4 rows along every side, P outside and N inside |
 | snevo/layout/tile.py | esilro, the tile: the core and four spirals placed by snevo/tile.py, the leads and strap on met4 and met5, the VSS tree on met2 and met3 |
-| snevo/layout/tile_check.py | the own check that stands in for the tile's LVS: the core and each spiral cut out as black boxes, and their cell types and the nets at their pins against the tile's schematic |
+| snevo/layout/tile_check.py | the own check that stands in for the tile's LVS: the core and each spiral cut out as black boxes, their cell types and the nets at their pins against the tile's schematic, and each port label on the lead that the tile's plan gives its port |
+
+## Views
+
+| view | source | built by | judged by |
+| --- | --- | --- | --- |
+| build/CHIP/views/esilro.lef, esilro_core.lef | views/lef.tcl, a Magic script | `make views` | signoff's lef check |
+| esilro and esilro_core xschem symbols | views/esilro.sym, views/esilro_core.sym, one pair for both chips | committed as they are | tests/test_symbols.py, against each chip's built .subckt |
+| build/CHIP/datasheet.md | snevo/datasheet.py | `make datasheet`, after `signoff run` | tests/test_datasheet.py; CI prints its table of rows |
+
+doc/views.md gives the pins, the symbols and what the datasheet holds. The Verilog-A model is not built yet.
 
 ## Documents
 
@@ -87,7 +97,8 @@ The most that the multiplier may load each gate with (gate_load in the chip file
 | doc/spiral.md | the spiral cells, their model and figures, the capacitance against Magic, and the geometries tried |
 | doc/design_review.rst | the project's table of the faults found in the plan, with the fix and the test or run for each |
 | doc/ci_budget.md | the measured CPU time of the benches and of CI |
+| doc/views.md | the LEF abstracts, the xschem symbols and the datasheet of each chip's tile |
 
 ## Tests and CI
 
-`make test` runs the unit tests in tests/ over JOBS workers of pytest's xdist plugin (2 by default), each test in its own run folder. Inputs that the project writes are in tests/cases/, files taken from elsewhere in tests/fixtures/, and the planted faults in tests/faults/. `.ci/run` installs what it uses, runs the tests, builds every layout and netlist of both chips from source, fails where the build touched a file outside build/, and runs `signoff run` whole on each chip's configuration, the thermoelectric chip first.
+`make test` runs the unit tests in tests/ over JOBS workers of pytest's xdist plugin (2 by default), each test in its own run folder. Inputs that the project writes are in tests/cases/, files taken from elsewhere in tests/fixtures/, and the planted faults in tests/faults/. `.ci/run` installs what it uses, runs the tests, builds every layout and netlist of both chips from source, fails where the build touched a file outside build/, and runs `signoff run` whole on each chip's configuration, the thermoelectric chip first. After each sign-off it writes the chip's datasheet and prints its table of rows.
