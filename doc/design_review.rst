@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, rows 34 and 37 of the review at the sixth landing came with the two-stage benches, and rows 30 and 31 were closed with the PV chip.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, rows 34 and 37 of the review at the sixth landing came with the two-stage benches, rows 30 and 31 were closed with the PV chip, and rows 38 and 40 came in part with the views.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -189,6 +189,16 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - high
      - Each vmin step runs 100 target periods in place of 1.2 us, with the same eight halvings, so a session takes about 47 s of CPU in place of 172 s. The tests run over two xdist workers, each in its own folders, with the build made once under a lock.
      - The same comparison, Vdd(min) unchanged at all five corners; tests/test_vmin.py; the two-core CI run in doc/ci_budget.md.
+   * - 38
+     - The views were to be committed, and they are generated. A committed view written outside CI has no built copy to hold it to, and a committed datasheet prints stale figures after the next search.
+     - high
+     - ``make views`` writes the LEF of the tile and of the core into build/CHIP/views/ from the built GDS, and ``make datasheet`` writes build/CHIP/datasheet.md from the files of the last sign-off, on every CI run. Only the xschem symbols, the Magic script and the generator are committed. The Verilog-A model is not built yet (signoff/pending).
+     - signoff's lef check on both chips' LEFs; tests/test_symbols.py, each symbol against both chips' built .subckt; tests/test_datasheet.py; doc/views.md.
+   * - 40
+     - Four smaller slips. One fault entry named two rows. OpenVAF keeps no variable's value between time points. At 60 mV some corners print no frequency and lie within 5 mV of Vdd(min). signoff's lef check cannot tell VDD, G1 and G2 apart through the windings.
+     - low
+     - Each fault entry names one row. make check-tile holds each top-level port label to the metal that the tile's plan gives its port, taken from the leads' pieces and the VSS tree and never from the labels, and the fault tile_g1_label_on_g2 puts G1's label on G2's lead. The model's two slips wait for the Verilog-A model.
+     - tests/test_tile_check.py, a label moved onto another port's lead, off its own, on the wrong metal, missing and doubled; the fault entry on both chips.
    * - 41
      - The prediction takes the bias at VG = VD = VDD. The (C7) screen predicted a start at ff, 85 C with high passives, where the chosen candidate's transient does not start, and the prediction read 10 to 15 mV under the bisection at the locked corners.
      - high

@@ -1,4 +1,3 @@
-# The LEF view of built cells by Magic: each port a pin on its label's own metal, all other metal an obstruction.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc views/lef.tcl GDS FOLDER CELL... </dev/null
 
 # PORTS, in the order of each cell's ports in the sign-off configuration

@@ -42,6 +42,8 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole CI job on two cores, with the operating point and up to six confirmations (563 tests in 109 s, sign-off spec 800 s and faults 183 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | d93a275 | 2740 s | 1488 s on 2 cores |
 | the PV chip's crossings, 13 extracted startup runs | `make CHIP=pv crossings JOBS=4` | c84d328 | 78 s | 33 s |
 | the whole CI job on two cores with both chips (596 tests in 119 s; thermoelectric spec 818 s and faults 169 s, PV spec 394 s and faults 109 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | c84d328 | 4357 s | 2386 s on 2 cores |
+| the LEF of both cells, thermoelectric and PV chip | `taskset -c 0,1 make CHIP=... views -o gds` after the run below | 4c9c854 | 45 s and 25 s | 45 s and 25 s |
+| the whole CI job on two cores with both chips' views and datasheets (665 tests in 142 s; thermoelectric spec 844 s and faults 187 s, PV spec 401 s and faults 124 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | 4c9c854 | 4459 s | 2537 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -82,6 +84,16 @@ Rows of 13.3 um made the extracted core larger (252 transistors against 168 befo
 - The PV sign-off costs about half the thermoelectric one. Its core has 16 fingers a stage against 40, and its runs have 0.1 ns steps against 0.17 ns.
 - The runs that take the time, first to last, are the thermoelectric sign-off (B5's 120 mismatch runs most of it), the two searches, the PV sign-off and the tests.
 - 20 minutes are left for the views, the Verilog-A model, its characterisation runs and the multiplier. The ESCO variant on both chips, at about 14 and 7 minutes, would not fit beside them.
+
+## Views on two cores
+
+The two-core job took 2537 s at 4c9c854 against 2386 s at c84d328, 151 s more, and ended with both sign-offs OPEN on listed rows only.
+
+- The LEF takes 70 s for the two chips, one Magic run a cell, most of it on the tile.
+- The tests took 23 s more for 69 more tests, among them the LEF tests' Magic runs and the symbols' xschem runs. We did not time them one by one.
+- The datasheet takes under a second a chip, and signoff's lef check under 10 s.
+- The fault entries took 18 s more on the thermoelectric chip and 15 s more on the PV chip, where tile_g1_label_on_g2 rebuilds the layout and runs make check-tile. The rest is the spread of the sign-off's spec runs from one run to the next.
+- 17.7 minutes are left for the Verilog-A model, its characterisation runs and the multiplier.
 
 ## Projection
 
