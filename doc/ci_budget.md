@@ -44,6 +44,7 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole CI job on two cores with both chips (596 tests in 119 s; thermoelectric spec 818 s and faults 169 s, PV spec 394 s and faults 109 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | c84d328 | 4357 s | 2386 s on 2 cores |
 | the LEF of both cells, thermoelectric and PV chip | `taskset -c 0,1 make CHIP=... views -o gds` after the run below | 4c9c854 | 45 s and 25 s | 45 s and 25 s |
 | the whole CI job on two cores with both chips' views and datasheets (665 tests in 142 s; thermoelectric spec 844 s and faults 187 s, PV spec 401 s and faults 124 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | 4c9c854 | 4459 s | 2537 s on 2 cores |
+| the same, with no other run on the machine (665 tests in 83 s; thermoelectric spec 512 s and faults 125 s, PV spec 248 s and faults 72 s) | the same | 79925f9 | 2735 s | 1507 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -94,6 +95,8 @@ The two-core job took 2537 s at 4c9c854 against 2386 s at c84d328, 151 s more, a
 - The datasheet takes under a second a chip, and signoff's lef check under 10 s.
 - The fault entries took 18 s more on the thermoelectric chip and 15 s more on the PV chip, where tile_g1_label_on_g2 rebuilds the layout and runs make check-tile. The rest is the spread of the sign-off's spec runs from one run to the next.
 - 17.7 minutes are left for the Verilog-A model, its characterisation runs and the multiplier.
+
+The same job at 79925f9, whose only change to what runs is a comment line of views/lef.tcl, took 1507 s with no other run on the machine. At 4c9c854 a whole CI job of ours ran on the other six cores beside it, and at c84d328 other runs of ours did. Its CPU time fell from 4459 s to 2735 s with the same work, so we read a busy machine as slowing each core by about 60%. We keep the slower figures as the budget, since a CI machine may be shared too.
 
 ## Projection
 
