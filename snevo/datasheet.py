@@ -16,7 +16,7 @@ import tomllib
 from pathlib import Path
 
 from . import record, spiral, tile
-from .layout import LayoutError, core as core_layout
+from .layout import LayoutError, words as _words
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -72,11 +72,6 @@ def _number(text, what):
 
 def _same(one, other, tolerance=TOLERANCE):
     return abs(one - other) <= tolerance * max(1.0, abs(one), abs(other))
-
-
-def _words(names):
-    names = list(names)
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def _read(path, what):
@@ -323,15 +318,18 @@ def commit(root=ROOT):
 
 # SIZES
 
+def _size(outline):
+    """(width, height) in um of an outline in nm."""
+    return (outline[2] - outline[0]) / 1000, (outline[3] - outline[1]) / 1000
+
+
 def sizes(sizing, report, path):
     """{cell: (width, height) in um} of the tile and the core from the tile's plan, held to the sign-off's areas."""
     try:
         plan = tile.plan_for(sizing)
-        core = core_layout.pins(sizing)["outline"]
     except (tile.TileError, LayoutError, spiral.SpiralError, record.RecordError) as error:
         raise DatasheetError(f"the tile of the sizing record cannot be planned: {error}") from None
-    found = {TILE: ((plan.outline[2] - plan.outline[0]) / 1000, (plan.outline[3] - plan.outline[1]) / 1000),
-             CORE: ((core[2] - core[0]) / 1000, (core[3] - core[1]) / 1000)}
+    found = {TILE: _size(plan.outline), CORE: _size(plan.pins["outline"])}
     for cell, (width, height) in found.items():
         area = report["figures"].get(f"{cell}.area_um2")
         if not isinstance(area, (int, float)) or isinstance(area, bool):

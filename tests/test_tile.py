@@ -35,8 +35,8 @@ def hand_plan(hand):
 
 
 @pytest.fixture(scope="module")
-def top(sizing):
-    library = tile_layout.build(sizing)
+def top(sizing, plan):
+    library = tile_layout.build(sizing, plan)
     return next(cell for cell in library.cells if cell.name == tile_layout.TOP)
 
 

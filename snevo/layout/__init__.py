@@ -15,6 +15,12 @@ class LayoutError(ValueError):
     """A sizing that the generators cannot draw."""
 
 
+def words(names):
+    """Names as a list in words: A, B and C."""
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def nm(um, what="value"):
     """A length in um as integer nm, which must lie on the grid."""
     value = round(um * NM)

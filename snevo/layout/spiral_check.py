@@ -10,7 +10,7 @@ import sys
 
 import klayout.db as kdb
 
-from . import layers as L
+from . import layers as L, words as _words
 from .check import CheckError, _box, _name, _point, _um, read, verdict
 
 PORTS = ("P", "N")
@@ -338,10 +338,6 @@ def loop_findings(l2n, layers, port_nets, shield, ray, dbu):
                         f"the line below the winding's centre on {metal} from ({x}, {_um(box.bottom, dbu)}) to "
                         f"({x}, {_um(box.top, dbu)}) um")
     return findings
-
-
-def _words(names):
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 # SIDES OF THE WINDING

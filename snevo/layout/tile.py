@@ -57,9 +57,8 @@ VIA4 = (L.VIA4, L.VIA4_SIZE, L.VIA4_SPACE)
 VIA2 = (L.VIA2, L.VIA2_SIZE, L.VIA2_SPACE)
 
 
-def build(sizing):
-    """The gdstk library holding esilro, its core and its spiral cells."""
-    plan = tile.plan_for(sizing)
+def build(sizing, plan):
+    """The gdstk library holding esilro, its core and its spiral cells, drawn to the record's tile plan."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
 
     # CELLS
@@ -125,8 +124,9 @@ def plan_path(out):
 def write(sizing_path, out):
     sizing = record.load(sizing_path)
     try:
-        library = build(sizing)
-        ports = port_plan(tile.plan_for(sizing))
+        plan = tile.plan_for(sizing)
+        library = build(sizing, plan)
+        ports = port_plan(plan)
     except tile.TileError as error:
         raise LayoutError(str(error)) from None
     out = Path(out)

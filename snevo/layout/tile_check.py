@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import layers as L
+from . import layers as L, words as _words
 from .check import TOP as CORE, CheckError, _box, _name, _point, read, verdict
 from .spiral_check import LABELS as SPIRAL_LABELS
 
@@ -31,12 +31,6 @@ CORE_LAYERS = ("met1", "via1", "met2", "via2", "met3", "via3", "met4")
 PAD_STACK = {"met5": ("met5", "met4")}
 
 NAMES = {value: name.lower() for name, value in vars(L).items() if isinstance(value, tuple)}
-
-
-def _words(names):
-    """Names as a list in words: A, B and C."""
-    names = list(names)
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def _layer(spec):
