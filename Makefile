@@ -4,8 +4,12 @@ BUILD := build/$(CHIP)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python
+# One BLAS thread a process: the swing stage's small batched solves gain nothing from more, and the search's workers
+# would otherwise take every core each
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
-.PHONY: all build sizing crossings compare-benches netlist gds extract check-layout check-spirals check-tile views signoff datasheet test venv clean
+.PHONY: all build sizing frontier swing-cases crossings compare-benches netlist gds extract check-layout check-spirals check-tile views signoff datasheet test venv clean
 
 all: signoff
 
@@ -28,8 +32,17 @@ sizing: $(BUILD)/sizing.json
 # modules that only confirm or draw the choice (netlist, tile, batch, bench, record) are left out for the same reason,
 # although the record takes its strap and drain leads' squares from the tile's plan.
 JOBS ?= 2
-$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py snevo/corners.py | $(PYTHON)
+$(BUILD)/sizing.json: configs/$(CHIP).yaml snevo/sizing.py snevo/models.py snevo/config.py snevo/device.py snevo/theory.py snevo/predict.py snevo/corners.py snevo/swing.py snevo/frontier.py | $(PYTHON)
 	$(PYTHON) -m snevo.sizing configs/$(CHIP).yaml $@ -j $(JOBS)
+
+# The screen's predicted worst 27 C swing against the start-up source voltage of every candidate that starts, into
+# build/CHIP/report/frontier.md and frontier.png; the search writes the same
+frontier: | $(PYTHON)
+	$(PYTHON) -m snevo.frontier configs/$(CHIP).yaml -j $(JOBS)
+
+# The fixed list's pre-layout transients, written into tests/cases/swing_CHIP.json with their digest; not on the CI path
+swing-cases: | $(PYTHON)
+	$(PYTHON) -m snevo.swing_cases tests/cases/swing_$(CHIP).json -j $(JOBS)
 
 # The crossings study on the extracted core, thirteen cases of process, passives, temperature and supply
 crossings: netlist extract | $(PYTHON)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, rows 34 and 37 of the review at the sixth landing came with the two-stage benches, rows 30 and 31 were closed with the PV chip, and rows 38 and 40 came in part with the views.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, rows 34 and 37 of the review at the sixth landing came with the two-stage benches, rows 30 and 31 were closed with the PV chip, rows 38 and 40 came in part with the views, and rows 42 and 44 to 46 and the prediction part of row 43 came with the swing prediction.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -204,3 +204,28 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - high
      - Every prediction takes the ring's DC operating point, VG = VD = VDD - I R with L1's series R and the drawn strap and drain leads at the corner's res and temperature (doc/device.md, section Operating point). The pole once moved 5% with the drop because the gm/ID method's ACM model read gm about 20% low at the true point, so the device model is now refitted along the ring's DC path with a barrier-lowering term. The screen also asks the network's pole to grow, keeps candidates predicted dead only at -40 C or 85 C as a second group, and confirms up to three of each group (doc/sizing.md, section Search). The chip keeps its core, since no confirmed candidate starts at ff, 85 C.
      - tests/test_predict.py, the operating point against ngspice's .op at tt and ff_hot_high within 1 mV and the network pole against ngspice's pole-zero analysis and impedance fit at all nine corners; tests/test_sizing.py, the screen on two earlier candidates; B6 before and after in doc/esilro_teg.md.
+   * - 42
+     - The tile's plan for every screened candidate breaks the search's budget, at 0.07 to 0.19 s of CPU a candidate.
+     - high
+     - The screen's swing stage takes L1's strap and drain leads as its 14 squares, and the rest of the tile from a table made once per pair of spirals: the tile planned around one representative core (48 fingers of the widest width at the device's least length, one MIM unit), its other leads' R and L, their C to ground and between nets, the spirals' k and the VSS tree. A pair that the tile cannot place around that core takes the table's entry of the same L1 with the nearest L2. The stage also takes the spirals' crowding term at each candidate's highest (C4) frequency, as its record would, and not at the target. A confirmed candidate's record takes its own tile's plan.
+     - tests/test_swing.py, the stand-in against each fixed-list candidate's own plan at the 27 C corners, with its largest difference printed and held within half the allowance; the swing stage's CPU time in doc/ci_budget.md.
+   * - 43
+     - The 185 mV target drops the core that meets B2 and empties the screen.
+     - high
+     - The prediction part: the screen predicts each candidate's settled swing at the 27 C corners, the allowance is a figure in the sizing code set from the fixed list, and the frontier of the predicted worst 27 C swing against the start-up source voltage goes into build/CHIP/report/frontier.md and frontier.png. The screen on the swing, the new targets and the fallback are not built yet and wait for the next sizing change, which re-sizes both chips.
+     - tests/test_swing.py, the frontier on made-up screens in both orders, an empty screen, and the table, plot and summary that frontier.write makes.
+   * - 44
+     - The accuracy check on the fixed list cannot fail.
+     - medium
+     - tests/cases/swing_teg.json and swing_pv.json hold 23 and 22 candidates with their pre-layout transients at the seven 27 C corners, made by ``python -m snevo.swing_cases``, and a digest of the bench's templates, the corners' model lines and the code of the spirals, tile, netlists, bench reading, core layout and devices. The test takes the allowance from snevo/sizing.py and fails at a corner where the prediction rises above the transient by more than it, falls under it by more than the under-bound, or gives another start verdict. The cases that miss are strict xfails and listed in signoff/pending.
+     - tests/test_swing.py, the fixed list, its digest, the bounds just inside and just past, a missing or garbled candidate, and the worst error in both orders.
+   * - 45
+     - The device fit is held only where VG = VD, and reads the kit's current 11 to 15% low at ss where the cycle runs.
+     - medium
+     - One DC grid run of the kit per geometry, process and temperature (VG from -0.3 to 0.5 V, VD from -0.1 to 0.4 V, 5 mV steps), with the finger's current and its intrinsic gate and drain charges, interpolated bilinearly and cached in build/CHIP/device/ beside the gm/ID sweeps. The overlap, fringe and junction capacitance, which BSIM's charges leave out, are the finger's admittances less the charges' capacitance at the same bias, taken as linear capacitors.
+     - tests/test_swing.py, the grid against ngspice at points half a step off it at ss and ff, within 2%.
+   * - 46
+     - Newton on I1 + Y B converges to B = 0.
+     - medium
+     - The balance is written over B, so it has no root at B = 0. Whether a corner grows is decided on the small signal at rest, with the devices' small-signal figures from the grid. A corner that does not grow is recorded dead, its swing absent. A growing one takes a first amplitude from the fundamental inside a bracket from 0.2 mV to the grid's edge, and Newton's method then settles B, the frequency, the gate's fundamental, the drain's and the gate's second to fourth harmonics and the operating point under oscillation together.
+     - tests/test_swing.py, the linear hand case at the gain where the pole crosses the axis, the exponential device's Bessel fundamental within 1%, and a dead corner's record without a swing.

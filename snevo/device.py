@@ -46,6 +46,14 @@ PATH_FIT_FROM = 0.3  # of the supply
 PATH_FIT_EVALUATIONS = 200
 PATH_QUANTITIES = ("id", "gm", "gds")
 
+# DC GRID OF ONE FINGER, for the swing stage
+# Over a cycle the gate runs from about -0.2 to 0.4 V while the drain runs from just under ground to three times its
+# rest, far from the gate-on-drain path that the ACM fit holds. The grid reaches past both ranges at 5 mV a step, where
+# bilinear interpolation of the exponential stays within about 0.3%.
+GRID_GATE_V = (-0.3, 0.5)
+GRID_DRAIN_V = (-0.1, 0.4)
+GRID_STEP_V = 0.005
+
 
 class DeviceError(models.ModelError):
     """A sweep that is missing, garbled or incomplete, or a curve that the method cannot read."""
@@ -289,13 +297,123 @@ def characterise(device, width_um, length_um, corner, vdd, folder, celsius=27.0)
         "id_ua": simulated["id"] * 1e6, "gm_ms": simulated["gm"] * 1e3, "gds_ms": simulated["gds"] * 1e3,
         "gms_ms": (simulated["gm"] + simulated["gds"] + simulated["gmbs"]) * 1e3,
         # From the admittances at the same bias
-        "cgg_ff": y11.imag / omega * 1e15, "cgd_ff": -y12.imag / omega * 1e15,
+        "cgg_ff": y11.imag / omega * 1e15, "cgd_ff": -y12.imag / omega * 1e15, "cdd_ff": y22.imag / omega * 1e15,
         "ac_gm_ms": y21.real * 1e3, "ac_gds_ms": y22.real * 1e3,
         # The ACM model at the same bias
         "acm_id_ua": drain * 1e6, "acm_gms_ms": gms * 1e3, "acm_gmd_ms": gmd * 1e3,
     }
     cache.write_text(json.dumps({"deck": text, "result": result}, indent=2) + "\n")
     return result
+
+
+# DC GRID
+
+def grid_points(span):
+    return round((span[1] - span[0]) / GRID_STEP_V) + 1
+
+
+def grid_deck(device, width_um, length_um):
+    """The body of the grid deck after the model lines: ID of one finger over VD (inner) and VG (outer)."""
+    drain, gate = GRID_DRAIN_V, GRID_GATE_V
+    return "\n".join([
+        "Vd d 0 0", "Vg g 0 0",
+        f"Xfinger d g 0 0 {device} w={width_um:g} l={length_um:g}",
+        ".control", f"save i(vd) {probe(device)}[qg] {probe(device)}[qd]",
+        f"dc vd {drain[0]:g} {drain[1]:g} {GRID_STEP_V:g} vg {gate[0]:g} {gate[1]:g} {GRID_STEP_V:g}",
+        "write grid.raw", ".endc"])
+
+
+@dataclasses.dataclass(frozen=True)
+class Grid:
+    """ID of one finger in A and its intrinsic gate and drain charges in C on a regular grid, each table[gate index,
+    drain index], from gate_v[0] and drain_v[0] in steps of step_v.
+
+    BSIM's charges leave out the overlap, fringe and junction capacitance, which the swing stage takes as linear
+    capacitors from the finger's admittances."""
+    gate_v: tuple
+    drain_v: tuple
+    step_v: float
+    current: np.ndarray = dataclasses.field(compare=False, repr=False)
+    gate_charge: np.ndarray = dataclasses.field(compare=False, repr=False)
+    drain_charge: np.ndarray = dataclasses.field(compare=False, repr=False)
+
+    def __call__(self, vg, vd):
+        """ID in A at any VG and VD."""
+        return self.at(self.current, vg, vd)
+
+    def charges(self, vg, vd):
+        """(gate charge, drain charge) in C at any VG and VD."""
+        return self.at(self.gate_charge, vg, vd), self.at(self.drain_charge, vg, vd)
+
+    def capacitances(self, vg, vd):
+        """(cgg, cgd, cdd) of the intrinsic charges in F at one bias, by central differences over one step, with
+        cgd = -dQg/dVD and cdd = dQd/dVD as BSIM has them."""
+        step = self.step_v
+        gate = (self.charges(vg + step, vd)[0] - self.charges(vg - step, vd)[0]) / (2 * step)
+        upper, lower = self.charges(vg, vd + step), self.charges(vg, vd - step)
+        return float(gate), float(-(upper[0] - lower[0]) / (2 * step)), float((upper[1] - lower[1]) / (2 * step))
+
+    def sample(self, vg, vd):
+        """(ID, gate charge, drain charge) at any VG and VD, with one set of interpolation weights."""
+        weights = self.weights(vg, vd)
+        return tuple(self.blend(table, *weights) for table in (self.current, self.gate_charge, self.drain_charge))
+
+    def weights(self, vg, vd):
+        vg = np.clip(np.asarray(vg, dtype=float), self.gate_v[0], self.gate_v[1])
+        vd = np.clip(np.asarray(vd, dtype=float), self.drain_v[0], self.drain_v[1])
+        x = (vg - self.gate_v[0]) / self.step_v
+        y = (vd - self.drain_v[0]) / self.step_v
+        i = np.minimum(x.astype(int), self.current.shape[0] - 2)
+        j = np.minimum(y.astype(int), self.current.shape[1] - 2)
+        return i, j, x - i, y - j
+
+    @staticmethod
+    def blend(table, i, j, u, v):
+        return ((1 - u) * ((1 - v) * table[i, j] + v * table[i, j + 1])
+                + u * ((1 - v) * table[i + 1, j] + v * table[i + 1, j + 1]))
+
+    def at(self, table, vg, vd):
+        """A table's value at any VG and VD by bilinear interpolation, broadcast; off the grid each voltage is held at
+        its edge, which leaves the gate's lower edge exact, since the device is off there."""
+        return self.blend(table, *self.weights(vg, vd))
+
+
+def read_grid(path, device):
+    """A Grid from the grid deck's raw file, every point finite and the sweep in the deck's order."""
+    traces = models.read_traces(path, {"vd": "v(v-sweep)", "id": "i(vd)", "qg": f"{probe(device)}[qg]",
+                                       "qd": f"{probe(device)}[qd]"}, "grid", DeviceError)
+    gates, drains = grid_points(GRID_GATE_V), grid_points(GRID_DRAIN_V)
+    if any(len(values) != gates * drains for values in traces.values()):
+        raise DeviceError(f"{path} holds {len(traces['id'])} points where the grid has {gates * drains}")
+    values = {key: np.real(found).astype(float).reshape(gates, drains) for key, found in traces.items()}
+    if not all(np.isfinite(found).all() for found in values.values()):
+        raise DeviceError(f"{path} holds a point that is not a number")
+    # ngspice saves only the inner sweep's voltage, so the outer one is taken from the deck's order
+    drain_axis = GRID_DRAIN_V[0] + GRID_STEP_V * np.arange(drains)
+    if np.abs(values["vd"] - drain_axis[None, :]).max() > 1e-6:
+        raise DeviceError(f"{path} does not sweep VD from {GRID_DRAIN_V[0]:g} to {GRID_DRAIN_V[1]:g} V inside each VG")
+    # A source's current flows into its + node, so the current into the drain is its negative
+    return Grid(GRID_GATE_V, GRID_DRAIN_V, GRID_STEP_V, -values["id"], values["qg"], values["qd"])
+
+
+def characterise_grid(device, width_um, length_um, corner, folder, celsius=27.0):
+    """The DC grid of one finger at a process corner and temperature, from the cache or a new run."""
+    folder = Path(folder) / f"{device}_{width_um:g}x{length_um:g}_{corner}_{celsius:g}C"
+    text = "\n".join(models.header(corner, 0.0, celsius)) + "\n" + grid_deck(device, width_um, length_um)
+    cache = folder / "grid.npz"
+    if cache.is_file():
+        try:
+            with np.load(cache) as found:
+                if str(found["deck"]) == text:
+                    return Grid(GRID_GATE_V, GRID_DRAIN_V, GRID_STEP_V, found["current"], found["gate_charge"],
+                                found["drain_charge"])
+        except (OSError, KeyError, ValueError):
+            pass
+    models.run_deck(text, folder, "grid", f"DC grid of {device} at {corner}")
+    grid = read_grid(folder / "grid.raw", device)
+    np.savez(cache, deck=np.array(text), current=grid.current, gate_charge=grid.gate_charge,
+             drain_charge=grid.drain_charge)
+    return grid
 
 
 def parameters_of(result):

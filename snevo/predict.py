@@ -82,6 +82,10 @@ class Stage:
         return gp1, rs2
 
     def omega_c4(self, vdd):
+        """(C4), computed once a stage and supply."""
+        return omega_c4(self, vdd)
+
+    def iterate_c4(self, vdd):
         """(C4), iterated, since G_P1 and R_S2 depend on the frequency."""
         _, gmd = self.transconductances(vdd)
         omega = 2 * math.pi * theory.frequency_c5(self.l1.inductance_h, self.l2.inductance_h, self.gate_f)
@@ -114,6 +118,12 @@ class Stage:
         """Growth rate of the network's pole over its magnitude."""
         pole = self.pole(vdd)
         return pole.real / abs(pole)
+
+
+@functools.lru_cache(maxsize=4096)
+def omega_c4(stage, vdd):
+    """The stage's (C4) frequency, kept, since the margin, the pole and the search's crowding term all ask for it."""
+    return stage.iterate_c4(vdd)
 
 
 @functools.lru_cache(maxsize=4096)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import config, corners, device, models, predict, spiral, theory
+from . import config, corners, device, models, predict, spiral, swing, theory
 
 # DESIGN SPACE
 FINGER_WIDTHS_UM = (20.0, 30.0, 40.0)
@@ -38,6 +38,14 @@ SWING_MV = 185.0
 BAND_NARROWING = 0.10
 T90_US = 1.0
 RESONANCE_RATIO = 2.0
+# The swing prediction's allowance, the most that the screen's prediction rose above the pre-layout transients of the
+# fixed list at the 27 C corners (8.3 mV, tests/cases/swing_CHIP.json, doc/sizing.md, section Swing prediction), and
+# the most that it may fall under them. The screen guards against the first; the second only costs candidates.
+SWING_ALLOWANCE_MV = 10.0
+SWING_UNDER_MV = 30.0
+# The screen's lead table's representative core, fingers of the widest width at the device's least length
+TABLE_FINGERS = 48
+TABLE_MIM_UNITS = 1
 # Weight of a shortfall at 27 C against one at -40 C or 85 C, when no candidate meets the targets
 ROOM_WEIGHT = 3.0
 ROOM_C = 27.0
@@ -101,6 +109,27 @@ def _characterise(job):
         return device.characterise(*job)
     except device.DeviceError as error:
         return {"error": str(error)}
+
+
+def _grid(job):
+    """One finger's DC grid, or {"error": why} where ngspice cannot give it."""
+    try:
+        return device.characterise_grid(*job)
+    except device.DeviceError as error:
+        return {"error": str(error)}
+
+
+def grids_of(keys, folder, jobs=1, pairs=None):
+    """{(device, length, width): {(process, temp): Grid}} of each geometry at the search's process and temperature
+    pairs, or those given; a grid that cannot be run fails the search."""
+    pairs = pairs or process_temperatures()
+    work = [(name, width, length, process, str(folder), temp) for name, length, width in keys for process, temp in pairs]
+    found = {key: {} for key in keys}
+    for (name, width, length, process, _, temp), grid in zip(work, parallel(_grid, work, jobs)):
+        if isinstance(grid, dict):
+            raise SizingError(f"no DC grid of {name} {width:g} x {length:g} um at {process}, {temp:g} C: {grid['error']}")
+        found[(name, length, width)][(process, temp)] = grid
+    return found
 
 
 def characterise_all(chip, folder, jobs=1):
@@ -245,16 +274,17 @@ def band(chip):
 
 def screen_device(job):
     """Every candidate of one device geometry that the predictions start at the 27 C corners inside the band, as
-    (source voltage in V, Candidate, worst tt/ss/ff corner, Vdd(min) there, corners predicted dead); and the count
-    screened."""
-    chip, key, fingers_at, options, models_at = job
+    (source voltage in V, Candidate, worst tt/ss/ff corner, Vdd(min) there, corners predicted dead, predicted swing);
+    and the counts screened and refused. The predicted swing is {corner: (state, swing in mV or None)} at the 27 C
+    corners."""
+    chip, key, fingers_at, options, models_at, folder, table, crowding = job
     name, length, width = key
     vdd = chip["supply"]["nominal_v"]
     resistance = chip["source"]["resistance_ohm"]
     low, high = band(chip)
     # The 27 C corners first, hardest first, so that most candidates fail at the first
     order = sorted(corners.SEARCH, key=lambda corner: (corner.temp != ROOM_C, corner.process != "ss", corner.res != "high"))
-    passed, count, refused = [], 0, 0
+    passed, spirals, count, refused = [], [], 0, 0
     for count_fingers, units, (one, l1), (other, l2) in itertools.product(FINGER_COUNTS, MIM_UNITS, enumerate(options),
                                                                           enumerate(options)):
         count += 1
@@ -269,36 +299,302 @@ def screen_device(job):
             continue
         if found:
             passed.append(found)
-    return passed, count, refused
+            spirals.append((one, other))
+    if not passed:
+        return [], count, refused
+
+    # Grids only for a geometry with candidates to predict, at the 27 C pairs
+    grids = grids_of([key], folder, 1, sorted({(corner.process, corner.temp) for corner in room_corners()}))[key]
+    swings = swing_stage(chip, passed, spirals, fingers_at, models_at, grids, table, crowding)
+    return [entry[:5] + (found,) for entry, found in zip(passed, swings)], count, refused
+
+
+def start_pole(stage, vdd, limits):
+    """The network pole where (C7) starts the stage at vdd and the pole grows inside the band, else None. (C7) leaves
+    out the drain's capacitance and cgd, and at ff, 85 C it can pass a ring whose network pole decays."""
+    if stage.margin_c7(vdd) <= 0:
+        return None
+    pole = stage.pole(vdd)
+    low, high = limits
+    return pole if pole.real > 0 and low <= pole.imag / (2e6 * math.pi) <= high else None
 
 
 def starts(stage, vdd, limits):
-    """Whether (C7) starts the stage at vdd and its network pole grows inside the band. (C7) leaves out the drain's
-    capacitance and cgd, and at ff, 85 C it can pass a ring whose network pole decays."""
-    if stage.margin_c7(vdd) <= 0:
-        return False
-    pole = stage.pole(vdd)
-    low, high = limits
-    return pole.real > 0 and low <= pole.imag / (2e6 * math.pi) <= high
+    """Whether (C7) starts the stage at vdd and its network pole grows inside the band."""
+    return start_pole(stage, vdd, limits) is not None
 
 
 def judge(chip, candidate, fingers_at, models_of, order, vdd, limits, resistance):
-    """(source voltage, candidate, worst corner, Vdd(min) there, corners predicted dead) of a candidate that the
-    predictions start at every 27 C corner, else None. The dead corners are those at -40 C and 85 C where they do not."""
-    stages, dead = {}, []
+    """(source voltage, candidate, worst corner, Vdd(min) there, corners predicted dead, {corner: pole} at 27 C, the
+    highest (C4) frequency in Hz) of a candidate that the predictions start at every 27 C corner, else None. The dead
+    corners are those at -40 C and 85 C where they do not. The highest (C4) frequency is where the candidate's record
+    would take the spirals' crowding term."""
+    stages, dead, poles = {}, [], {}
     for corner in order:
         l1, l2 = models_of(corner)
         stage = stage_of(chip, fingers_at[(corner.process, corner.temp)], candidate.fingers, candidate.mim_units, l1,
                          l2, corner.cap, screen_leads_ohm(corner))
-        if not starts(stage, vdd, limits):
+        pole = start_pole(stage, vdd, limits)
+        if pole is None:
             if corner.temp == ROOM_C:
                 return None
             dead.append(corner.name)
+        elif corner.temp == ROOM_C:
+            poles[corner.name] = pole
         stages[corner.name] = stage
     supplies = {corner: vdd_min(stages[corner], vdd) for corner in VMIN_CORNERS}
     worst = theory.worst(supplies)
     current = supply_current(stages[worst], supplies[worst])
-    return source_voltage(supplies[worst], current, resistance), candidate, worst, supplies[worst], tuple(dead)
+    crowding = max(stage.omega_c4(vdd) for stage in stages.values()) / (2 * math.pi)
+    return (source_voltage(supplies[worst], current, resistance), candidate, worst, supplies[worst], tuple(dead), poles,
+            crowding)
+
+
+# SWING STAGE
+
+def room_corners():
+    return [corner for corner in corners.SEARCH if corner.temp == ROOM_C]
+
+
+def stand_in_terms(tile_, corner):
+    """The lead terms of a lead table's tile at a corner, less its strap and drain leads' R, whose place the screen's
+    lead squares take."""
+    from . import tile
+
+    sheet = SHEETS[corner.res]
+    terms = swing.lead_terms(tile_["leads"], tile_["couplings"], tile.tree_resistance(tile_["tree"], sheet, corner.temp),
+                             lambda one: tile.lead_resistance(one, sheet, corner.temp))
+    return terms | {"l1_ohm": 0.0}
+
+
+def stand_in_row(chip, candidate, finger, intrinsic, l1, l2, corner, tile_, terms=None):
+    """The network of a screened candidate: the representative tile of its pair of spirals from the lead table, with
+    the screen's lead squares in L1's branch in place of that tile's strap and drain leads. terms are
+    stand_in_terms(tile_, corner), where the caller has them."""
+    row = swing.bare_row(finger, intrinsic, candidate.fingers, mim_farads(candidate.mim_units, corner.cap),
+                         chip["gate_load"], l1, l2, screen_leads_ohm(corner), tile_["k"])
+    return swing.with_leads(row, terms or stand_in_terms(tile_, corner))
+
+
+def settled_swings(chip, candidates, rows_of, grids, starts, names):
+    """[{corner: {state, swing_mv, frequency_mhz, idd_ua, drain_dc_mv}}] of candidates of one device geometry at the
+    named corners, with rows_of(index, corner) giving each one's network row and starts[index][corner] the network
+    pole's frequency in Hz. A state other than settled holds no figures."""
+    found = [{} for _ in candidates]
+    if not candidates:
+        return found
+    vdd = chip["supply"]["nominal_v"]
+    for corner in [corner for corner in corners.SEARCH if corner.name in names]:
+        rows = [rows_of(index, corner) for index in range(len(candidates))]
+        balance = swing.Balance(swing.Network.stack(rows), grids[(corner.process, corner.temp)],
+                                [candidate.fingers for candidate in candidates], vdd)
+        result = balance.solve([2 * math.pi * start[corner.name] for start in starts])
+        for index, state in enumerate(result["state"]):
+            found[index][corner.name] = {"state": str(state)}
+            if state == swing.SETTLED:
+                found[index][corner.name] |= {"swing_mv": float(result["swing_v"][index]) * 1e3,
+                                              "frequency_mhz": float(result["omega"][index]) / (2e6 * math.pi),
+                                              "idd_ua": float(result["supply_a"][index]) * 1e6,
+                                              "drain_dc_mv": float(result["drain_dc_v"][index]) * 1e3}
+    return found
+
+
+def swing_stage(chip, passed, spirals, fingers_at, models_at, grids, table, crowding):
+    """{corner: (state, swing in mV or None)} at the 27 C corners for each entry of passed, all of one device geometry,
+    with the screen's lead squares, the lead table's tile of each pair of spirals (spirals holds the pair's indices)
+    and the spirals' crowding term at each candidate's highest (C4) frequency, from crowding_parts."""
+    vdd = chip["supply"]["nominal_v"]
+    intrinsic = {pair: grid.capacitances(vdd, vdd) for pair, grid in grids.items()}
+    terms = {}
+
+    def rows_of(index, corner):
+        one, other = spirals[index]
+        pair = (corner.process, corner.temp)
+        frequency = passed[index][6]
+        l1, l2 = (crowded(models_at[(which, corner.name)], crowding[(which, corner.name)], frequency)
+                  for which in (one, other))
+        if (one, other, corner.name) not in terms:
+            terms[(one, other, corner.name)] = stand_in_terms(table[(one, other)], corner)
+        return stand_in_row(chip, passed[index][1], fingers_at[pair], intrinsic[pair], l1, l2, corner, table[(one, other)],
+                            terms[(one, other, corner.name)])
+
+    starts = [{name: pole.imag / (2 * math.pi) for name, pole in entry[5].items()} for entry in passed]
+    found = settled_swings(chip, [entry[1] for entry in passed], rows_of, grids, starts,
+                           [corner.name for corner in room_corners()])
+    return [{name: (value["state"], value.get("swing_mv")) for name, value in one.items()} for one in found]
+
+
+def crowding_parts(geometry, corner):
+    """(winding R at DC, fcrit, underpass R) of a spiral at a corner's res and temperature, from which crowded gives
+    its series R at any frequency as snevo.spiral's model has it."""
+    sheet = SHEETS[corner.res]
+    return (spiral.winding_resistance(geometry, 0.0, sheet, corner.temp),
+            spiral.critical_frequency(geometry, sheet, corner.temp), spiral.underpass_resistance(geometry, sheet, corner.temp))
+
+
+def crowded(model, parts, frequency_hz):
+    """model with its series R at frequency_hz."""
+    winding, critical, underpass = parts
+    resistance = winding * (1 + spiral.CROWDING * (frequency_hz / critical) ** 2) + underpass
+    return dataclasses.replace(model, resistance_ohm=resistance)
+
+
+def screen_swings(chip, candidates, folder, names):
+    """The screen's prediction for candidates of one device geometry at the named 27 C corners, as settled_swings
+    gives it: the screen's lead squares, the lead table's tile of each pair, and spiral models whose crowding term
+    sits at each candidate's highest (C4) frequency with the screen's leads, as the swing stage takes them."""
+    from .layout import core as core_layout
+
+    if len({(one.device, one.length_um, one.finger_width_um) for one in candidates}) != 1:
+        raise SizingError("the screen's swing stage takes candidates of one device geometry")
+    vdd = chip["supply"]["nominal_v"]
+    target_hz = chip["frequency"]["target_mhz"] * 1e6
+    options = spiral_options(chip, target_hz)
+    pins = core_layout.pins(table_record(chip, options[0], options[0]))
+    fingers_at = fingers_of(chip, candidates[0], folder)
+    key = (candidates[0].device, candidates[0].length_um, candidates[0].finger_width_um)
+    grids = grids_of([key], folder)[key]
+    tiles = [tile_of_pair(chip, options, options.index(one.l1), options.index(one.l2), pins) for one in candidates]
+
+    screened = [stages_of(chip, one, fingers_at, target_hz, {"stack": SCREEN_LEAD_SQUARES}) for one in candidates]
+    crowding = [max(stage.omega_c4(vdd) for stage in stages.values()) / (2 * math.pi) for stages in screened]
+
+    def rows_of(index, corner):
+        pair = (corner.process, corner.temp)
+        one = candidates[index]
+        l1, l2 = (spiral_at(geometry, corner, crowding[index]) for geometry in (one.l1, one.l2))
+        return stand_in_row(chip, one, fingers_at[pair], grids[pair].capacitances(vdd, vdd), l1, l2, corner, tiles[index])
+
+    starts = [pole_frequencies(stages, vdd) for stages in screened]
+    return settled_swings(chip, candidates, rows_of, grids, starts, names)
+
+
+def screen_swing(chip, candidate, folder, names):
+    """screen_swings of one candidate."""
+    return screen_swings(chip, [candidate], folder, names)[0]
+
+
+def record_swing(chip, candidate, folder, names=None):
+    """The record's prediction for a drawable candidate at the named corners (all nine by default): its tile's plan
+    and the spiral models' crowding at the highest (C4) frequency, as build_record takes them."""
+    vdd = chip["supply"]["nominal_v"]
+    target_hz = chip["frequency"]["target_mhz"] * 1e6
+    fingers_at = fingers_of(chip, candidate, folder)
+    leads = drawn_leads(candidate)
+    first = predicted(chip, stages_of(chip, candidate, fingers_at, target_hz, leads))
+    crowding_hz = max(entry["frequency_c4_mhz"] for entry in first.values()) * 1e6
+    stages = stages_of(chip, candidate, fingers_at, crowding_hz, leads)
+    key = (candidate.device, candidate.length_um, candidate.finger_width_um)
+    return planned_swing(chip, candidate, fingers_at, grids_of([key], folder)[key], crowding_hz,
+                         pole_frequencies(stages, vdd), names=names)
+
+
+def planned_swing(chip, candidate, fingers_at, grids, frequency_hz, starts_hz, plan=None, names=None):
+    """{corner: {state, swing_mv, frequency_mhz, idd_ua, drain_dc_mv}} at the named corners (all nine by default) of
+    a candidate whose tile is planned, with the plan's leads, coupling and VSS tree and the spiral models' crowding at
+    frequency_hz. starts_hz gives each corner's starting frequency, the network pole's. A state other than settled
+    holds no figures."""
+    from . import tile
+
+    plan = plan or tile.plan_for(candidate.record())
+    lead_models, couplings = tile.model(plan)
+    table = tile.coupling(plan, candidate.record())
+    vdd = chip["supply"]["nominal_v"]
+
+    def rows_of(_, corner):
+        sheet = SHEETS[corner.res]
+        grid = grids[(corner.process, corner.temp)]
+        l1, l2 = (spiral_at(geometry, corner, frequency_hz) for geometry in (candidate.l1, candidate.l2))
+        return swing.plan_row(fingers_at[(corner.process, corner.temp)], grid.capacitances(vdd, vdd), candidate.fingers,
+                              mim_farads(candidate.mim_units, corner.cap), chip["gate_load"], l1, l2, lead_models,
+                              couplings, table, tile.tree_resistance(plan.tree_runs, sheet, corner.temp),
+                              lambda one: tile.lead_resistance(one, sheet, corner.temp))
+
+    names = names or [corner.name for corner in corners.SEARCH]
+    return settled_swings(chip, [candidate], rows_of, grids, [starts_hz], names)[0]
+
+
+def pole_frequencies(stages, vdd):
+    """{corner: Hz} of each stage's network pole, where the balance starts its search; (C5) where there is no pole."""
+    found = {}
+    for name, stage in stages.items():
+        try:
+            found[name] = stage.pole(vdd).imag / (2 * math.pi)
+        except theory.TheoryError:
+            found[name] = theory.frequency_c5(stage.l1.inductance_h, stage.l2.inductance_h, stage.gate_f)
+    return found
+
+
+def worst_swing(swings):
+    """(corner, swing in mV) of the least predicted swing, or (corner, None) where a corner has none."""
+    if not swings:
+        raise SizingError("no predicted swing to take the worst of")
+    for name, (_, value) in swings.items():
+        if value is None:
+            return name, None
+    name = min(swings, key=lambda key: swings[key][1])
+    return name, swings[name][1]
+
+
+def table_record(chip, l1, l2):
+    """The representative core of the screen's lead table with two spirals, as a sizing record that the tile plans."""
+    name = chip["devices"][0]
+    candidate = Candidate(name, kit_lengths(name)[0], max(FINGER_WIDTHS_UM), TABLE_FINGERS, TABLE_MIM_UNITS, l1, l2)
+    return {"chip": chip["chip"]} | candidate.record()
+
+
+def _tile_of_pair(job):
+    """The lead model, coupling C, spirals' k and VSS runs of a tile around the representative core, or None where
+    the tile cannot place the pair."""
+    from . import layout, tile
+
+    record, pins = job
+    try:
+        plan = tile.plan(record, pins)
+    except (tile.TileError, layout.LayoutError):
+        return None
+    lead_models, couplings = tile.model(plan)
+    return {"leads": lead_models, "couplings": couplings, "k": tile.coupling(plan, record), "tree": plan.tree_runs}
+
+
+def nearest_placed(one, other, placed):
+    """The pair that stands in for (one, other) where the tile cannot place it: the same L1 with the nearest L2 in
+    the spirals' order of inductance, the lower one first at a tie; None where no pair with that L1 is placed."""
+    found = sorted((abs(second - other), second) for first, second in placed if first == one)
+    return (one, found[0][1]) if found else None
+
+
+def tile_of_pair(chip, options, one, other, pins):
+    """The lead table's entry for one pair, computed alone, by the same rule as lead_table."""
+    found = _tile_of_pair((table_record(chip, options[one], options[other]), pins))
+    if found is not None:
+        return found
+    for second in sorted(range(len(options)), key=lambda index: (abs(index - other), index)):
+        if second != other and (found := _tile_of_pair((table_record(chip, options[one], options[second]), pins))):
+            return found
+    raise SizingError(f"no tile around the representative core places L1 {options[one]}")
+
+
+def lead_table(chip, options, jobs=1):
+    """{(L1 index, L2 index): tile} for every pair of spirals, each tile planned around the representative core.
+
+    The spirals' places, and so their k and most of the leads, depend on the pair and little on the core. A pair that
+    the tile cannot place around that core takes the tile of the pair with the same L1 and the nearest L2 in the
+    spirals' order, and fails the screen where there is none."""
+    from .layout import core as core_layout
+
+    pins = core_layout.pins(table_record(chip, options[0], options[0]))
+    pairs = list(itertools.product(range(len(options)), repeat=2))
+    found = dict(zip(pairs, parallel(_tile_of_pair, [(table_record(chip, options[one], options[other]), pins)
+                                                     for one, other in pairs], jobs)))
+    placed = [pair for pair, value in found.items() if value is not None]
+    for (one, other), tile_ in list(found.items()):
+        if tile_ is None:
+            stand_in = nearest_placed(one, other, placed)
+            if stand_in is None:
+                raise SizingError(f"no tile around the representative core places L1 {options[one]}")
+            found[(one, other)] = found[stand_in]
+    return found
 
 
 def screen(chip, folder, jobs=1):
@@ -309,7 +605,10 @@ def screen(chip, folder, jobs=1):
     models_at = {(index, corner.name): spiral_at(geometry, corner, target_hz)
                  for index, geometry in enumerate(options) for corner in corners.SEARCH}
     devices, excluded = characterise_all(chip, folder, jobs)
-    work = [(chip, key, fingers_at, options, models_at) for key, fingers_at in devices.items()]
+    table = lead_table(chip, options, jobs)
+    crowding = {(index, corner.name): crowding_parts(geometry, corner)
+                for index, geometry in enumerate(options) for corner in room_corners()}
+    work = [(chip, key, fingers_at, options, models_at, str(folder), table, crowding) for key, fingers_at in devices.items()]
     results = parallel(screen_device, work, jobs)
     passed = sorted((entry for found, _, _ in results for entry in found),
                     key=lambda entry: (bool(entry[4]), entry[0], entry[1].fingers))
@@ -409,6 +708,12 @@ def build_record(chip, candidate, folder):
     record["search"] = {"corners": nine, "source_resistance_ohm": resistance,
                         "source_voltage_mv": source_voltage(nine[worst]["vdd_min_c7_mv"] * 1e-3, current, resistance) * 1e3,
                         "faults": fault_predictions(chip, candidate, fingers_at, crowding_hz, leads)}
+
+    # Settled swing at the nine corners, with the tile's plan
+    key = (candidate.device, candidate.length_um, candidate.finger_width_um)
+    grids = grids_of([key], folder)[key]
+    for name, swung in planned_swing(chip, candidate, fingers_at, grids, crowding_hz, pole_frequencies(stages, vdd)).items():
+        record["search"]["corners"][name]["swing"] = swung
     return record
 
 
@@ -499,15 +804,18 @@ def search(chip, folder, jobs=1):
     """Screen, confirm the best candidate predicted to start at all nine corners and at most FALLBACKS more; where
     none meets the targets, do the same among those predicted to start at the 27 C corners only; and return the
     chosen record."""
+    from . import frontier
+
     folder = Path(folder)
     passed, counts = screen(chip, folder / "device", jobs)
     if not passed:
         raise SizingError(f"no candidate of {counts['screened']} starts at the 27 C corners inside the band by the "
                           f"prediction")
+    summary = frontier.write(chip, passed, folder / "report")
     confirmed, undrawn = [], []
     for group in (False, True):
         tried = 0
-        for rank, (_, candidate, _, _, dead) in enumerate(passed, 1):
+        for rank, (_, candidate, _, _, dead, _) in enumerate(passed, 1):
             if bool(dead) != group or tried > FALLBACKS or (confirmed and not confirmed[-1]["missed"]):
                 continue
             # A candidate whose leads do not fit its pads cannot be drawn as a tile, and does not count as a fallback
@@ -530,8 +838,10 @@ def search(chip, folder, jobs=1):
                        "starts": [name for name, figures in entry["figures"].items() if figures.get("osc")]}
                       for entry in confirmed],
         "ranked": [{"source_voltage_mv": voltage * 1e3, "worst_corner": worst, "vdd_min_c7_mv": lowest * 1e3,
-                    "predicted_dead": list(dead)} | dataclasses.asdict(candidate)
-                   for voltage, candidate, worst, lowest, dead in passed[:5]]}
+                    "predicted_dead": list(dead), "swing_mv": {name: value for name, (_, value) in swings.items()}}
+                   | dataclasses.asdict(candidate)
+                   for voltage, candidate, worst, lowest, dead, swings in passed[:5]],
+        "frontier": summary}
     record["search"]["vmin"] = bisect(folder / f"rank_{chosen['rank']}", record)
     return record
 
@@ -569,6 +879,15 @@ def report(record):
                      f"{entry['frequency_pole_mhz']:6.1f} MHz {entry['idd_ua']:7.0f} uA | "
                      f"{_cell(run.get('swing_mv')):>6} {_cell(run.get('freq_mhz')):>8} {_cell(run.get('t90_us'), '.4f'):>8} "
                      f"{_cell(run.get('idd_ua'), '.0f'):>8} {_cell(run.get('osc'), '.0f'):>4}")
+    lines.append("  per corner, the balance's settled swing, frequency and Idd against the transients:")
+    for name, entry in search["corners"].items():
+        run, swung = transients.get(name) or {}, entry.get("swing", {})
+        if swung.get("state") == swing.SETTLED:
+            predicted_ = f"{swung['swing_mv']:6.1f} mV {swung['frequency_mhz']:6.1f} MHz {swung['idd_ua']:6.0f} uA"
+        else:
+            predicted_ = f"{swung.get('state', 'none'):>29}"
+        lines.append(f"    {name:13} {predicted_} | {_cell(run.get('swing_mv')):>6} mV {_cell(run.get('freq_mhz')):>6} MHz "
+                     f"{_cell(run.get('idd_ua'), '.0f'):>6} uA")
     lines.append("  operating point at 100 mV, gate and drain, stage current, drop:")
     for name, entry in search["corners"].items():
         lines.append(f"    {name:13} {entry['gate_drain_mv']:6.2f} mV {entry['stage_current_ua']:6.0f} uA "

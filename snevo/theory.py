@@ -114,6 +114,10 @@ def ring_determinant(s, gm, gmd, gp1, l1, l2, rs2, c, cd=0.0, gout=0.0, rs1=0.0,
     to its own drain). With those at zero it vanishes exactly where stage_transfer(s) = -1.
     """
     _positive(l1=l1, l2=l2, c=c)
+    return _determinant(s, gm, gmd, gp1, l1, l2, rs2, c, cd, gout, rs1, cgd)
+
+
+def _determinant(s, gm, gmd, gp1, l1, l2, rs2, c, cd, gout, rs1, cgd):
     coupling = 1 / (s * l2 + rs2)
     drain = gmd + gp1 + 1 / (s * l1 + rs1) + s * cd + s * cgd + coupling
     gate = s * c + gout + s * cgd + coupling
@@ -126,12 +130,13 @@ def ring_pole(gm, gmd, gp1, l1, l2, rs2, c, cd=0.0, gout=0.0, rs1=0.0, cgd=0.0):
     Its real part is the small-signal growth rate and its imaginary part the angular frequency while the ring grows.
     Newton's method starts on the imaginary axis at the lossless frequency of (C5).
     """
+    _positive(l1=l1, l2=l2, c=c)
     values = (gm, gmd, gp1, l1, l2, rs2, c, cd, gout, rs1, cgd)
     s = 2j * math.pi * frequency_c5(l1, l2, c)
     for _ in range(60):
         step = abs(s) * 1e-7
-        miss = ring_determinant(s, *values)
-        slope = (ring_determinant(s + step, *values) - ring_determinant(s - step, *values)) / (2 * step)
+        miss = _determinant(s, *values)
+        slope = (_determinant(s + step, *values) - _determinant(s - step, *values)) / (2 * step)
         s -= miss / slope
         if abs(miss / slope) < 1e-9 * abs(s):
             return s

@@ -48,8 +48,8 @@ def device_folder(built, tmp_path_factory):
     # Copy only the caches. One that the models have made stale then runs again in this worker's folder and not in
     # build/teg/device
     folder = tmp_path_factory.mktemp("device")
-    for cache in (built / "device").glob("*/device.json"):
-        (folder / cache.parent.name).mkdir()
+    for cache in list((built / "device").glob("*/device.json")) + list((built / "device").glob("*/grid.npz")):
+        (folder / cache.parent.name).mkdir(exist_ok=True)
         shutil.copy2(cache, folder / cache.parent.name / cache.name)
     return folder
 

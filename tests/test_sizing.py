@@ -230,7 +230,7 @@ def run_search(monkeypatch, tmp_path, dead, meets):
     chip = config.load(CHIP)
     geometry = spiral.Geometry(500.0, 4, 20.0, 2.0)
     passed = [(0.05 + rank * 1e-3, sizing_module.Candidate("device", 0.6, 40.0, rank, 0, geometry, geometry), "ss", 0.045,
-               dead[rank - 1]) for rank in range(1, len(dead) + 1)]
+               dead[rank - 1], {"ss_high": ("settled", 150.0 + rank)}) for rank in range(1, len(dead) + 1)]
     confirmed = []
 
     def confirm(chip, candidate, folder, jobs, device_folder):

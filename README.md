@@ -13,7 +13,7 @@ On a fresh machine with the kit and the EDA tools installed, two commands do all
 | `make` | the main job for the thermoelectric chip: Python environment, sizing, netlists, layout, own layout checks and `signoff run signoff/esilro_teg.toml`; `make CHIP=pv` does the same for the PV chip |
 | `make test` | the Python environment, netlists and layout, then the unit tests |
 
-Other targets are `make sizing`, `make netlist`, `make compare-benches` (the two-stage benches against their one-stage forms on the extracted core, outside CI), `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/CHIP/gds/, with the tile's port plan esilro_plan.json for make check-tile), `make extract`, `make check-layout`, `make check-spirals`, `make check-tile`, `make views` (the LEF abstracts build/CHIP/views/esilro.lef and esilro_core.lef, by Magic from the built GDS) and `make datasheet` (build/CHIP/datasheet.md from the files of the last `signoff run`, which it never reruns). `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/CHIP/report/crossings.md. Every target takes CHIP=teg by default and CHIP=pv for the PV chip. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/CHIP/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/CHIP/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
+Other targets are `make sizing`, `make netlist`, `make compare-benches` (the two-stage benches against their one-stage forms on the extracted core, outside CI), `make gds` (writes esilro_core.gds, spiral_l1.gds, spiral_l2.gds and the tile's esilro.gds to build/CHIP/gds/, with the tile's port plan esilro_plan.json for make check-tile), `make extract`, `make check-layout`, `make check-spirals`, `make check-tile`, `make views` (the LEF abstracts build/CHIP/views/esilro.lef and esilro_core.lef, by Magic from the built GDS) and `make datasheet` (build/CHIP/datasheet.md from the files of the last `signoff run`, which it never reruns). `make sizing JOBS=N` runs the sizing search over the nine corners of doc/sizing.md with N workers, `make frontier JOBS=N` writes the screen's frontier of predicted swing against start-up source voltage into build/CHIP/report/frontier.md and frontier.png (the search writes it too), `make swing-cases JOBS=N` remakes the fixed list's transients in tests/cases/swing_CHIP.json, and `make crossings JOBS=N` runs the crossings study on the extracted core into build/CHIP/report/crossings.md. Every target takes CHIP=teg by default and CHIP=pv for the PV chip. `python -m snevo.sample configs/teg.yaml --every K --count N -j N` (or `--step-up H` in place of `--every`) runs pre-layout startup runs of more screened candidates than the search confirms, into build/CHIP/report/sample.md. `make netlist` and `make gds` never remake the sizing for a change to snevo/spiral.py or to the modules that only confirm the choice, so after one remove build/CHIP/sizing.json and run `make sizing`. Nothing generated is committed, and all of it lands in build/.
 
 The project needs `signoff`, the sign-off command on the machine. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending, which CI prints first. The limits files signoff/*.limits.toml are copies of the locked specification and are never edited here.
 
@@ -42,6 +42,9 @@ The most that the multiplier may load each gate with (gate_load in the chip file
 | snevo/theory.py | the paper's closed forms: (1), (7), (9), (13), (C1), (C4), (C5) and (C7) to (C9), the ESCO's (16), (17), (23), (24), (29) and (D1) to (D4), and the ring's small-signal pole |
 | snevo/device.py | n, IS and VT0 of a native finger at one corner by the gm/ID method of the ACM model, and gms and gmd at any bias |
 | snevo/predict.py | the predicted Vdd(min) of a sizing at one corner, by (C7) and by the ring's small-signal network |
+| snevo/swing.py | the settled gate swing, frequency and supply current of a sizing at one corner, by a harmonic balance of the ring on the kit's DC grid of one finger, solved for thousands of candidates at once |
+| snevo/frontier.py | the screen's predicted worst 27 C swing against the start-up source voltage, as a table and a plot |
+| snevo/swing_cases.py | the generator of the fixed list's pre-layout transients that hold the swing prediction, tests/cases/swing_CHIP.json |
 | snevo/corners.py | the search's nine corners and the crossings study's cases, as process, res, cap, temperature and supply |
 | snevo/sample.py | pre-layout runs of screened candidates beyond the two that the search confirms, for the study of its targets |
 | snevo/batch.py | startup transients of one deck over a list of corners in parallel workers, with their table |
