@@ -98,8 +98,9 @@ def process_temperatures():
 def parallel(function, work, jobs):
     """function over work in jobs processes, in order; in this process where jobs is 1."""
     if jobs > 1:
+        # One item a task, since the items differ in cost and a chunk of the dearest ones would finish alone
         with multiprocessing.get_context("spawn").Pool(jobs) as pool:
-            return pool.map(function, work)
+            return pool.map(function, work, chunksize=1)
     return [function(one) for one in work]
 
 

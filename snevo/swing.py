@@ -313,7 +313,7 @@ class Balance:
         high = self.edge(index, ratio, drain_dc)
         f_low = self.first_residual(index, low, omega, drain_dc, ratio)
         f_high = self.first_residual(index, high, omega, drain_dc, ratio)
-        a, b, fa, fb = np.log(low), np.log(high), f_low, f_high
+        a, b, fa, fb = np.log(low), np.log(high), f_low.copy(), f_high.copy()
         side = np.zeros(len(index), dtype=int)
         active = (f_high > 0) & (f_low < 0)
         for _ in range(AMPLITUDE_ITERATIONS):
@@ -334,8 +334,8 @@ class Balance:
 
     @staticmethod
     def unknowns(amplitude, omega, ratio, drain_dc):
-        """Newton's unknowns as columns: log B, log w, then for each harmonic stage 1's gate phasor and (from the
-        second on) its drain phasor over B as real and imaginary parts, and VD0."""
+        """Newton's unknowns as columns: log B, log w, stage 1's gate fundamental over B, then from the second harmonic
+        on its drain's and its gate's phasor over B, each as real and imaginary parts, and last VD0."""
         count = len(amplitude)
         columns = [np.log(amplitude), np.log(omega), ratio.real, ratio.imag]
         columns += [np.zeros(count)] * (4 * (HARMONICS - 1))
