@@ -478,16 +478,10 @@ def screen_swing(chip, candidate, folder, names):
 def record_swing(chip, candidate, folder, names=None):
     """The record's prediction for a drawable candidate at the named corners (all nine by default): its tile's plan
     and the spiral models' crowding at the highest (C4) frequency, as build_record takes them."""
-    vdd = chip["supply"]["nominal_v"]
-    target_hz = chip["frequency"]["target_mhz"] * 1e6
-    fingers_at = fingers_of(chip, candidate, folder)
-    leads = drawn_leads(candidate)
-    first = predicted(chip, stages_of(chip, candidate, fingers_at, target_hz, leads))
-    crowding_hz = max(entry["frequency_c4_mhz"] for entry in first.values()) * 1e6
-    stages = stages_of(chip, candidate, fingers_at, crowding_hz, leads)
+    fingers_at, _, crowding_hz, stages = record_stages(chip, candidate, folder)
     key = (candidate.device, candidate.length_um, candidate.finger_width_um)
     return planned_swing(chip, candidate, fingers_at, grids_of([key], folder)[key], crowding_hz,
-                         pole_frequencies(stages, vdd), names=names)
+                         pole_frequencies(stages, chip["supply"]["nominal_v"]), names=names)
 
 
 def planned_swing(chip, candidate, fingers_at, grids, frequency_hz, starts_hz, plan=None, names=None):
@@ -667,15 +661,21 @@ def fault_predictions(chip, candidate, fingers_at, frequency_hz, leads):
 
 # RECORD
 
-def build_record(chip, candidate, folder):
-    """The sizing record of one candidate, with the crowding term at the highest frequency that it predicts."""
-    vdd = chip["supply"]["nominal_v"]
+def record_stages(chip, candidate, folder):
+    """(fingers_at, drawn leads, crowding frequency in Hz, {corner: Stage}) of a drawable candidate, the crowding term
+    at the highest (C4) frequency that its stages predict with the spiral models at the target."""
     target_hz = chip["frequency"]["target_mhz"] * 1e6
     fingers_at = fingers_of(chip, candidate, folder)
     leads = drawn_leads(candidate)
     first = predicted(chip, stages_of(chip, candidate, fingers_at, target_hz, leads))
     crowding_hz = max(entry["frequency_c4_mhz"] for entry in first.values()) * 1e6
-    stages = stages_of(chip, candidate, fingers_at, crowding_hz, leads)
+    return fingers_at, leads, crowding_hz, stages_of(chip, candidate, fingers_at, crowding_hz, leads)
+
+
+def build_record(chip, candidate, folder):
+    """The sizing record of one candidate, with the crowding term at the highest frequency that it predicts."""
+    vdd = chip["supply"]["nominal_v"]
+    fingers_at, leads, crowding_hz, stages = record_stages(chip, candidate, folder)
     nine = predicted(chip, stages)
     record = {"chip": chip["chip"], "provisional": False} | candidate.record()
     record["target"] = {"frequency_mhz": chip["frequency"]["target_mhz"], "band_mhz": list(config.band_mhz(chip)),
