@@ -46,6 +46,10 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the whole CI job on two cores with both chips' views and datasheets (665 tests in 142 s; thermoelectric spec 844 s and faults 187 s, PV spec 401 s and faults 124 s) | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | 4c9c854 | 4459 s | 2537 s on 2 cores |
 | the same, with no other run on the machine (665 tests in 83 s; thermoelectric spec 512 s and faults 125 s, PV spec 248 s and faults 72 s) | the same | 79925f9 | 2735 s | 1507 s on 2 cores |
 
+| the sizing search's screen with the swing stage, device runs and grids cached, one process, thermoelectric and PV chip | `sizing.screen` called with one worker, `taskset -c 5` and `taskset -c 4` | ff303cd | 211.3 s and 189.8 s, of which the swing stage 40.1 s and 37.3 s | the same |
+| the sizing search with the swing stage, from a build folder without the device runs, one chip on each pair of cores | `taskset -c 0,1 make CHIP=teg sizing JOBS=2` and `taskset -c 2,3 make CHIP=pv sizing JOBS=2` | c870f31 | 639 s and 525 s | 391 s and 322 s on 2 cores |
+| the same two searches in the two-core CI run below, from the files' times | `taskset -c 0,1 bash .ci/run` | ff303cd | | 320 s and 262 s on 2 cores |
+
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
 ## Runs per row
@@ -59,7 +63,7 @@ The reduced netlist is what makes the budget. A sign-off on Magic's own network 
 | P1, P2 | 2 | ss_high at -40 C, and ff_high at 85 C and 60 mV |
 | B6 | 50 | ten transients of 100 target periods in one ngspice session per corner, 44 to 51 s of CPU a session |
 | faults | 15 | native_w_third and native_w_third_swing run their row at five corners after a rebuild of netlists, layout and extraction, and spiral_q_halved runs B1 at five corners after `make netlist`. The other entries run DRC, LVS, the own checks and `make check-tile` or `make check-spirals` on their builds, with no simulation |
-| sizing search | 54 and one vmin session | pre-layout, once before the tests, after the screen and the device sweeps at five process and temperature pairs. It confirms up to three candidates of each of its two groups, nine runs each, and the thermoelectric chip's search confirms all six |
+| sizing search | 54 and one vmin session | pre-layout, once before the tests, after the screen and the device sweeps at five process and temperature pairs and 36 DC grid runs. It confirms up to three candidates of each of its two groups, nine runs each, and the thermoelectric chip's search confirms all six |
 
 That is 157 extracted startup runs and 50 vmin steps a chip. ss_high and ff_high added 16 startup runs and 20 vmin steps to the 141 and 30 of the three locked corners.
 
@@ -97,6 +101,14 @@ The two-core job took 2537 s at 4c9c854 against 2386 s at c84d328, 151 s more, a
 - 17.7 minutes are left for the Verilog-A model, its characterisation runs and the multiplier.
 
 The same job at 79925f9, whose only change to what runs is a comment line of views/lef.tcl, took 1507 s with no other run on the machine. At 4c9c854 a whole CI job of ours ran on the other six cores beside it, and at c84d328 other runs of ours did. Its CPU time fell from 4459 s to 2735 s with the same work, so we read a busy machine as slowing each core by about 60%. We keep the slower figures as the budget, since a CI machine may be shared too.
+
+## The swing stage
+
+The search's screen now predicts the settled swing of every candidate that starts at the 27 C corners, about 19,000 a chip at seven corners each (doc/sizing.md, section Swing prediction).
+
+- The swing stage took 40.1 s of CPU for the thermoelectric chip's 19,226 candidates and 37.3 s for the PV chip's 18,757, about 0.3 ms a candidate and corner, inside screens of 211.3 s and 189.8 s in one process (first table). The screen without it took 202 s on the thermoelectric chip at d93a275. The pole's Newton steps without their argument check, the (C4) frequency kept once a stage and one item a task for the search's workers pay for most of the stage, with every screened figure as it was.
+- The search also makes 36 DC grid runs a chip, one for each of the 12 geometries with candidates to predict at the three 27 C process pairs, about 0.6 s of CPU each, two more for each confirmed candidate's record at -40 C and 85 C, and a lead table of one tile plan a pair of spirals, 529 and 361 pairs at about 20 ms each.
+- On two cores the searches took 391 s and 322 s when both ran at once on separate pairs of cores at c870f31, before the workers took one item a task, and 320 s and 262 s in the two-core CI run of ff303cd, within the six minutes a chip that the plan allows. The search took 6.0 and 5.1 minutes in the two-core CI run of c84d328.
 
 ## Projection
 

@@ -10,6 +10,8 @@ Beside the sizes it holds the (C7) and network predictions at tt, ss and ff at 2
 - The squares of the strap and drain leads of the drawn tile that the operating point takes.
 - The start-up source voltage, Vdd(min) + Idd(Vdd(min)) x R, with Vdd(min) at the worst of tt, ss and ff and R the harvester's source resistance from the chip file.
 - The (C7) Vdd(min) at every corner under the planted faults native_w_third and spiral_q_halved.
+- Per corner, the settled swing, frequency, supply current and drain voltage under oscillation by the swing prediction (section Swing prediction) with the tile's own plan, or only the state where the corner is dead or the balance does not settle.
+- The frontier's summary (section Swing prediction): how many candidates it holds, its points, and the most swing predicted at ss_high with its rank and source voltage.
 
 The vmin bench takes a search corner's own prediction by the corner's name, so B6 can be judged at a corner with res and cap set.
 
@@ -93,6 +95,60 @@ These attempts ran before the operating point was in the prediction, so their ra
 - The swing at ss_high stays 6 to 38 mV under the swing at ss with typical passives among the second attempt's candidates, so no fixed allowance for high passives would predict it.
 
 The pre-layout target of 185 mV at ss_high is out of reach for the drawable candidates that the screen passes, and signoff/pending lists it with the best figure reached. On the PV chip the target is missed by more, and doc/esilro_pv.md (section Swing) gives three attempts there, with 158.1 mV at ss the best pre-layout figure. The chip keeps the search's choice. After extraction with the tile it meets B2 at ss_high, since the core's gate wiring now costs less (doc/esilro_teg.md, section Gate resistance).
+
+## Swing prediction
+
+The screen says whether a candidate starts. snevo/swing.py predicts how far it swings, so that the next sizing change can screen on B2. It solves the ring's settled oscillation at a corner by a harmonic balance, for thousands of candidates at once.
+
+### Method
+
+- The ring is symmetric, so one stage and its network carry the balance. The other stage runs half a period behind, which puts the odd harmonics in the ring's differential mode and the even ones in its common mode. The network is one stage's drain and the gate that it feeds through L2, with both spirals as the spiral model has them, the mirrored spirals' mutual inductance, the leads' R, L and C, the coupling C between nets, the half plates through the shield and the VSS tree, the MIM bank and the gate load.
+- The devices come from one DC grid run of the kit per finger geometry, process and temperature: the finger's current and its intrinsic gate and drain charges over VG from -0.3 to 0.5 V and VD from -0.1 to 0.4 V in 5 mV steps, interpolated bilinearly and cached in build/CHIP/device/ beside the gm/ID sweeps. BSIM's charges leave out the overlap, fringe and junction capacitance, so those are the finger's admittances at VGS = VDS = 100 mV less the charges' capacitance there, as linear capacitors.
+- The small signal at rest decides whether a corner grows at all, with the devices' small-signal figures from the grid. A corner that does not grow is dead and has no swing, never a swing of zero.
+- A growing corner takes a first amplitude from the fundamental alone, with the gate at its small-signal ratio, by the Illinois method on log B between 0.2 mV and the grid's edge. Newton's method with Broyden's update then settles B, the frequency, the gate's fundamental, the drain's and the gate's second to fourth harmonics and the operating point under oscillation together, with the balance written over B so that it has no root at B = 0.
+- The predicted swing is half the gate's peak-to-peak, as the startup bench reads it, and the supply current twice the stage's mean.
+- A corner whose Newton steps neither settle nor stall within 1% of B, with its residual at a hundredth of its first, is unsettled, and one whose waveforms leave the grid is beyond it. Neither has a swing.
+
+The plan asked for the fundamental alone. On the chip's core at ff the drain clamps near ground while its device conducts and flies up to three times its rest while it is off, and in its transient the drain's second to fourth harmonics were 47, 43 and 24 mV against a fundamental of 93 mV. A trial of the fundamental alone with the small-signal capacitances, made while the stage was built and not kept, read the swing there 163.9 mV against the transient's 251.4 mV and the frequency 256 MHz against 273.5 MHz. With the devices' charges and the harmonics the stage reads 242.0 mV at 272.0 MHz for the same case with its own tile.
+
+### The screen's stand-in and the record
+
+Planning a tile for each screened candidate would cost 0.07 to 0.19 s of CPU a candidate. The screen's swing stage takes L1's strap and drain leads as its 14 squares and the rest of the tile from a table made once per pair of spirals, the tile planned around one representative core (48 fingers of the widest finger width at the device's least length, one MIM unit). It takes the spirals' crowding term at the candidate's highest (C4) frequency, where its record would take it. A trial with the crowding term at the target frequency, as the start screen takes it, read the PV chip's rank 17210 (L1 and L2 of 5.7 nH, near 600 MHz) 25.6 mV above its transient at ff_low. The record takes the candidate's own tile's plan.
+
+### The fixed list
+
+tests/cases/swing_teg.json and tests/cases/swing_pv.json hold 23 and 22 candidates with their pre-layout startup transients at the seven 27 C corners, each with the tile's lead model as the search confirms candidates. They are every candidate that this document and doc/esilro_pv.md name (the thermoelectric ranks 65, 4425, 7401 and 8422 of the ranking before the operating point come from the screen of commit 69fe04e, which gives ranks 63, 4425 and 7401 as this document describes them), and on the thermoelectric chip the best-ranked drawable candidate of each finger count, finger width, MIM count and length that those leave out. `python -m snevo.swing_cases tests/cases/swing_CHIP.json -j N` (`make swing-cases`) makes the transients and a digest of the bench's templates, the corners' model lines and the code they depend on, and tests/test_swing.py fails when the digest no longer matches.
+
+`python -m snevo.swing_cases tests/cases/swing_CHIP.json --errors` at commit ff303cd gives the screen's prediction (the stand-in) and the record's (the tile's own plan) against the transients, predicted less simulated swing in mV. The median and the largest error in size a corner, for the screen's prediction:
+
+| corner | thermoelectric median | thermoelectric worst | PV median | PV worst |
+| --- | --- | --- | --- | --- |
+| tt | -0.1 | -18.4 (rank 1183) | +1.2 | -25.8 (rank 2006) |
+| ss | +3.0 | -9.2 | +4.0 | +6.8 |
+| ff | -4.7 | -16.4 | -4.0 | -42.0 (rank 2008) |
+| ss_high | +2.7 | +5.3 | +2.9 | +4.5 |
+| ss_low | +3.0 | -17.2 | +4.2 | +7.7 |
+| ff_high | -3.2 | -16.5 | -2.7 | -26.9 (rank 5) |
+| ff_low | -2.5 | -28.4 (80 fingers) | -5.1 | -11.9, and three cases without a settled swing |
+
+- The prediction reads a few mV high at the ss corners, where the swing is least and the screen decides, and low at ff and tt on the larger cores, where the drain's harmonics are largest. The record's prediction differs from the screen's by at most 4.9 mV on the fixed list (the 80-finger case at ff_high), so the stand-in costs little.
+- The frequency falls within 2% of the transient's and the supply current within 5% at the chosen cores' corners (build/CHIP/report/sizing.txt of the same run's search).
+- The PV chip's rank 2008 converges to 149.3 mV at ff with its own plan, where its transient swings 191.6 mV at 435 MHz, and the balance's frequency is 419 MHz. We have not found which part of the network or device the balance misses there.
+- The thermoelectric case old_65 is today's rank 1230 and rank 1263 is the earlier rank 63, so the list holds 22 distinct thermoelectric cores.
+
+The prediction's allowance is a figure in snevo/sizing.py, SWING_ALLOWANCE_MV = 10 mV, the most that the screen's prediction may rise above the transient. The largest rise on the fixed list is 8.3 mV (the thermoelectric rank 200 at ss_low). SWING_UNDER_MV = 30 mV bounds how far it may fall under, which costs only candidates in a screen and is wider because the prediction reads low at ff and at ff_low on the larger cores. The test fails at any 27 C corner where a case leaves these bounds or has another start verdict than its transient. Three PV cases do (ranks 5, 2006 and 2008, no settled swing at ff_low, and rank 2008 42 mV under at ff). They are strict xfails and listed in signoff/pending.
+
+### The frontier
+
+The search of `taskset -c 0,1 make CHIP=teg sizing JOBS=2` and `taskset -c 2,3 make CHIP=pv sizing JOBS=2` at commit c870f31 wrote these frontiers into build/CHIP/report/frontier.md and frontier.png. The frontier holds every candidate that the start screen passes, drawable or not, as the plan asks, and at every frontier point of both chips the worst corner is ss_high.
+
+| chip | candidates | without a settled swing | frontier from | frontier to, and the most swing at ss_high |
+| --- | --- | --- | --- | --- |
+| thermoelectric | 19,226 | 212 | 170.8 mV at 46.33 mV of source voltage (rank 1) | 193.2 mV at 55.73 mV (rank 3160: 72 fingers of 40 um at 0.6 um, no MIM, L1 400 um with 4 turns, L2 650 um with 6 turns of 28 um) |
+| PV | 18,757 | 492 | 111.2 mV at 69.16 mV (rank 2000) | 191.1 mV at 136.69 mV (rank 1626: 72 fingers of 30 um at 0.6 um, no MIM, L1 400 um with 3 turns, L2 550 um with 5 turns of 24 um) |
+
+- On the PV chip each step of swing costs the harvester more: 150.8 mV needs 76.89 mV of source voltage (rank 24), 166.0 mV 84.77 mV (rank 154), 178.2 mV 96.72 mV (rank 505) and 185.3 mV 112.99 mV (rank 1066). Its core, rank 17 at 77.43 mV, is predicted at 139.9 mV at ss_high.
+- The thermoelectric chip's core, rank 1263, is predicted at 175.7 mV at ss_high, and the frontier reaches 190.8 mV at 49.91 mV (rank 1237), under the core's 50.53 mV. The first 198 ranks of that chip cannot be drawn as a tile (section Result), among them the frontier's first two points, and the search has not asked the tile about the others.
 
 ## Tile
 
