@@ -49,6 +49,7 @@ CI has 60 minutes on a 2-core machine. We budget CPU time, since signoff spreads
 | the sizing search's screen with the swing stage, device runs and grids cached, one process, thermoelectric and PV chip | `sizing.screen` called with one worker, `taskset -c 5` and `taskset -c 4` | ff303cd | 211.3 s and 189.8 s, of which the swing stage 40.1 s and 37.3 s | the same |
 | the sizing search with the swing stage, from a build folder without the device runs, one chip on each pair of cores | `taskset -c 0,1 make CHIP=teg sizing JOBS=2` and `taskset -c 2,3 make CHIP=pv sizing JOBS=2` | c870f31 | 639 s and 525 s | 391 s and 322 s on 2 cores |
 | the same two searches in the two-core CI run below, from the files' times | `taskset -c 0,1 bash .ci/run` | ff303cd | | 320 s and 262 s on 2 cores |
+| the whole CI job on two cores with the swing prediction (748 tests in 159 s; thermoelectric spec 744 s and faults 168 s, PV spec 380 s and faults 112 s), other runs of ours on some of the other cores | `taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it | ff303cd | 4203 s | 2262 s on 2 cores |
 
 The reduced netlist is what makes the budget. A sign-off on Magic's own network would need about 132 x 1115 s, some 41 hours of CPU. The accuracy of the reduction is in doc/esilro_teg.md.
 
@@ -109,6 +110,7 @@ The search's screen now predicts the settled swing of every candidate that start
 - The swing stage took 40.1 s of CPU for the thermoelectric chip's 19,226 candidates and 37.3 s for the PV chip's 18,757, about 0.3 ms a candidate and corner, inside screens of 211.3 s and 189.8 s in one process (first table). The screen without it took 202 s on the thermoelectric chip at d93a275. The pole's Newton steps without their argument check, the (C4) frequency kept once a stage and one item a task for the search's workers pay for most of the stage, with every screened figure as it was.
 - The search also makes 36 DC grid runs a chip, one for each of the 12 geometries with candidates to predict at the three 27 C process pairs, about 0.6 s of CPU each, two more for each confirmed candidate's record at -40 C and 85 C, and a lead table of one tile plan a pair of spirals, 529 and 361 pairs at about 20 ms each.
 - On two cores the searches took 391 s and 322 s when both ran at once on separate pairs of cores at c870f31, before the workers took one item a task, and 320 s and 262 s in the two-core CI run of ff303cd, within the six minutes a chip that the plan allows. The search took 6.0 and 5.1 minutes in the two-core CI run of c84d328.
+- That CI job took 2262 s, 37.7 minutes, and ended with both sign-offs OPEN on listed rows only. Other runs of ours (the fixed list's error reports, the screen's CPU measurement and a run of two test modules) used other cores during its first 11 minutes, so we read it against the busy run of 4c9c854 (2537 s), not the quiet one of 79925f9 (1507 s).
 
 ## Projection
 
