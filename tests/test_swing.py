@@ -139,6 +139,12 @@ def test_grid_of_a_missing_raw_file_fails(tmp_path):
         device.read_grid(tmp_path / "none.raw", "sky130_fd_pr__nfet_03v3_nvt")
 
 
+def test_grid_of_a_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "grid.raw").write_text("Title: not a sweep\nPlotname: nothing\n")
+    with pytest.raises(device.DeviceError):
+        device.read_grid(tmp_path / "grid.raw", "sky130_fd_pr__nfet_03v3_nvt")
+
+
 # THE FIXED LIST
 
 @pytest.fixture(scope="module")
