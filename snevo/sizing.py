@@ -320,11 +320,6 @@ def start_pole(stage, vdd, limits):
     return pole if pole.real > 0 and low <= pole.imag / (2e6 * math.pi) <= high else None
 
 
-def starts(stage, vdd, limits):
-    """Whether (C7) starts the stage at vdd and its network pole grows inside the band."""
-    return start_pole(stage, vdd, limits) is not None
-
-
 def judge(chip, candidate, fingers_at, models_of, order, vdd, limits, resistance):
     """(source voltage, candidate, worst corner, Vdd(min) there, corners predicted dead, {corner: pole} at 27 C, the
     highest (C4) frequency in Hz) of a candidate that the predictions start at every 27 C corner, else None. The dead
@@ -354,6 +349,7 @@ def judge(chip, candidate, fingers_at, models_of, order, vdd, limits, resistance
 # SWING STAGE
 
 def room_corners():
+    """The search's corners at 27 C, in its order."""
     return [corner for corner in corners.SEARCH if corner.temp == ROOM_C]
 
 

@@ -192,11 +192,6 @@ def fundamental(values):
     return values.mean(axis=-1), 2 * np.mean(values * turn, axis=-1)
 
 
-def harmonics(current, gate_dc, gate_phasor, drain_dc, drain_phasor, samples=SAMPLES):
-    """(mean, fundamental phasor) of current(VG, VD) over one period of VG = gate_dc + Re(gate_phasor e^jt) and
-    VD = drain_dc + Re(drain_phasor e^jt), sampled at samples points. Inputs broadcast along the first axis."""
-    return fundamental(current(waveform(gate_dc, gate_phasor, samples), waveform(drain_dc, drain_phasor, samples)))
-
 
 # SMALL SIGNAL
 

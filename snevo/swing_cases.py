@@ -18,7 +18,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from . import batch, config, corners, models, netlist, sizing, spiral, swing
+from . import batch, config, models, netlist, sizing, spiral, swing
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ("startup.sp.j2", "ring.j2", "startup_measure.j2", "spiral_models.spice.j2", "tile_leads.spice.j2",
@@ -35,17 +35,13 @@ class CaseError(ValueError):
     """A case file or candidate that is missing or garbled."""
 
 
-def room_corners():
-    return [corner for corner in corners.SEARCH if corner.temp == sizing.ROOM_C]
-
-
 def digest():
     """SHA-256 of the bench templates, the model lines of the 27 C corners and the code that the transients and the
     prediction's devices depend on."""
     hashed = hashlib.sha256()
     for name in TEMPLATES:
         hashed.update((netlist.TEMPLATES / name).read_bytes())
-    for corner in room_corners():
+    for corner in sizing.room_corners():
         hashed.update("\n".join(models.lines(corner)).encode())
     for name in CODE:
         hashed.update((ROOT / name).read_bytes())
@@ -100,7 +96,7 @@ def transients_of(case, where):
     if not isinstance(runs, dict):
         raise CaseError(f"{where} holds no transients")
     found = {}
-    for corner in room_corners():
+    for corner in sizing.room_corners():
         figures = runs.get(corner.name)
         if not isinstance(figures, dict) or figures.get("osc") not in (0, 1):
             raise CaseError(f"{where} has no run at {corner.name} with osc 0 or 1")
@@ -165,7 +161,7 @@ def generate(path, jobs):
         # The decks name their netlists from the project root
         relative = folder.relative_to(ROOT)
         netlist.write_all(str(relative / "sizing.json"), str(relative))
-        work += [(name, folder / "bench/startup.sp", corner, folder / "batch" / corner.name) for corner in room_corners()]
+        work += [(name, folder / "bench/startup.sp", corner, folder / "batch" / corner.name) for corner in sizing.room_corners()]
 
     found = {name: {} for name in cases}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
@@ -189,7 +185,7 @@ def report(path, folder=None):
     chip_name, cases = load(path)
     chip = config.load(ROOT / "configs" / f"{chip_name}.yaml")
     folder = folder or ROOT / "build" / chip_name / "device"
-    names = [corner.name for corner in room_corners()]
+    names = [corner.name for corner in sizing.room_corners()]
     found = {"screen": {}, "record": {}}
     for name, (candidate, case) in cases.items():
         runs = transients_of(case, f"{path}: case {name}")

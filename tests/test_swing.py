@@ -101,8 +101,9 @@ def test_exponential_device_fundamental_is_the_bessel_form(amplitude):
     def current(gate, drain):
         return resting * np.exp((gate - gate_dc) / slope) + 0 * drain
 
-    mean, first = swing.harmonics(current, np.array([gate_dc]), np.array([amplitude + 0j]), np.array([0.1]),
-                                  np.array([0j]))
+    gate = swing.waveform(np.array([gate_dc]), np.array([amplitude + 0j]))
+    drain = swing.waveform(np.array([0.1]), np.array([0j]))
+    mean, first = swing.fundamental(current(gate, drain))
     x = amplitude / slope
     assert abs(first[0]) == pytest.approx(2 * resting * iv(1, x), rel=0.01)
     assert mean[0] == pytest.approx(resting * iv(0, x), rel=0.01)
@@ -177,7 +178,7 @@ def predictions(chip_data):
     for chip, path in CASES.items():
         chip_file, folder = chip_data[chip]
         _, cases = swing_cases.load(path)
-        names = [corner.name for corner in swing_cases.room_corners()]
+        names = [corner.name for corner in sizing.room_corners()]
         for name, (candidate, case) in cases.items():
             screen = sizing.screen_swing(chip_file, candidate, folder, names)
             planned = sizing.record_swing(chip_file, candidate, folder, names)
@@ -241,12 +242,12 @@ def test_error_report_of_a_small_list(tmp_path, chip_data):
     path.write_text(json.dumps(found))
     text = swing_cases.report(path, chip_data["teg"][1])
     assert "| rank_1263 |" in text
-    for corner in swing_cases.room_corners():
+    for corner in sizing.room_corners():
         assert f"| {corner.name} |" in text
     _, cases = swing_cases.load(path)
     candidate, case = cases["rank_1263"]
     errors = swing_cases.errors(sizing.screen_swing(config.load(ROOT / "configs/teg.yaml"), candidate, chip_data["teg"][1],
-                                                    ["ss_high"] + [c.name for c in swing_cases.room_corners() if c.name != "ss_high"]),
+                                                    ["ss_high"] + [c.name for c in sizing.room_corners() if c.name != "ss_high"]),
                                 swing_cases.transients_of(case, "rank_1263"))
     assert f"| ss_high | {errors['ss_high']:+.1f} | {errors['ss_high']:+.1f} |" in text
 
