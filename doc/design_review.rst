@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, rows 34 and 37 of the review at the sixth landing came with the two-stage benches, rows 30 and 31 were closed with the PV chip, rows 38 and 40 came in part with the views, and rows 42 and 44 to 46 and the prediction part of row 43 came with the swing prediction.
+This is the project's own table of the faults found in the plan. Rows 1 to 10 are the findings of the plan's design review, in its order. Rows 11 to 15 are the cases of the second review of the plan, in its order. Rows 16 and 17 were found while sizing the first core. From row 18 on, the numbers are those of the review of the revised plan. Rows 19, 20, 21 and 24 came with the growth-rate fit and the vmin bench, rows 18 and 22 with the spiral cells, rows 13 and 14 were closed with the tile, row 27 came with the repair of the spiral check, rows 23, 25, 26 and 28 to 33 came with the sizing search, rows 34 and 37 of the review at the sixth landing came with the two-stage benches, rows 30 and 31 were closed with the PV chip, rows 38 and 40 came in part with the views, rows 42 and 44 to 46 and the prediction part of row 43 came with the swing prediction, and row 47 came with the note on the tile's supply.
 
 The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pre-layout, at 100 mV. Its cases are the plan's starting point (40 fingers of 10 um at L = 0.5 um, L1 = 10 nH, L2 = 89 nH, plates over bare substrate, no MIM, no load) and the current sizing record.
 
@@ -229,3 +229,8 @@ The study figures come from ``python -m snevo.study -j 6`` at commit a8c9ee8, pr
      - medium
      - The balance is written over B, so it has no root at B = 0. Whether a corner grows is decided on the small signal at rest, with the devices' small-signal figures from the grid. A corner that does not grow is recorded dead, its swing absent. A growing one takes a first amplitude from the fundamental inside a bracket from 0.2 mV to the grid's edge, and Newton's method then settles B, the frequency, the gate's fundamental, the drain's and the gate's second to fourth harmonics and the operating point under oscillation together.
      - tests/test_swing.py, the linear hand case at the gain where the pole crosses the axis, the exponential device's Bessel fundamental within 1%, and a dead corner's record without a swing.
+   * - 47
+     - No document bounds the tile's VDD, though its gate swing can pass the devices' rating.
+     - medium
+     - The README and both tile notes state the characterised range and the chip's duty to hold VDD down.
+     - none, documents only

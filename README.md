@@ -25,6 +25,8 @@ The project needs `signoff`, the sign-off command on the machine. Its last line 
 | G1, G2 | gates, the enhanced-swing outputs that drive the multiplier |
 | VSS | ground, substrate, guard ring and the spirals' shields |
 
+The tile has no enable, and nothing but its devices limits the gate swing, which grows with VDD. It is characterised at 100 mV and below only. A chip whose harvester can give more must hold the tile's VDD down or stop the ring before any device sees more than the 3.3 V rating of nfet_03v3_nvt. The multiplier's inputs on G1 and G2 see the same swing.
+
 The core's own ports are these and the drains D1 and D2, each with one L1 to VDD and one L2 to the other stage's gate.
 
 esilro_core holds two arrays of nfet_03v3_nvt fingers with a dummy at each end, a MIM bank on each gate and a p+ guard ring on VSS. The spirals are cells of their own (doc/spiral.md), with ports P, N and VSS. The benches simulate the extracted core with the tile's lead model and the spirals' mutual inductance (snevo/tile.py), the project's spiral model (snevo/spiral.py), the multiplier's largest allowed load on each gate, and a 20 uA, 1 ns kick into G1. The extracted core is Magic's R and C netlist from `signoff extract`, with each net's resistors reduced to a tree by snevo/reduce.py (`make extract`), since Magic's own network takes about 18 minutes of CPU a run.

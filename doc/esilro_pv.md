@@ -1,6 +1,6 @@
 # ESILRO tile and core, indoor PV chip
 
-The PV chip places the same tile as the thermoelectric chip (doc/esilro_teg.md), sized from configs/pv.yaml by the same code. The chip file asks for 500 MHz +/-35%, allows spirals of 600 um at most, puts 0.3 pF and 30 kohm on each gate and has a 50 ohm source. `make CHIP=pv` sizes, writes, draws, extracts and checks the core, its spirals and its tile into build/pv/, and `signoff run signoff/esilro_pv.toml` signs them off. No module names a chip (tests/test_chips.py).
+The PV chip places the same tile as the thermoelectric chip (doc/esilro_teg.md), sized from configs/pv.yaml by the same code. The chip file asks for 500 MHz +/-35%, allows spirals of 600 um at most, puts 0.3 pF and 30 kohm on each gate and has a 50 ohm source. `make CHIP=pv` sizes, writes, draws, extracts and checks the core, its spirals and its tile into build/pv/, and `signoff run signoff/esilro_pv.toml` signs them off. No module names a chip (tests/test_chips.py). Like the thermoelectric tile, this one has no enable and is characterised at 100 mV and below only, so the chip must hold its VDD down or stop the ring within the devices' rating that doc/esilro_teg.md gives.
 
 The PV core does not meet B2. It swings 134.8 mV at ss and 124.1 mV at ss with high passives, against 150 mV. signoff/pending lists the row with its figures, and section Swing gives four attempts at more swing.
 

@@ -1,6 +1,6 @@
 # ESILRO tile and core, thermoelectric chip
 
-esilro_core is the active part of the two-stage enhanced-swing inductive-load ring oscillator. Each stage is an array of native nfet_03v3_nvt fingers whose drain feeds L1 from VDD and L2 to the other stage's gate. The gates carry one MIM unit each, and a p+ tap grid on VSS rings both arrays. The spirals are cells of their own (doc/spiral.md), and the benches model them with snevo/spiral.py. The tile esilro places the core, two spiral_l1 and two spiral_l2 and joins them, and it is what a chip places.
+esilro_core is the active part of the two-stage enhanced-swing inductive-load ring oscillator. Each stage is an array of native nfet_03v3_nvt fingers whose drain feeds L1 from VDD and L2 to the other stage's gate. The gates carry one MIM unit each, and a p+ tap grid on VSS rings both arrays. The spirals are cells of their own (doc/spiral.md), and the benches model them with snevo/spiral.py. The tile esilro places the core, two spiral_l1 and two spiral_l2 and joins them, and it is what a chip places. The tile has no enable, and nothing but its devices limits the gate swing, which grows with VDD. It is characterised at 100 mV and below only. A chip whose harvester can give more must hold the tile's VDD down or stop the ring before any device sees more than the 3.3 V rating of nfet_03v3_nvt.
 
 ## Ports
 
